@@ -1,0 +1,41 @@
+mirror testbench: common-centroid mirrors with each output drain held at its reference drain voltage
+.param vdd=1.2
+
+Vsupply vdd 0 {vdd}
+
+* mirror_cc_n4, 1:1, 10 uA in
+Iref_n4 vdd ref_n4 10u
+Xn4 ref_n4 out_n4 0 0 mirror_cc_n4
+Ehold_n4 hold_n4 0 ref_n4 0 1
+Vsense_n4 hold_n4 out_n4 0
+
+* mirror_cc_n2x8, 1:4, 5 uA in
+Iref_n2x8 vdd ref_n2x8 5u
+Xn2x8 ref_n2x8 out_n2x8 0 0 mirror_cc_n2x8
+Ehold_n2x8 hold_n2x8 0 ref_n2x8 0 1
+Vsense_n2x8 hold_n2x8 out_n2x8 0
+
+* mirror_cc_p8, 1:1, 10 uA out of the reference
+Iref_p8 ref_p8 0 10u
+Xp8 ref_p8 out_p8 vdd vdd mirror_cc_p8
+Ehold_p8 hold_p8 0 ref_p8 0 1
+Vsense_p8 out_p8 hold_p8 0
+
+* ratio_err_pct is printed once for each mirror. A mismatch statistic takes one value a run,
+* so the signed ratio_pct is printed for mirror_cc_p8 alone, the arrangement of the block's output mirror.
+.control
+set num_threads=1
+op
+let current_ratio_n4 = i(Vsense_n4) / 10u
+let current_ratio_n2x8 = i(Vsense_n2x8) / 5u
+let current_ratio_p8 = i(Vsense_p8) / 10u
+print current_ratio_n4 current_ratio_n2x8 current_ratio_p8
+let ratio_err_pct = abs(100 * (current_ratio_n4 - 1))
+print ratio_err_pct
+let ratio_err_pct = abs(100 * (current_ratio_n2x8 / 4 - 1))
+print ratio_err_pct
+let ratio_pct = 100 * (current_ratio_p8 - 1)
+let ratio_err_pct = abs(ratio_pct)
+print ratio_pct ratio_err_pct
+.endc
+.end

@@ -1,0 +1,1 @@
+"""SG13G2 analog primitives on the SG13_dev PCells."""

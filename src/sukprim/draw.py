@@ -1,0 +1,104 @@
+"""Shapes, contact and via arrays, and port labels. Coordinates are integer nm."""
+
+import klayout.db as db
+
+from . import pdk
+
+GRID = 5
+
+# cut layer, lower metal, upper metal, rule keys (size, space, enclosure below, enclosure above)
+CUTS = {
+    "Cont": ("Cont", None, "Metal1", ("Cnt_a", "Cnt_b", None, "M1_c1")),
+    "Via1": ("Via1", "Metal1", "Metal2", ("V1_a", "V1_b", "V1_c1", "Vn_c1")),
+    "Via2": ("Via2", "Metal2", "Metal3", ("Vn_a", "Vn_b", "Vn_c1", "Vn_c1")),
+    "Via3": ("Via3", "Metal3", "Metal4", ("Vn_a", "Vn_b", "Vn_c1", "Vn_c1")),
+}
+
+MIN_AREA = {"Metal1": "M1_d", "Metal2": "Mn_d", "Metal3": "Mn_d", "Metal4": "Mn_d"}
+
+
+def nm(value_um):
+    return int(round(value_um * 1000))
+
+
+def length(name, value_um):
+    """A length parameter in um as integer nm, refused off the 5 nm grid."""
+    if isinstance(value_um, bool) or not isinstance(value_um, (int, float)):
+        raise ValueError(f"{name} must be a number of um, got {value_um!r}")
+    value = value_um * 1000
+    if abs(value - round(value / GRID) * GRID) > 1e-6:
+        raise ValueError(f"{name} must be on the {GRID} nm grid, got {value_um:g} um")
+    return int(round(value))
+
+
+def rule(key):
+    """A rule of the kit's DRC deck, in nm."""
+    return nm(float(pdk.rules()[key]))
+
+
+def snap_up(value):
+    return -(-value // GRID) * GRID
+
+
+def snap_down(value):
+    return (value // GRID) * GRID
+
+
+def rect(cell, layer_name, left, bottom, right, top):
+    layout = cell.layout()
+    box = db.Box(min(left, right), min(bottom, top), max(left, right), max(bottom, top))
+    cell.shapes(pdk.layer(layout, layer_name)).insert(box)
+    return box
+
+
+def cut_array(cell, cut, box, margin_x=0, margin_y=0):
+    """Fill box (db.Box) with as many cuts as fit at minimum pitch, centred; returns the cut count."""
+    layer_name, _, _, keys = CUTS[cut]
+    size = rule(keys[0])
+    space = rule(keys[1])
+    counts = []
+    starts = []
+    for low, high, margin in ((box.left, box.right, margin_x), (box.bottom, box.top, margin_y)):
+        room = high - low - 2 * margin
+        count = max(0, (room + space) // (size + space))
+        counts.append(count)
+        used = count * size + (count - 1) * space
+        starts.append(snap_down(low + margin + (room - used) // 2))
+    for i in range(counts[0]):
+        for j in range(counts[1]):
+            x = starts[0] + i * (size + space)
+            y = starts[1] + j * (size + space)
+            rect(cell, layer_name, x, y, x + size, y + size)
+    return counts[0] * counts[1]
+
+
+def via(cell, cut, x, y):
+    """One cut centred on (x, y) with square landing pads on both metals, each at least its minimum area."""
+    layer_name, lower, upper, keys = CUTS[cut]
+    size = rule(keys[0])
+    half = size // 2
+    rect(cell, layer_name, x - half, y - half, x - half + size, y - half + size)
+    pads = {}
+    for metal, key in ((lower, keys[2]), (upper, keys[3])):
+        if metal is None:
+            continue
+        side = size + 2 * rule(key)
+        area = float(pdk.rules()[MIN_AREA[metal]]) * 1e6
+        while side * side < area:
+            side += 2 * GRID
+        pads[metal] = rect(cell, metal, x - side // 2, y - side // 2, x - side // 2 + side, y - side // 2 + side)
+    return pads
+
+
+def via_stack(cell, x, y, low, high):
+    """Cuts from Metal<low> up to Metal<high> at (x, y)."""
+    for level in range(low, high):
+        via(cell, f"Via{level}", x, y)
+
+
+def port(cell, metal, name, box):
+    """Port on metal: pin shape and text at the centre of box, in the top cell."""
+    rect(cell, f"{metal}.pin", box.left, box.bottom, box.right, box.top)
+    layout = cell.layout()
+    text = db.Text(name, db.Trans(box.center().x, box.center().y))
+    cell.shapes(pdk.layer(layout, f"{metal}.text")).insert(text)

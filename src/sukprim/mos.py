@@ -1,0 +1,97 @@
+"""One sg13_lv MOS unit: the kit's nmos or pmos PCell plus a contacted poly bar that joins its gates."""
+
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from . import draw, pdk
+from .draw import rule
+
+DEVICES = ("nmos", "pmos")
+MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+
+
+@dataclass
+class Unit:
+    strips: list          # Metal1 source/drain strips, left to right (db.Box)
+    gate: db.Box          # Metal1 over the gate contacts
+    active: db.Box
+    box: db.Box           # everything drawn, wells and implants aside
+    implant: db.Box       # the PCell's pSD, empty for nmos
+
+
+def limits(device):
+    table = pdk.device_limits()
+    return {
+        "w_min": draw.nm(pdk.si_um(table[f"{device}_minW"])),
+        "w_max": draw.nm(pdk.si_um(table[f"{device}_maxW"])),
+        "l_min": draw.nm(pdk.si_um(table[f"{device}_minL"])),
+        "l_max": draw.nm(pdk.si_um(table[f"{device}_maxL"])),
+        "fingers_max": int(table[f"{device}_maxNG"]),
+    }
+
+
+def check(device, w, l, fingers):
+    """Refuse sizes that the PCell can't draw as a working device; w and l in nm, w is the total of all fingers.
+    Parameter names in the messages are those of mirror_cc and the other generators (w_um, l_um)."""
+    if device not in DEVICES:
+        raise ValueError(f"device must be one of {DEVICES}, got {device!r}")
+    bound = limits(device)
+    if not isinstance(fingers, int) or isinstance(fingers, bool) or not 1 <= fingers <= bound["fingers_max"]:
+        raise ValueError(f"fingers must be an integer from 1 to {bound['fingers_max']}, got {fingers!r}")
+    if not bound["l_min"] <= l <= bound["l_max"]:
+        raise ValueError(f"l_um must be from {bound['l_min'] / 1000:g} to {bound['l_max'] / 1000:g} um, got {l / 1000:g} um")
+    if l % draw.GRID:
+        raise ValueError(f"l_um must be on the {draw.GRID} nm grid, got {l / 1000:g} um")
+    if w % (draw.GRID * fingers):
+        raise ValueError(f"w_um must split into fingers on the {draw.GRID} nm grid, got w_um = {w / 1000:g} "
+                         f"over {fingers} fingers")
+    finger = w // fingers
+    if not bound["w_min"] <= finger <= bound["w_max"]:
+        raise ValueError(f"w_um per finger must be from {bound['w_min'] / 1000:g} to {bound['w_max'] / 1000:g} um, "
+                         f"got {finger / 1000:g} um")
+    # the PCell drops the source and drain contacts of such fingers without a word
+    if finger < 300 and finger % 10:
+        raise ValueError(f"w_um per finger must be a multiple of 10 nm below 0.3 um, got {finger / 1000:g} um")
+
+
+def unit(cell, device, w, l, fingers, x, y, flip=False):
+    """Place one unit with its Activ's lower left corner at (x, y); flip mirrors it about its own Activ
+    so that the gate bar sits above instead of below."""
+    check(device, w, l, fingers)
+    layout = cell.layout()
+    variant = pdk.pcell(layout, device, w=pdk.um(w / 1000), l=pdk.um(l / 1000), ng=fingers)
+    finger = w // fingers
+    trans = db.Trans(x, y) if not flip else db.Trans(db.Trans.M0, x, y + finger)
+    cell.insert(db.CellInstArray(variant.cell_index(), trans))
+
+    metal = pdk.layer(layout, "Metal1")
+    strips = sorted((trans * shape.box for shape in variant.each_shape(metal) if shape.is_box()),
+                    key=lambda box: box.left)
+    strips = [box for i, box in enumerate(strips) if i == 0 or box != strips[i - 1]]
+    active = trans * variant.bbox_per_layer(pdk.layer(layout, "Activ"))
+    gates = trans * variant.bbox_per_layer(pdk.layer(layout, "GatPoly"))
+    implant = trans * variant.bbox_per_layer(pdk.layer(layout, "pSD"))
+
+    # poly bar past the gate ends, with a row of contacts and Metal1 over it
+    bar_height = rule("Cnt_a") + 2 * rule("Cnt_d")
+    bar_width = max(gates.width(), bar_height)
+    left = gates.center().x - bar_width // 2
+    left = draw.snap_down(left)
+    if not flip:
+        top = gates.bottom
+        bar = db.Box(left, top - bar_height, left + bar_width, top)
+    else:
+        bottom = gates.top
+        bar = db.Box(left, bottom, left + bar_width, bottom + bar_height)
+    draw.rect(cell, "GatPoly", bar.left, bar.bottom, bar.right, bar.top)
+    draw.cut_array(cell, "Cont", bar, margin_x=rule("Cnt_d"), margin_y=rule("Cnt_d"))
+    inset = rule("Cnt_d") - rule("M1_c1")
+    gate = bar.enlarged(-inset, -inset)
+    draw.rect(cell, "Metal1", gate.left, gate.bottom, gate.right, gate.top)
+
+    box = active + gates + bar
+    for strip in strips:
+        box += strip
+    return Unit(strips=strips, gate=gate, active=active, box=box, implant=implant)
+

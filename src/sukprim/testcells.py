@@ -1,0 +1,31 @@
+"""The primitive test cells that signoff/prims.toml lists, one builder each."""
+
+import klayout.db as db
+
+from . import draw, guard_ring, mirror, mos, pdk
+
+
+def ringed_device(cell, device):
+    """One contacted MOS inside the ring it needs, ports D, G, S and the ring's net."""
+    unit = mos.unit(cell, device, 1000, 500, 1, 0, 0)
+    draw.port(cell, "Metal1", "S", unit.strips[0])
+    draw.port(cell, "Metal1", "D", unit.strips[1])
+    draw.port(cell, "Metal1", "G", unit.gate)
+    kind = "p" if device == "nmos" else "n"
+    guard_ring.guard_ring(cell, unit.box.enlarged(1500, 1500), kind)
+
+
+BUILDERS = {
+    "guard_ring_p": lambda cell: ringed_device(cell, "nmos"),
+    "guard_ring_n": lambda cell: ringed_device(cell, "pmos"),
+    "mirror_cc_n4": lambda cell: mirror.mirror_cc(cell, "nmos", w_um=2.0, l_um=1.0, fingers=2, ratio=1, units=4, rows=1),
+    "mirror_cc_p8": lambda cell: mirror.mirror_cc(cell, "pmos", w_um=3.0, l_um=2.0, fingers=2, ratio=1, units=8, rows=2),
+    "mirror_cc_n2x8": lambda cell: mirror.mirror_cc(cell, "nmos", w_um=1.0, l_um=0.5, fingers=1, ratio=4, units=2, rows=2),
+}
+
+
+def build(name):
+    layout = pdk.new_layout()
+    cell = layout.create_cell(name)
+    BUILDERS[name](cell)
+    return layout, cell

@@ -1,0 +1,50 @@
+# sukprim
+
+sukprim draws the analog primitives of IHP SG13G2 (guard rings, common-centroid mirrors with dummies, cross-coupled pairs, unit cap_cmim arrays and npn arrays) as klayout.db generators on the kit's own SG13_dev PCells. Each generator takes sizes with units, refuses what it can't draw with a `ValueError` that names the parameter, and labels its ports on metal. The library is proved on a switched-capacitor current reference (scref) for the 1.2 V domain.
+
+## Set-up
+
+The machine needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, KLayout and the sign-off command `signoff`. The project can't be signed off without `signoff`, and only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the open list in `signoff/pending`.
+
+Build every layout and sign off both configurations:
+
+    python3 -m pip install -e ".[test]" && make signoff
+
+Run the tests:
+
+    python3 -m pip install -e ".[test]" && make test
+
+`.ci/run` does both in a fresh virtual environment and prints `signoff/pending` at the end.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| `src/sukprim/` | kit access (`pdk`), shapes and vias (`draw`), one module per primitive, the test cells and the command line (`python -m sukprim build`) |
+| `cells/` | schematics of the test cells, SPICE, written apart from the layout code |
+| `benches/` | ngspice testbenches, fed from `{vdd}`, printing `name = value` |
+| `signoff/` | `prims.toml` and `scref.toml`, the locked limits they include, and the open list `pending` |
+| `tests/` | pytest; `cases/` for inputs that the project writes, `fixtures/` for files from elsewhere, `faults/` for planted faults |
+| `doc/` | design notes and the design review table, reStructuredText |
+
+## Make targets
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws every test cell into `build/gds/` |
+| `make test` | runs pytest |
+| `make signoff` | draws the layouts and runs `signoff run` on both configurations |
+| `make check` | the own layout checks; not written yet, so it fails and says so |
+
+## Python
+
+```python
+from sukprim import pdk, mirror
+
+layout = pdk.new_layout()
+cell = layout.create_cell("mirror_cc_n4")
+mirror.mirror_cc(cell, "nmos", w_um=2.0, l_um=1.0, fingers=2, ratio=1, units=4, rows=1)
+layout.write("mirror_cc_n4.gds")
+```
+
+The generators run from plain `python3` with the `klayout` package from PyPI and under `klayout -zz` alike. An unset `PDK_ROOT` or a kit without the SG13_dev PCell library stops with a message that names what is missing.
