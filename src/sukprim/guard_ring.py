@@ -36,7 +36,8 @@ def guard_ring(cell, inner, kind="p", width_um=None, net=None):
     returns the outer box.
 
     A p ring is ptap tied to VSS. An n ring is ntap with NWell over the ring and everything inside it,
-    tied to VDD, so PMOS devices inside share its well.
+    tied to VDD, so PMOS devices inside share its well. Both are plain shapes, because the kit's
+    ntap1 PCell puts nBuLay under itself.
     """
     width = ring_width(kind, width_um)
     net = net or KINDS[kind]

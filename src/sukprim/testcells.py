@@ -6,7 +6,8 @@ from . import draw, guard_ring, mirror, mos, pdk
 
 
 def ringed_device(cell, device):
-    """One contacted MOS inside the ring it needs, ports D, G, S and the ring's net."""
+    """One contacted MOS inside the ring it needs, ports D, G, S and the ring's net. signoff's LVS
+    refuses a schematic with no device, so a ring test cell can't be a bare ring."""
     unit = mos.unit(cell, device, 1000, 500, 1, 0, 0)
     draw.port(cell, "Metal1", "S", unit.strips[0])
     draw.port(cell, "Metal1", "D", unit.strips[1])

@@ -1,0 +1,198 @@
+#!/usr/bin/env python3
+"""Mismatch spread of the bandgap's npn13G2 pair, from benches/study/npn_mismatch.sp over fixed seeds."""
+
+import argparse
+import concurrent.futures
+import csv
+import os
+import re
+import shutil
+import statistics
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+ROOT = Path(__file__).resolve().parents[2]
+DECK = Path(__file__).resolve().with_name("npn_mismatch.sp")
+OUT = ROOT / "build" / "study" / "npn_mismatch"
+
+R1 = 54e3
+R2 = 375e3
+R3 = 215e3
+VBG = 0.6
+
+# corner, hbt section, temperatures
+CORNERS = [
+    ("typ", "hbt_typ_mismatch", (-40, 27)),
+    ("bcs", "hbt_bcs_mismatch", (-40,)),
+]
+TEMP_TAG = {-40: "m40", 27: "27"}
+
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+TIMEOUT_S = 300
+
+
+class RunError(RuntimeError):
+    pass
+
+
+def kit_models():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RunError("PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
+    ngspice = Path(root) / KIT / "libs.tech" / "ngspice"
+    for path in (ngspice / ".spiceinit", ngspice / "models" / "cornerHBT.lib"):
+        if not path.is_file():
+            raise RunError(f"{path} is missing from the kit")
+    return ngspice
+
+
+def header(models, hbt_section, seed):
+    return [
+        f".lib {models}/cornerMOSlv.lib mos_tt_mismatch",
+        f".lib {models}/cornerRES.lib res_typ_mismatch",
+        f".lib {models}/cornerCAP.lib cap_typ_mismatch",
+        f".lib {models}/cornerHBT.lib {hbt_section}",
+        f".option seed={seed}",
+    ]
+
+
+def write_deck(folder, models, corner, hbt_section, seed):
+    # The kit lines go after the title, because ngspice reads the first line of a deck as its title and would drop a .lib there.
+    title, *body = DECK.read_text().splitlines()
+    deck = folder / f"{corner}_seed{seed:03d}.sp"
+    deck.write_text("\n".join([title, *header(models, hbt_section, seed), *body]) + "\n")
+    return deck
+
+
+def parse(text, names, where):
+    values = {}
+    for line in text.splitlines():
+        if re.search(r"error", line, re.IGNORECASE):
+            raise RunError(f"{where}: ngspice reported: {line.strip()}")
+        if "=" not in line:
+            continue
+        name, _, value = (part.strip() for part in line.partition("="))
+        if name not in names:
+            continue
+        if not NUMBER.match(value):
+            raise RunError(f"{where}: cannot read {line.strip()!r}")
+        if name in values:
+            raise RunError(f"{where}: {name} printed twice")
+        values[name] = float(value)
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise RunError(f"{where}: no value printed for {', '.join(missing)}")
+    return values
+
+
+def run_one(folder, deck, names, env):
+    log = deck.with_suffix(".log")
+    try:
+        done = subprocess.run(
+            ["ngspice", "-b", deck.name],
+            cwd=folder,
+            env=env,
+            stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT,
+            text=True,
+            timeout=TIMEOUT_S,
+        )
+    except subprocess.TimeoutExpired as expired:
+        log.write_text(expired.stdout or "")
+        raise RunError(f"{deck.name}: ngspice ran past {TIMEOUT_S} s") from expired
+    log.write_text(done.stdout)
+    if done.returncode != 0:
+        raise RunError(f"{deck.name}: ngspice exited with {done.returncode}, see {log}")
+    return parse(done.stdout, names, deck.name)
+
+
+def run_folder():
+    stamp = time.strftime("%Y%m%d-%H%M%S")
+    folder = OUT / stamp
+    suffix = 1
+    while folder.exists():
+        suffix += 1
+        folder = OUT / f"{stamp}-{suffix}"
+    folder.mkdir(parents=True)
+    return folder
+
+
+def share_pct(dvbe, vbe1):
+    vbg = [R3 / R1 * d + R3 / R2 * v for d, v in zip(dvbe, vbe1)]
+    return 100 * statistics.stdev(vbg) / VBG
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--seeds", type=int, default=30, help="seeds 1 to N (default 30)")
+    parser.add_argument("--jobs", type=int, default=2, choices=(1, 2), help="ngspice processes at once")
+    args = parser.parse_args()
+    if args.seeds < 2:
+        parser.error("a sigma needs at least 2 seeds")
+
+    ngspice = kit_models()
+    if shutil.which("ngspice") is None:
+        raise RunError("ngspice is not on PATH")
+    folder = run_folder()
+    shutil.copy(ngspice / ".spiceinit", folder / ".spiceinit")
+    env = dict(os.environ, PDK=KIT)
+
+    names = [f"{figure}_{TEMP_TAG[temp]}" for temp in (-40, 27) for figure in ("dvbe", "vbe1")]
+    jobs = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        for corner, section, _ in CORNERS:
+            for seed in range(1, args.seeds + 1):
+                deck = write_deck(folder, ngspice / "models", corner, section, seed)
+                jobs[(corner, seed)] = pool.submit(run_one, folder, deck, names, env)
+        failures = []
+        for job in jobs.values():
+            try:
+                job.result()
+            except RunError as error:
+                failures.append(str(error))
+    if failures:
+        raise RunError("\n".join(failures))
+
+    rows = []
+    with open(folder / "samples.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["corner", "temp_c", "seed", "dvbe_v", "vbe1_v"])
+        for corner, _, temps in CORNERS:
+            for temp in temps:
+                tag = TEMP_TAG[temp]
+                dvbe = [jobs[(corner, seed)].result()[f"dvbe_{tag}"] for seed in range(1, args.seeds + 1)]
+                vbe1 = [jobs[(corner, seed)].result()[f"vbe1_{tag}"] for seed in range(1, args.seeds + 1)]
+                for seed, d, v in zip(range(1, args.seeds + 1), dvbe, vbe1):
+                    writer.writerow([corner, temp, seed, f"{d:.7e}", f"{v:.7e}"])
+                rows.append((corner, temp, dvbe, vbe1))
+
+    # Equal values for every seed mean the mismatch sections did not draw.
+    for corner, temp, dvbe, _ in rows:
+        if len(set(dvbe)) == 1:
+            raise RunError(f"{corner} at {temp} C: every seed gave Delta-Vbe {dvbe[0]:.6e} V, so mismatch is off")
+
+    print(f"run folder {folder.relative_to(ROOT)}, seeds 1 to {args.seeds}, ngspice one thread a run")
+    print(f"npn share of Iref sigma = sigma(R3/R1 dDeltaVbe + R3/R2 dVbe1) / {VBG} V, R1 {R1 / 1e3:g}k R2 {R2 / 1e3:g}k R3 {R3 / 1e3:g}k")
+    print()
+    print(f"{'corner':6} {'temp_C':>6} {'dvbe_mean_mV':>12} {'dvbe_sigma_mV':>13} {'vbe1_mean_V':>11} {'vbe1_sigma_mV':>13} {'npn_share_pct':>13}")
+    for corner, temp, dvbe, vbe1 in rows:
+        print(
+            f"{corner:6} {temp:6d} {1e3 * statistics.mean(dvbe):12.3f} {1e3 * statistics.stdev(dvbe):13.3f}"
+            f" {statistics.mean(vbe1):11.4f} {1e3 * statistics.stdev(vbe1):13.3f} {share_pct(dvbe, vbe1):13.3f}"
+        )
+    print()
+    for corner, temp, dvbe, vbe1 in rows:
+        correlation = statistics.correlation(dvbe, vbe1)
+        print(f"{corner} {temp} C correlation of Delta-Vbe and Vbe1 = {correlation:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except RunError as error:
+        print(f"npn_mismatch: {error}", file=sys.stderr)
+        sys.exit(1)
