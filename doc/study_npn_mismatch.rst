@@ -12,7 +12,7 @@ The script ``benches/study/npn_mismatch.py`` runs the deck with ngspice-45 (one 
 
 The npn share of Iref sigma is the sample sigma of (R3/R1) dDelta-Vbe + (R3/R2) dVbe1 over Vbg = 0.6 V, taken sample by sample so that the correlation of the two terms is kept. R1 = 54 kohm, R2 = 375 kohm and R3 = 215 kohm are the first sizing (sukprim architecture, section Bandgap core).
 
-Two runs were made at the commit that adds this report, ``python3 benches/study/npn_mismatch.py`` (seeds 1 to 30) and ``python3 benches/study/npn_mismatch.py --seeds 300`` (seeds 1 to 300).
+Two runs were made with the script of commit bd8b16c, ``python3 benches/study/npn_mismatch.py`` (seeds 1 to 30) and ``python3 benches/study/npn_mismatch.py --seeds 300`` (seeds 1 to 300).
 
 Results
 -------
