@@ -1,13 +1,13 @@
 Design review
 =============
 
-The plan was reviewed before any design work, from the requirements and the plan alone, by
-reading and hand calculation. Eleven findings (DR1 to DR11) came out of it and the plan was
-fixed for all of them with no limit eased. A second reading of the plan and the specification
-added two cases (R2-1 and R2-2). This table keeps each finding with its failing case, the fix,
-and the test or run that covers it. Where the covering part is not built yet, the last column
-names the step of the plan that brings it, and the rows that it will meet stand open in
-``signoff/pending``.
+The sukprim design review lists eleven faults of the architecture (DR1 to DR11), found by
+reading and hand calculation before any design work, and the architecture was changed for all
+of them with no limit eased. A second reading of the architecture and the specification added
+two cases (R2-1 and R2-2). This table keeps each finding with its failing case, the fix, and
+the test or run that covers it. Where the covering part is not built yet, the last column names
+the step of the architecture's order of work that brings it, and the rows that it will meet
+stand open in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +25,7 @@ names the step of the plan that brings it, and the rows that it will meet stand 
      - The row compares the array's delta Vbe with an unwired pair of the same kit devices at the
        same currents (at most 1%), and nf(T) enters the bandgap arithmetic.
      - prims row npn_dvbe and a pytest hand check of the reference pair against nf kT/q ln 8.
-       Comes with the npn array (plan step 2), open under ``prims:spec:npn_dvbe*``.
+       Comes with the npn array (step 2), open under ``prims:spec:npn_dvbe*``.
    * - DR2
      - The Banba core can rest with both diodes off. At -40 C a 3 mV adverse offset in A1 needs
        57% of the branch current before the diodes conduct, so a start-up that lets go on a MOS
@@ -34,7 +34,7 @@ names the step of the plan that brings it, and the rows that it will meet stand 
      - The start-up releases on the voltage across R1 or another condition that the diodes-off
        state cannot meet. Rows startup_iref and the two slow, cold mismatch rows were added.
      - scref rows startup_time, startup_iref, mismatch_startup_time, mismatch_startup_iref and a
-       schematic run with A1's offset at +/-4 sigma at both -40 C corners. Plan step 3, open under
+       schematic run with A1's offset at +/-4 sigma at both -40 C corners. Step 3, open under
        ``scref:spec:startup_*`` and ``sukprim:study:startup_offset``.
    * - DR3
      - Iref carries 1 + e from the sawtooth on X (e about Ca / 2 Cx, 4% at 10 pF), which moves
@@ -43,7 +43,7 @@ names the step of the plan that brings it, and the rows that it will meet stand 
      - The equation carries e. Cx is at least 20 pF, MIM or NMOS to VSS, and e must move by less
        than 0.2% over corners.
      - scref rows iref_spread, drift_temp and line, and the hand check of Iref against
-       2 Vbg Ca Fref (1 + e) with extracted Ca and Cx. Plan steps 4 and 5.
+       2 Vbg Ca Fref (1 + e) with extracted Ca and Cx. Steps 4 and 5.
    * - DR4
      - The RC filter averages M5's gate voltage, not its current. With 25 mV of gate ripple in
        weak inversion, M11 sits 3.9% under M5's mean at -40 C while ripple_pct stays small.
@@ -51,7 +51,7 @@ names the step of the plan that brings it, and the rows that it will meet stand 
      - A2 is compensated so that the gate does not follow the 20 MHz sawtooth, and M5 runs in
        moderate or strong inversion.
      - Own rows gate_ripple_mv (at most 5 mV) and split_pct (at most 0.2%) in scref.toml, added
-       with the iref bench in plan step 4, because a row with no bench would fail unlisted.
+       with the iref bench in step 4, because a row with no bench would fail unlisted.
    * - DR5
      - About 83 transients settling through a 100 kHz filter would take CI past 60 minutes on
        two cores.
@@ -66,7 +66,7 @@ names the step of the plan that brings it, and the rows that it will meet stand 
      - medium
      - The core uses 4:32 units in a 6 by 6 array, and the budget carries A1's gain of 4 to 5.5
        and M1:M2's gain of 1.6.
-     - scref rows mismatch_iref and mc_3sigma. The npn array comes in plan step 2, the block in
+     - scref rows mismatch_iref and mc_3sigma. The npn array comes in step 2, the block in
        steps 3 to 5. See also R2-1.
    * - DR7
      - Off-switch leakage at ff and 125 C adds 0.7 to 1.3% to Iref and takes
@@ -75,21 +75,21 @@ names the step of the plan that brings it, and the rows that it will meet stand 
      - Ground-side switches at L of 0.5 um or more, X-side switches with only the squares that
        settling needs at L of 0.3 um or more, and the leakage is budgeted.
      - scref rows iref_spread and drift_temp, and a hand check of the leakage against a
-       schematic operating point at ff and 125 C. Plan step 4.
+       schematic operating point at ff and 125 C. Step 4.
    * - DR8
      - The corner spread leaves about 0.2 uA, not 2%. With the typical at 12.0 uA the MIM corner,
        Vbg and e give 13.24 uA at ss_hot, and iref_typ alone would allow a typical of 13 uA.
      - medium
      - Per-corner spread table. The unit capacitor is sized after extraction so that the typical
        lands within 0.3% of 12.0 uA.
-     - scref row iref_spread and the datasheet's margin at each corner. Plan step 5.
+     - scref row iref_spread and the datasheet's margin at each corner. Step 5.
    * - DR9
      - Coupling from switching nets into IOUT, held by an ideal source in the bench, shows as
        current spikes (0.01 fF switched in 100 ps gives 1% of Iref).
      - medium
      - IOUT is routed away from clock, driver and top-plate nets and shielded with VSS.
        settle_us uses whole-period means and ripple_pct the raw current at a 1 ns step.
-     - scref rows ripple and startup_time after extraction. Plan step 5.
+     - scref rows ripple and startup_time after extraction. Step 5.
    * - DR10
      - With a locked pending list, a cell drawn later could never stand open; a dropped unit in 32
        moves Iref by only 1.6%, inside both iref rows; a ratio of 7 set in the npn generator is a
@@ -107,19 +107,19 @@ names the step of the plan that brings it, and the rows that it will meet stand 
      - low
      - First sizing R1 = 54 kohm, R2 = 375 kohm, R3 = 215 kohm, area budgeted per part and
        floorplanned with the bandgap.
-     - scref rows drift_temp and area. Plan step 3.
+     - scref rows drift_temp and area. Step 3.
    * - R2-1
-     - At ss_cold_fastpassives the plan predicts 10.75 uA against a floor of 10.56 uA in each of
+     - At ss_cold_fastpassives the architecture's corner table predicts 10.75 uA against a floor of 10.56 uA in each of
        10 mismatch samples, which is 1.8% of room, and the mismatch budget was made at typical
        only. The npn mismatch study measured the 4:32 pair's share of Iref sigma at -40 C as
        0.72% (30 seeds) and 0.76% (300 seeds) against 0.81% from the model's 10% area sigma, a
-       little below the case's 0.95%. With the plan's other terms the room is still only about
+       little below the case's 0.95%. With the architecture's other terms the room is still only about
        1.5 sigma, so one of ten samples fails about half the time.
      - high
      - The mismatch budget is made at ss_cold_fastpassives before the bandgap is laid out, and
        the npn array (still 1:8, 8:64 by the study's scaling), A1's pair and the mirrors are sized
        for about 0.6% sigma there. The rule is in the block notes.
-     - scref rows mismatch_startup_iref and mismatch_iref. Not built yet (plan step 3), open under
+     - scref rows mismatch_startup_iref and mismatch_iref. Not built yet (step 3), open under
        ``scref:spec:mismatch_startup_iref*``.
    * - R2-2
      - The start-up bench takes its own last value as settled. A 40 us run with a 200 us tail
@@ -131,5 +131,5 @@ names the step of the plan that brings it, and the rows that it will meet stand 
      - The startup bench starts with every node discharged (none of the initial conditions of the
        other benches) and fails its run unless the period-mean Iref moves by less than 0.05% over
        the last 10 us. See the start-up bench in the block notes.
-     - scref rows startup_time and startup_iref. Not built yet (plan step 4), open under
+     - scref rows startup_time and startup_iref. Not built yet (step 4), open under
        ``scref:spec:startup_time*`` and ``scref:spec:startup_iref*``.

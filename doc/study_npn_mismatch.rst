@@ -1,7 +1,7 @@
 Mismatch of the bandgap npn pair
 ================================
 
-The npn pair of the scref bandgap core (Q1 of 4 and Q2 of 32 npn13G2 units, 1 uA a side) puts 0.72% sigma on Iref at -40 C in 30 mismatch samples and 0.76% in 300 samples. A hand calculation from the kit's 10% area sigma gives 0.81%. The cold npn share is therefore below the 0.95% taken in the review case, and with the plan's other mismatch terms unchanged the slow, cold start-up row keeps about 1.5 sigma of room. An 8:64 array would bring the cold npn share to about 0.57%.
+The npn pair of the scref bandgap core (Q1 of 4 and Q2 of 32 npn13G2 units, 1 uA a side) puts 0.72% sigma on Iref at -40 C in 30 mismatch samples and 0.76% in 300 samples. A hand calculation from the kit's 10% area sigma gives 0.81%. The cold npn share is therefore below the 0.95% taken in the review case, and with the architecture's other mismatch terms unchanged the slow, cold start-up row keeps about 1.5 sigma of room. An 8:64 array would bring the cold npn share to about 0.57%.
 
 Bench and runs
 --------------
@@ -67,7 +67,7 @@ Review case
 
 The review case takes an npn share of 0.95% at -40 C. The model's expectation is 0.81%, and the simulation gives 0.72% (30 seeds) and 0.76% (300 seeds), so the case overstates the npn share by about 17%. At 2 sigma the npn share alone is 1.6% from the hand calculation, which is inside the 1.8% of room.
 
-The plan's cold total of about 1.3% sigma (sukprim architecture, section Budgets, scaled with VT as in the review case) leaves 0.89% for the other terms when the npn share is 0.95%. The 1.2 sigma of the review case divides the room by the room-temperature total of 1.5%, while the plan's cold total gives 1.4 sigma. Keeping the other terms at 0.89% gives the following room against the floor of 10.56 uA, with 10.75 uA predicted.
+The architecture's cold total of about 1.3% sigma (sukprim architecture, section Budgets, scaled with VT as in the review case) leaves 0.89% for the other terms when the npn share is 0.95%. The 1.2 sigma of the review case divides the room by the room-temperature total of 1.5%, while the plan's cold total gives 1.4 sigma. Keeping the other terms at 0.89% gives the following room against the floor of 10.56 uA, with 10.75 uA predicted.
 
 ===================  ===========  ==========  ====================================
 npn share at -40 C   Total sigma  Room        Chance that all 10 samples clear it
@@ -80,9 +80,9 @@ npn share at -40 C   Total sigma  Room        Chance that all 10 samples clear i
 
 The last column assumes a normal spread and counts only the low side. The row stays marginal with the lower npn share, because the other terms alone leave just 2.0 sigma of room.
 
-If the npn share scales with 1/sqrt(N) for an N:8N array, the hand value of 0.81% at 4:32 needs N of at least 7.3 to reach 0.6%. An 8:64 array then gives 0.57% at -40 C and 0.74% at 27 C. The 30-seed figure alone would allow 6:48 (0.59%), but it sits 11% below the model's expectation and should not set the size. An 8:64 array has 72 units instead of 36, so it grows from the plan's estimate of about 3,000 um2 to about 6,000 um2 if its area follows the unit count. No array other than 4:32 was simulated.
+If the npn share scales with 1/sqrt(N) for an N:8N array, the hand value of 0.81% at 4:32 needs N of at least 7.3 to reach 0.6%. An 8:64 array then gives 0.57% at -40 C and 0.74% at 27 C. The 30-seed figure alone would allow 6:48 (0.59%), but it sits 11% below the model's expectation and should not set the size. An 8:64 array has 72 units instead of 36, so it grows from the architecture's estimate of about 3,000 um2 to about 6,000 um2 if its area follows the unit count. No array other than 4:32 was simulated.
 
 Not covered
 -----------
 
-Only the npn pair was simulated, with ideal current sources. A1's offset, the M1:M2 mirror, M3, the output mirror and the resistors were not simulated, and neither was the block at ss_cold_fastpassives, which has no netlist yet. The 0.89% for the other terms is the plan's estimate and not a result of this study. The resistor values and Vbg = 0.6 V are the plan's first sizing, not simulated values.
+Only the npn pair was simulated, with ideal current sources. A1's offset, the M1:M2 mirror, M3, the output mirror and the resistors were not simulated, and neither was the block at ss_cold_fastpassives, which has no netlist yet. The 0.89% for the other terms is the architecture's estimate and not a result of this study. The resistor values and Vbg = 0.6 V are the architecture's first sizing, not simulated values.
