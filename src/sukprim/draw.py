@@ -36,10 +36,6 @@ def rule(key):
     return nm(float(pdk.rules()[key]))
 
 
-def snap_up(value):
-    return -(-value // GRID) * GRID
-
-
 def snap_down(value):
     return (value // GRID) * GRID
 
