@@ -15,6 +15,18 @@ Xn2x8 ref_n2x8 out_n2x8 0 0 mirror_cc_n2x8
 Ehold_n2x8 hold_n2x8 0 ref_n2x8 0 1
 Vsense_n2x8 hold_n2x8 out_n2x8 0
 
+* mirror_cc_n2x6, 1:3, 2 uA in
+Iref_n2x6 vdd ref_n2x6 2u
+Xn2x6 ref_n2x6 out_n2x6 0 0 mirror_cc_n2x6
+Ehold_n2x6 hold_n2x6 0 ref_n2x6 0 1
+Vsense_n2x6 hold_n2x6 out_n2x6 0
+
+* mirror_cc_p1x2, 1:2, 1 uA out of the reference
+Iref_p1x2 ref_p1x2 0 1u
+Xp1x2 ref_p1x2 out_p1x2 vdd vdd mirror_cc_p1x2
+Ehold_p1x2 hold_p1x2 0 ref_p1x2 0 1
+Vsense_p1x2 out_p1x2 hold_p1x2 0
+
 * mirror_cc_p8, 1:1, 10 uA out of the reference
 Iref_p8 ref_p8 0 10u
 Xp8 ref_p8 out_p8 vdd vdd mirror_cc_p8
@@ -28,11 +40,17 @@ set num_threads=1
 op
 let current_ratio_n4 = i(Vsense_n4) / 10u
 let current_ratio_n2x8 = i(Vsense_n2x8) / 5u
+let current_ratio_n2x6 = i(Vsense_n2x6) / 2u
+let current_ratio_p1x2 = i(Vsense_p1x2) / 1u
 let current_ratio_p8 = i(Vsense_p8) / 10u
-print current_ratio_n4 current_ratio_n2x8 current_ratio_p8
+print current_ratio_n4 current_ratio_n2x8 current_ratio_n2x6 current_ratio_p1x2 current_ratio_p8
 let ratio_err_pct = abs(100 * (current_ratio_n4 - 1))
 print ratio_err_pct
 let ratio_err_pct = abs(100 * (current_ratio_n2x8 / 4 - 1))
+print ratio_err_pct
+let ratio_err_pct = abs(100 * (current_ratio_n2x6 / 3 - 1))
+print ratio_err_pct
+let ratio_err_pct = abs(100 * (current_ratio_p1x2 / 2 - 1))
 print ratio_err_pct
 let ratio_pct = 100 * (current_ratio_p8 - 1)
 let ratio_err_pct = abs(ratio_pct)

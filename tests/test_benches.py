@@ -4,7 +4,9 @@ import pytest
 
 import spice
 
-MIRRORS = ["mirror_cc_n4", "mirror_cc_n2x8", "mirror_cc_p8"]
+MIRRORS = ["mirror_cc_n4", "mirror_cc_n2x8", "mirror_cc_n2x6", "mirror_cc_p1x2", "mirror_cc_p8"]
+SUFFIXES = ["n4", "n2x8", "n2x6", "p1x2", "p8"]
+RATIOS = [1, 4, 3, 2, 1]
 
 
 def size(text, key):
@@ -23,16 +25,16 @@ def drawn_ratio(cell):
 
 
 def test_drawn_ratios():
-    assert [drawn_ratio(cell) for cell in MIRRORS] == [1.0, 4.0, 1.0]
+    assert [drawn_ratio(cell) for cell in MIRRORS] == RATIOS
 
 
 def test_mirror_bench_against_drawn_sizes(tmp_path):
     figures = spice.run("benches/mirror.sp", MIRRORS, tmp_path)
-    for cell, suffix in zip(MIRRORS, ("n4", "n2x8", "p8")):
+    for cell, suffix in zip(MIRRORS, SUFFIXES):
         assert figures[f"current_ratio_{suffix}"][0] == pytest.approx(drawn_ratio(cell), rel=0.01)
     errors = figures["ratio_err_pct"]
-    assert len(errors) == 3
-    for error, suffix, ratio in zip(errors, ("n4", "n2x8", "p8"), (1, 4, 1)):
+    assert len(errors) == len(MIRRORS)
+    for error, suffix, ratio in zip(errors, SUFFIXES, RATIOS):
         assert error == pytest.approx(abs(100 * (figures[f"current_ratio_{suffix}"][0] / ratio - 1)), abs=1e-4)
     assert figures["ratio_pct"] == [pytest.approx(100 * (figures["current_ratio_p8"][0] - 1), abs=1e-4)]
 

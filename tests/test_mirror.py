@@ -101,3 +101,15 @@ def test_two_rows_cross():
     top, bottom = mirror.pattern(1, 4, 2)
     assert bottom == top[::-1]
     assert top != bottom
+
+
+@pytest.mark.parametrize("sizes", [
+    {"w_um": 0.32, "l_um": 0.13, "fingers": 2, "units": 2, "ratio": 3, "rows": 2},
+    {"w_um": 0.15, "l_um": 0.13, "device": "pmos", "units": 1, "ratio": 2},
+    {"w_um": 2.0, "l_um": 1.0, "fingers": 2, "units": 4},
+])
+def test_gate_metal_keeps_its_space(sizes):
+    # narrow fingers get strips that overhang Activ; the gate bar's Metal1 must still clear them
+    layout, cell = draw(**sizes)
+    metal = db.Region(cell.begin_shapes_rec(pdk.layer(layout, "Metal1"))).merged()
+    assert metal.space_check(round(pdk.rules()["M1_b"] * 1000)).count() == 0

@@ -73,21 +73,26 @@ def unit(cell, device, w, l, fingers, x, y, flip=False):
     gates = trans * variant.bbox_per_layer(pdk.layer(layout, "GatPoly"))
     implant = trans * variant.bbox_per_layer(pdk.layer(layout, "pSD"))
 
-    # poly bar past the gate ends, with a row of contacts and Metal1 over it
-    bar_height = rule("Cnt_a") + 2 * rule("Cnt_d")
-    bar_width = max(gates.width(), bar_height)
-    left = gates.center().x - bar_width // 2
-    left = draw.snap_down(left)
+    # poly bar past the gate ends, with a row of contacts and Metal1 over it. Narrow fingers get
+    # source and drain strips that overhang Activ, so the bar's Metal1 keeps M1.b from the strips
+    # and not only from Activ.
+    size, enclosure, endcap = rule("Cnt_a"), rule("Cnt_d"), rule("M1_c1")
+    bar_width = max(gates.width(), size + 2 * enclosure)
+    left = draw.snap_down(gates.center().x - bar_width // 2)
     if not flip:
-        top = gates.bottom
-        bar = db.Box(left, top - bar_height, left + bar_width, top)
+        metal_top = min(gates.bottom - (enclosure - endcap), min(strip.bottom for strip in strips) - rule("M1_b"))
+        cut_top = metal_top - endcap
+        bar = db.Box(left, cut_top - size - enclosure, left + bar_width, gates.bottom)
+        cuts = db.Box(left, cut_top - size - enclosure, left + bar_width, cut_top + enclosure)
     else:
-        bottom = gates.top
-        bar = db.Box(left, bottom, left + bar_width, bottom + bar_height)
+        metal_bottom = max(gates.top + (enclosure - endcap), max(strip.top for strip in strips) + rule("M1_b"))
+        cut_bottom = metal_bottom + endcap
+        bar = db.Box(left, gates.top, left + bar_width, cut_bottom + size + enclosure)
+        cuts = db.Box(left, cut_bottom - enclosure, left + bar_width, cut_bottom + size + enclosure)
     draw.rect(cell, "GatPoly", bar.left, bar.bottom, bar.right, bar.top)
-    draw.cut_array(cell, "Cont", bar, margin_x=rule("Cnt_d"), margin_y=rule("Cnt_d"))
-    inset = rule("Cnt_d") - rule("M1_c1")
-    gate = bar.enlarged(-inset, -inset)
+    draw.cut_array(cell, "Cont", cuts, margin_x=enclosure, margin_y=enclosure)
+    inset = enclosure - endcap
+    gate = cuts.enlarged(-inset, -inset)
     draw.rect(cell, "Metal1", gate.left, gate.bottom, gate.right, gate.top)
 
     box = active + gates + bar

@@ -22,6 +22,11 @@ BUILDERS = {
     "mirror_cc_n4": lambda cell: mirror.mirror_cc(cell, "nmos", w_um=2.0, l_um=1.0, fingers=2, ratio=1, units=4, rows=1),
     "mirror_cc_p8": lambda cell: mirror.mirror_cc(cell, "pmos", w_um=3.0, l_um=2.0, fingers=2, ratio=1, units=8, rows=2),
     "mirror_cc_n2x8": lambda cell: mirror.mirror_cc(cell, "nmos", w_um=1.0, l_um=0.5, fingers=1, ratio=4, units=2, rows=2),
+    # kit minimum sizes and the narrowest ring, where the PCell's strips overhang Activ
+    "mirror_cc_n2x6": lambda cell: mirror.mirror_cc(cell, "nmos", w_um=0.32, l_um=0.13, fingers=2, ratio=3, units=2,
+                                                    rows=2, ring_width_um=0.52),
+    "mirror_cc_p1x2": lambda cell: mirror.mirror_cc(cell, "pmos", w_um=0.15, l_um=0.13, fingers=1, ratio=2, units=1,
+                                                    rows=1, ring_width_um=0.52),
 }
 
 
