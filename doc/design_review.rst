@@ -58,8 +58,8 @@ stand open in ``signoff/pending``.
      - high
      - Compute table, filter corner at 300 kHz to 1 MHz, runs started near their operating point,
        line steps inside one transient, faults caught by lvs or the guard ring check.
-     - CI wall time on a clean clone, recorded at steps 4 and 5. Today's CI on the primitives
-       takes under half a minute.
+     - CI wall time on a clean clone, recorded at steps 4 and 5. CI at the first landing of the primitives, on an 8-core machine,
+       took 24 s (commit e6e5d36, two sign-off runs, pytest and the layout build).
    * - DR6
      - Each npn13G2 instance has an independent 10% sigma on Is, so a 1:8 core puts 2.3% sigma on
        Iref and 30 samples sit only 3.4 sigma inside 11 to 13 uA.

@@ -69,7 +69,13 @@ guard_ring_n      pmos    1/0.5 um, 1, inside an n ring
 mirror_cc_n4      nmos    2/1 um, 2, four units a side           1:1    1
 mirror_cc_n2x8    nmos    1/0.5 um, 1, two against eight         1:4    2
 mirror_cc_p8      pmos    3/2 um, 2, eight units a side          1:1    2
+mirror_cc_n2x6    nmos    0.32/0.13 um, 2, two against six       1:3    2
+mirror_cc_p1x2    pmos    0.15/0.13 um, 1, one against two       1:2    1
 ================  ======  =====================================  =====  ====
+
+mirror_cc_n2x6 and mirror_cc_p1x2 use the kit's minimum length, fingers under 0.3 um and the
+narrowest ring (0.52 um). Under 0.3 um the PCell's source and drain strips overhang Activ, and
+the gate bar is placed to keep Metal1 space from them.
 
 A ring with nothing inside is refused by signoff's LVS (the schematic holds no device), so each
 guard ring test cell holds one transistor with its ports D, G and S on its Metal1.
@@ -82,17 +88,21 @@ The mirror bench holds each output drain at its reference drain voltage and prin
 a mismatch statistic takes one value a run. The mirrors are extracted with wire resistance
 (``parasitics = "rc"``), so the source rails show.
 
-Figures from ``signoff run signoff/prims.toml`` on the extracted layouts, commit 50f53fa:
+Figures from ``signoff run signoff/prims.toml`` on the extracted layouts, commit e6e5d36:
 
 ==============  ========  =======  ========  =====================  =====================
 Cell            tt        ss_hot   ff_cold   ss_cold_fastpassives   ff_hot_slowpassives
 ==============  ========  =======  ========  =====================  =====================
 mirror_cc_n4    0.0086    0.0067   0.0106    0.0102                 0.0070
 mirror_cc_n2x8  0.0011    0.0000   0.0020    0.0025                 0.0007
+mirror_cc_n2x6  0.0011    0.0011   0.0011    0.0008                 0.0015
+mirror_cc_p1x2  0.0007    0.0006   0.0008    0.0008                 0.0006
 mirror_cc_p8    0.0007    0.0003   0.0009    0.0003                 0.0019
 ==============  ========  =======  ========  =====================  =====================
 
 All are ``ratio_err_pct`` in %, against the specification's 0.5%. The mismatch sigma of
-mirror_cc_p8's ratio over 30 samples at tt is 0.58% (stretch row mirror_sigma, no limit).
-The pytest ``test_mirror_bench_against_drawn_sizes`` runs the same bench on the schematics at
-tt and holds each current ratio within 1% of the ratio of the schematic's W/L sums (1, 4 and 1).
+mirror_cc_p8's ratio over 30 samples at tt is 0.55% (stretch row mirror_sigma, no limit). Note
+that the seeds draw for every device in the deck, so this figure moves a little when a mirror is
+added to the bench. The pytest ``test_mirror_bench_against_drawn_sizes`` runs the same bench on
+the schematics at tt and holds each current ratio within 1% of the ratio of the schematic's W/L
+sums (1, 4, 3, 2 and 1).
