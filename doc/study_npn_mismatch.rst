@@ -67,7 +67,7 @@ Review case
 
 The review case takes an npn share of 0.95% at -40 C. The model's expectation is 0.81%, and the simulation gives 0.72% (30 seeds) and 0.76% (300 seeds), so the case overstates the npn share by about 17%. At 2 sigma the npn share alone is 1.6% from the hand calculation, which is inside the 1.8% of room.
 
-The architecture's cold total of about 1.3% sigma (sukprim architecture, section Budgets, scaled with VT as in the review case) leaves 0.89% for the other terms when the npn share is 0.95%. The 1.2 sigma of the review case divides the room by the room-temperature total of 1.5%, while the plan's cold total gives 1.4 sigma. Keeping the other terms at 0.89% gives the following room against the floor of 10.56 uA, with 10.75 uA predicted.
+The architecture's cold total of about 1.3% sigma (sukprim architecture, section Budgets, scaled with VT as in the review case) leaves 0.89% for the other terms when the npn share is 0.95%. The 1.2 sigma of the review case divides the room by the room-temperature total of 1.5%, while the architecture's cold total gives 1.4 sigma. Keeping the other terms at 0.89% gives the following room against the floor of 10.56 uA, with 10.75 uA predicted.
 
 ===================  ===========  ==========  ====================================
 npn share at -40 C   Total sigma  Room        Chance that all 10 samples clear it
