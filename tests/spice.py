@@ -7,6 +7,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from sukprim import pdk
+
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 CORNER_LIBRARIES = {
@@ -19,7 +21,7 @@ class SimulationError(RuntimeError):
 
 
 def models(corner):
-    folder = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    folder = pdk.ngspice_tech() / "models"
     mos, res, cap, hbt = CORNER_LIBRARIES[corner]
     return [
         f".lib {folder}/cornerMOSlv.lib {mos}",
@@ -35,12 +37,12 @@ def run(bench, cells, folder, corner="tt", temp=27, timeout=120):
         raise SimulationError("ngspice is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    kit = pdk.ngspice_tech() / ".spiceinit"
     shutil.copy(kit, folder / ".spiceinit")
     title, *body = (ROOT / bench).read_text().splitlines()
     header = models(corner) + [f".temp {temp}"] + [f".include {ROOT / 'cells' / cell}.spice" for cell in cells]
     (folder / "run.sp").write_text("\n".join([title, *header, *body]) + "\n")
-    environment = dict(os.environ, PDK="ihp-sg13g2")
+    environment = dict(os.environ, PDK=pdk.KIT)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
                             capture_output=True, text=True, timeout=timeout)
     (folder / "run.log").write_text(result.stdout + result.stderr)

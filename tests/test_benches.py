@@ -5,7 +5,7 @@ import pytest
 import spice
 
 MIRRORS = ["mirror_cc_n4", "mirror_cc_n2x8", "mirror_cc_n2x6", "mirror_cc_p1x2", "mirror_cc_p8"]
-SUFFIXES = ["n4", "n2x8", "n2x6", "p1x2", "p8"]
+SUFFIXES = [cell.removeprefix("mirror_cc_") for cell in MIRRORS]
 RATIOS = [1, 4, 3, 2, 1]
 
 

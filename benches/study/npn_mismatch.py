@@ -13,8 +13,10 @@ import sys
 import time
 from pathlib import Path
 
-KIT = "ihp-sg13g2"
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "src"))
+
+from sukprim import pdk  # noqa: E402
 DECK = Path(__file__).resolve().with_name("npn_mismatch.sp")
 OUT = ROOT / "build" / "study" / "npn_mismatch"
 
@@ -39,10 +41,10 @@ class RunError(RuntimeError):
 
 
 def kit_models():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise RunError("PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
-    ngspice = Path(root) / KIT / "libs.tech" / "ngspice"
+    try:
+        ngspice = pdk.ngspice_tech()
+    except pdk.KitError as error:
+        raise RunError(str(error)) from error
     for path in (ngspice / ".spiceinit", ngspice / "models" / "cornerHBT.lib"):
         if not path.is_file():
             raise RunError(f"{path} is missing from the kit")
@@ -138,7 +140,7 @@ def main():
         raise RunError("ngspice is not on PATH")
     folder = run_folder()
     shutil.copy(ngspice / ".spiceinit", folder / ".spiceinit")
-    env = dict(os.environ, PDK=KIT)
+    env = dict(os.environ, PDK=pdk.KIT)
 
     names = [f"{figure}_{TEMP_TAG[temp]}" for temp in (-40, 27) for figure in ("dvbe", "vbe1")]
     jobs = {}

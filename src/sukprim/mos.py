@@ -65,13 +65,10 @@ def unit(cell, device, w, l, fingers, x, y, flip=False):
     trans = db.Trans(x, y) if not flip else db.Trans(db.Trans.M0, x, y + finger)
     cell.insert(db.CellInstArray(variant.cell_index(), trans))
 
+    # geometry in the PCell's own frame, with the gate bar below; trans takes it into place
     metal = pdk.layer(layout, "Metal1")
-    strips = sorted((trans * shape.box for shape in variant.each_shape(metal) if shape.is_box()),
-                    key=lambda box: box.left)
-    strips = [box for i, box in enumerate(strips) if i == 0 or box != strips[i - 1]]
-    active = trans * variant.bbox_per_layer(pdk.layer(layout, "Activ"))
-    gates = trans * variant.bbox_per_layer(pdk.layer(layout, "GatPoly"))
-    implant = trans * variant.bbox_per_layer(pdk.layer(layout, "pSD"))
+    strips = sorted({shape.box for shape in variant.each_shape(metal) if shape.is_box()}, key=lambda box: box.left)
+    gates = variant.bbox_per_layer(pdk.layer(layout, "GatPoly"))
 
     # poly bar past the gate ends, with a row of contacts and Metal1 over it. Narrow fingers get
     # source and drain strips that overhang Activ, so the bar's Metal1 keeps M1.b from the strips
@@ -79,22 +76,20 @@ def unit(cell, device, w, l, fingers, x, y, flip=False):
     size, enclosure, endcap = rule("Cnt_a"), rule("Cnt_d"), rule("M1_c1")
     bar_width = max(gates.width(), size + 2 * enclosure)
     left = draw.snap_down(gates.center().x - bar_width // 2)
-    if not flip:
-        metal_top = min(gates.bottom - (enclosure - endcap), min(strip.bottom for strip in strips) - rule("M1_b"))
-        cut_top = metal_top - endcap
-        bar = db.Box(left, cut_top - size - enclosure, left + bar_width, gates.bottom)
-        cuts = db.Box(left, cut_top - size - enclosure, left + bar_width, cut_top + enclosure)
-    else:
-        metal_bottom = max(gates.top + (enclosure - endcap), max(strip.top for strip in strips) + rule("M1_b"))
-        cut_bottom = metal_bottom + endcap
-        bar = db.Box(left, gates.top, left + bar_width, cut_bottom + size + enclosure)
-        cuts = db.Box(left, cut_bottom - enclosure, left + bar_width, cut_bottom + size + enclosure)
+    metal_top = min(gates.bottom - (enclosure - endcap), min(strip.bottom for strip in strips) - rule("M1_b"))
+    cut_top = metal_top - endcap
+    bar = trans * db.Box(left, cut_top - size - enclosure, left + bar_width, gates.bottom)
+    cuts = trans * db.Box(left, cut_top - size - enclosure, left + bar_width, cut_top + enclosure)
     draw.rect(cell, "GatPoly", bar.left, bar.bottom, bar.right, bar.top)
     draw.cut_array(cell, "Cont", cuts, margin_x=enclosure, margin_y=enclosure)
     inset = enclosure - endcap
     gate = cuts.enlarged(-inset, -inset)
     draw.rect(cell, "Metal1", gate.left, gate.bottom, gate.right, gate.top)
 
+    strips = [trans * strip for strip in strips]
+    gates = trans * gates
+    active = trans * variant.bbox_per_layer(pdk.layer(layout, "Activ"))
+    implant = trans * variant.bbox_per_layer(pdk.layer(layout, "pSD"))
     box = active + gates + bar
     for strip in strips:
         box += strip

@@ -34,6 +34,10 @@ def klayout_tech():
     return kit_root() / "libs.tech" / "klayout"
 
 
+def ngspice_tech():
+    return kit_root() / "libs.tech" / "ngspice"
+
+
 @functools.cache
 def library():
     """Register SG13_dev once, from plain python3 or under klayout -zz."""
