@@ -32,7 +32,8 @@ def models(corner):
 
 
 def run(bench, cells, folder, corner="tt", temp=27, timeout=120):
-    """Figures printed by the bench as name -> list of floats, in the order printed."""
+    """Figures printed by the bench as name -> list of floats, in the order printed. A cell is a
+    name in cells/ or the path of a stand-in schematic."""
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
     folder = Path(folder)
@@ -40,7 +41,7 @@ def run(bench, cells, folder, corner="tt", temp=27, timeout=120):
     kit = pdk.ngspice_tech() / ".spiceinit"
     shutil.copy(kit, folder / ".spiceinit")
     title, *body = (ROOT / bench).read_text().splitlines()
-    header = models(corner) + [f".temp {temp}"] + [f".include {ROOT / 'cells' / cell}.spice" for cell in cells]
+    header = models(corner) + [f".temp {temp}"] + [f".include {include(cell)}" for cell in cells]
     (folder / "run.sp").write_text("\n".join([title, *header, *body]) + "\n")
     environment = dict(os.environ, PDK=pdk.KIT)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
@@ -49,6 +50,14 @@ def run(bench, cells, folder, corner="tt", temp=27, timeout=120):
     if result.returncode != 0 or "error" in result.stderr.lower():
         raise SimulationError(f"ngspice failed on {bench}, see {folder / 'run.log'}")
     return parse(result.stdout)
+
+
+def include(cell):
+    if isinstance(cell, Path):
+        if not cell.is_file():
+            raise SimulationError(f"no schematic at {cell}")
+        return cell
+    return ROOT / "cells" / f"{cell}.spice"
 
 
 def parse(text):

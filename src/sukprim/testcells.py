@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from . import draw, guard_ring, mirror, mos, pdk
+from . import caparray, draw, guard_ring, mirror, mos, pdk
 
 
 def ringed_device(cell, device):
@@ -27,6 +27,10 @@ BUILDERS = {
                                                     rows=2, ring_width_um=0.52),
     "mirror_cc_p1x2": lambda cell: mirror.mirror_cc(cell, "pmos", w_um=0.15, l_um=0.13, fingers=1, ratio=2, units=1,
                                                     rows=1, ring_width_um=0.52),
+    # Ca and Cb of the block, 1 pF each
+    "cap_array_2x8": lambda cell: caparray.cap_array(cell, w_um=9.1, l_um=9.1, units=8, groups=2),
+    # smaller units, whose top plates are drawn taller than the MIM to land both lanes
+    "cap_array_2x32": lambda cell: caparray.cap_array(cell, w_um=5.0, l_um=5.0, units=32, groups=2),
 }
 
 
