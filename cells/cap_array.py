@@ -6,6 +6,7 @@ from pathlib import Path
 CELLS = {
     "cap_array_2x8": (9.1, 9.1, 8, 2, 6 * 6 - 16),
     "cap_array_2x32": (5.0, 5.0, 32, 2, 10 * 10 - 64),
+    "cap_array_2x4": (1.14, 6.0, 4, 2, 4 * 6 - 8),
 }
 
 

@@ -43,7 +43,10 @@ stand open in ``signoff/pending``.
      - The equation carries e. Cx is at least 20 pF, MIM or NMOS to VSS, and e must move by less
        than 0.2% over corners.
      - scref rows iref_spread, drift_temp and line, and the hand check of Iref against
-       2 Vbg Ca Fref (1 + e) with extracted Ca and Cx. Steps 4 and 5.
+       2 Vbg Ca Fref (1 + e) with extracted Ca and Cx. Steps 4 and 5. The unit capacitor array
+       that gives Ca is built: its group capacitance on the schematic is held within 0.2% of
+       the drawn MIM area and perimeter in pytest, and its extracted top-plate wiring is listed
+       in the primitives notes.
    * - DR4
      - The RC filter averages M5's gate voltage, not its current. With 25 mV of gate ripple in
        weak inversion, M11 sits 3.9% under M5's mean at -40 C while ripple_pct stays small.
@@ -82,7 +85,10 @@ stand open in ``signoff/pending``.
      - medium
      - Per-corner spread table. The unit capacitor is sized after extraction so that the typical
        lands within 0.3% of 12.0 uA.
-     - scref row iref_spread and the datasheet's margin at each corner. Step 5.
+     - scref row iref_spread and the datasheet's margin at each corner. Step 5. The unit's
+       width and length are parameters of the capacitor array generator on the 5 nm grid. The
+       extracted wiring of cap_array_2x8 (81 fF a group, 50.6 fF of it between the groups,
+       which the SC resistor sees twice) is what the trim must absorb.
    * - DR9
      - Coupling from switching nets into IOUT, held by an ideal source in the bench, shows as
        current spikes (0.01 fF switched in 100 ps gives 1% of Iref).
@@ -98,9 +104,12 @@ stand open in ``signoff/pending``.
      - Every test cell and the block are listed with their paths from the first landing. Groups
        hold at most 50 units of at least 10 fF, so lvs sees a dropped unit. The npn fault redraws
        one unit of eight as a shorted dummy.
-     - ``signoff/prims.toml`` lists all eleven primitive test cells and ``signoff/scref.toml``
+     - ``signoff/prims.toml`` lists every primitive test cell and ``signoff/scref.toml``
        lists scref, each with layout and schematic paths, and the cells not drawn yet fail under
-       their pending rows on this landing. The faults come with the capacitor array and npn array.
+       their pending rows. The capacitor array refuses groups of more than 50 units and units
+       under 10 fF, with a pytest case just past and just inside each bound. The fault
+       dropped_unit_cap is caught by lvs in the faults check of ``signoff/prims.toml`` on every
+       landing. The npn fault comes with the npn array.
    * - DR11
      - R2/R1 for zero slope is about 7.0, not 7.9, because the diode current is PTAT and nf is
        above one; 7.9 gives 2.6% of drift. The block's parts need 20,000 to 27,000 um2.

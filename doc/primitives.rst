@@ -58,6 +58,60 @@ The generator refuses a W or L under the kit's minimum or above its maximum, siz
 5 nm grid, a finger width under 0.3 um that is no multiple of 10 nm (the PCell then draws no
 contacts), a ratio or unit count under one and counts that cannot share one centre.
 
+Unit capacitor array
+--------------------
+
+``caparray.cap_array(cell, w_um, l_um, units, groups)`` places ``groups`` groups of ``units``
+equal cap_cmim units, each one SG13_dev cmim PCell of ``w_um`` by ``l_um``, in a grid with a
+ring of dummy units around it. The grid is as near square as the unit count allows. Every unit is
+paired with its image through the centre of the grid and each pair goes to one group, so every
+group's centroid lies exactly on the centre. The pairs are dealt diagonally, which gives a
+checkerboard for two groups (``cap_array_2x8`` is ``A B A B`` over ``B A B A``, four rows).
+
+The top plates are wired on TopMetal2. Each row of active units carries one lane per group,
+spread evenly over the row pitch, and every unit drops two TopVia2 cuts (one on units narrower
+than 3.86 um) onto the lane of its own group. The lanes of a group meet on a TopMetal1 spine
+beside the array, the even groups on the left and the odd ones on the right. Every lane has the
+same length and runs over every unit of its row, so each group gets the same wire length, the same
+via count and the same crossings of the other groups' plates. The dummy rows carry the same
+lanes on VSS, so that the outermost lanes see a neighbour at the lane step like every other
+lane. Where the row pitch needs it, the top plates are drawn taller than the MIM, so that every
+lane can land its vias on every unit (``cap_array_2x32``).
+
+The bottom plates lie on one Metal5 plate, which is the VSS port. Each dummy's top plate is tied
+to it by a TopMetal1 tab and two TopVia1 cuts outside the array, so the dummies are shorted
+devices that LVS drops.
+
+=====  ===============================================
+Port   Function
+=====  ===============================================
+A, B   top plates of the first and second group (C, D and on for more groups), TopMetal1
+VSS    every bottom plate and every dummy, Metal5
+=====  ===============================================
+
+A unit must hold at least 10 fF (1.5 fF/um2 and 0.04 fF/um from the kit's PCell tech file), and
+a group at most 50 units, so that one unit lost from a group moves it by more than the 1% that
+LVS allows. The generator refuses a side under the kit's cmim minimum of 1.14 um, a unit above
+the 5625 um2 of rule MIM.g, a unit under 10 fF, an odd unit count (equal groups of an odd count
+can't share one centre), fewer than 2 or more than 50 units a group, and fewer than 2 or more
+than 8 groups.
+
+Top-plate parasitics
+~~~~~~~~~~~~~~~~~~~~
+
+Magic's extraction of cap_array_2x8 (commit 081e4f3) gives each group 28.6 fF to VSS and 2.0 fF
+to the substrate, and 50.6 fF between the two groups, against 1005.4 fF of MIM. The bench holds
+the idle group at AC ground, so it reads 1086.5 fF for each. In the SC resistor of the block the
+coupling between the groups counts twice, because the idle capacitor swings the other way, so the
+charge drawn in each phase is that of about 1137 fF. The unit size is set after extraction, as the
+block notes require. Magic's coefficients put most of the coupling in the side walls of
+neighbouring lanes of the two groups and in the lanes that cross the other group's plates.
+
+The groups match only for two groups. With three or more, the spines of one side lie at
+different distances from the dummy ties, and a three-group array of 8 units of 6 by 4 um, drawn
+and extracted once outside CI, showed 90.1, 91.4 and 93.9 fF of wiring on its three groups,
+about 1% of each group. No test cell has more than two groups.
+
 Test cells
 ----------
 
@@ -72,6 +126,16 @@ mirror_cc_p8      pmos    3/2 um, 2, eight units a side          1:1    2
 mirror_cc_n2x6    nmos    0.32/0.13 um, 2, two against six       1:3    2
 mirror_cc_p1x2    pmos    0.15/0.13 um, 1, one against two       1:2    1
 ================  ======  =====================================  =====  ====
+
+==============  ==============  ============  ====================  =========
+Cell            Unit (um)       Unit (fF)     Groups and units      Area (um2)
+==============  ==============  ============  ====================  =========
+cap_array_2x8   9.1 by 9.1      125.7         2 of 8, 20 dummies    5275
+cap_array_2x32  5 by 5          38.3          2 of 32, 36 dummies   6903
+==============  ==============  ============  ====================  =========
+
+cap_array_2x8 is Ca and Cb of the block, 1 pF each. The schematics of both are typed out by
+``cells/cap_array.py``.
 
 mirror_cc_n2x6 and mirror_cc_p1x2 use the kit's minimum length, fingers under 0.3 um and the
 narrowest ring (0.52 um). Under 0.3 um the PCell's source and drain strips overhang Activ, and
@@ -106,3 +170,32 @@ that the seeds draw for every device in the deck, so this figure moves a little 
 added to the bench. The pytest ``test_mirror_bench_against_drawn_sizes`` runs the same bench on
 the schematics at tt and holds each current ratio within 1% of the ratio of the schematic's W/L
 sums (1, 4, 3, 2 and 1).
+
+Capacitor array figures
+-----------------------
+
+The caparray bench drives one group at a time with 1 V at 1 MHz, the other group held at AC
+ground, and reads each group's capacitance from the imaginary part of its current. It prints
+``cap_a_*_ff`` and ``cap_b_*_ff`` for each cell and ``ratio_err_pct``, the magnitude of the
+ratio's error, once per cell.
+
+Figures from ``signoff run signoff/prims.toml`` on the extracted layouts, commit 081e4f3:
+
+==============  ================  ================  ================  ====================
+Cell            tt (fF)           ss_hot (fF)       ff_cold (fF)      ratio_err_pct
+==============  ================  ================  ================  ====================
+cap_array_2x8   1086.5            1186.3            987.0             0 at all five corners
+cap_array_2x32  1425.6            1546.1            1305.4            0 at all five corners
+==============  ================  ================  ================  ====================
+
+The two groups come out equal to the ten digits printed, against the specification's 1%, because
+the extracted wiring of the two groups is equal. The other two corners take the same cap
+libraries as ss_hot and ff_cold. The pytest ``test_group_capacitance_against_drawn_area`` holds
+each group's capacitance from the bench on the schematic at tt within 0.2% of the MIM area and
+perimeter that the layout connects to that group's port, times the kit's 1.5 fF/um2 and
+0.04 fF/um. ``test_bench_measures_each_group_on_its_own`` runs the bench on a stand-in with 8
+and 6 units, so that a swapped group or sign shows.
+
+The fault ``dropped_unit_cap`` leaves out the MIM of the first active unit (group A). The faults
+check of the same run reported it caught by lvs (cap_array_2x32: group A at 775 um2 of MIM
+against 800 um2 in the schematic).

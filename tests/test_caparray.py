@@ -1,8 +1,12 @@
+import importlib.util
+
 import pytest
 import klayout.db as db
 
 import spice
 from sukprim import caparray, pdk, testcells
+
+CELLS = ["cap_array_2x8", "cap_array_2x32", "cap_array_2x4"]
 
 
 def draw(**sizes):
@@ -160,24 +164,24 @@ def test_group_capacitance_against_drawn_area(tmp_path):
     # hand calculation: the kit's area and perimeter terms times what each port's plates cover
     area_term, perimeter_term = caparray.density()
     expected = {}
-    for cell in ("cap_array_2x8", "cap_array_2x32"):
+    for cell in CELLS:
         layout, top = testcells.build(cell)
         for name, (area, perimeter) in mim_by_group(layout, top).items():
             expected[(cell, name)] = area_term * area + perimeter_term * perimeter
     assert expected[("cap_array_2x8", "A")] == pytest.approx(8 * 125.67, rel=1e-3)
 
-    figures = spice.run("benches/caparray.sp", ["cap_array_2x8", "cap_array_2x32"], tmp_path)
-    for cell in ("cap_array_2x8", "cap_array_2x32"):
+    figures = spice.run("benches/caparray.sp", CELLS, tmp_path)
+    for cell in CELLS:
         suffix = cell.removeprefix("cap_array_")
         for name in ("A", "B"):
             measured = figures[f"cap_{name.lower()}_{suffix}_ff"][0]
             assert measured == pytest.approx(expected[(cell, name)], rel=2e-3)
-    assert figures["ratio_err_pct"] == [pytest.approx(0, abs=1e-6)] * 2
+    assert figures["ratio_err_pct"] == [pytest.approx(0, abs=1e-6)] * len(CELLS)
 
 
 def test_bench_measures_each_group_on_its_own(tmp_path):
     unequal = spice.ROOT / "tests" / "cases" / "cap_array_2x8_unequal.spice"
-    figures = spice.run("benches/caparray.sp", [unequal, "cap_array_2x32"], tmp_path)
+    figures = spice.run("benches/caparray.sp", [unequal, "cap_array_2x32", "cap_array_2x4"], tmp_path)
     unit = caparray.unit_ff(9.1, 9.1)
     assert figures["cap_a_2x8_ff"][0] == pytest.approx(8 * unit, rel=2e-3)
     assert figures["cap_b_2x8_ff"][0] == pytest.approx(6 * unit, rel=2e-3)
@@ -187,3 +191,11 @@ def test_bench_measures_each_group_on_its_own(tmp_path):
 def test_missing_stand_in_fails(tmp_path):
     with pytest.raises(spice.SimulationError):
         spice.run("benches/caparray.sp", [spice.ROOT / "tests" / "cases" / "no_such.spice"], tmp_path)
+
+
+def test_schematics_are_as_their_script_types_them():
+    script = importlib.util.spec_from_file_location("cap_array_script", spice.ROOT / "cells" / "cap_array.py")
+    module = importlib.util.module_from_spec(script)
+    script.loader.exec_module(module)
+    for name, sizes in module.CELLS.items():
+        assert (spice.ROOT / "cells" / f"{name}.spice").read_text() == module.netlist(name, *sizes)

@@ -126,9 +126,11 @@ def cap_array(cell, w_um=9.1, l_um=9.1, units=8, groups=2):
 
     # Lanes are spread evenly over the row pitch, dummy rows included, so that every lane has
     # lanes of other groups at the same distance on both sides. The top plates are drawn taller
-    # than the MIM where that is needed to land the outer lanes' vias.
+    # than the MIM where that is needed to land the outer lanes' vias, and wider on narrow units.
     gap = max(rule("Mim_b"), plate_space - 2 * inset)
-    pitch_x = w + gap
+    plate_width = max(plate.width(), landing, rule("TM1_a"))
+    plate_width += plate_width % (2 * draw.GRID)
+    pitch_x = max(w + gap, plate_width + plate_space)
     step = 2 * groups * draw.GRID
     pitch_y = max(l + gap, groups * lane_pitch_min)
     while True:
@@ -148,8 +150,9 @@ def cap_array(cell, w_um=9.1, l_um=9.1, units=8, groups=2):
             x, y = c * pitch_x, r * pitch_y
             cell.insert(db.CellInstArray(variant.cell_index(), db.Trans(x - mim.left, y - mim.bottom)))
             box = db.Box(x, y, x + w, y + l)
-            centre = box.center()
-            top = db.Box(box.left + inset, centre.y - plate_height // 2, box.right - inset, centre.y + plate_height // 2)
+            plate_left = draw.snap_down(x + (w - plate_width) // 2)
+            plate_bottom = draw.snap_down(y + (l - plate_height) // 2)
+            top = db.Box(plate_left, plate_bottom, plate_left + plate_width, plate_bottom + plate_height)
             draw.rect(cell, "TopMetal1", top.left, top.bottom, top.right, top.top)
             units_at[(r, c)] = box
             plates[(r, c)] = top
@@ -168,21 +171,20 @@ def cap_array(cell, w_um=9.1, l_um=9.1, units=8, groups=2):
             ties += tie(cell, plates[(r, c)], "x", side, tie_length)
 
     # one Metal5 plate under everything, which joins the bottom plates
-    bottom = db.Box()
+    backplate = db.Box()
     for box in units_at.values():
-        bottom += box.enlarged(rule("Mim_c"), rule("Mim_c"))
-    bottom += ties.enlarged(rule("TV1_c"), rule("TV1_c"))
-    draw.rect(cell, "Metal5", bottom.left, bottom.bottom, bottom.right, bottom.top)
+        backplate += box.enlarged(rule("Mim_c"), rule("Mim_c"))
+    backplate += ties.enlarged(rule("TV1_c"), rule("TV1_c"))
+    draw.rect(cell, "Metal5", backplate.left, backplate.bottom, backplate.right, backplate.top)
 
     # spines: even groups on the left, odd ones on the right, each a TopMetal1 space further out
     spine_x = {}
-    left, right = bottom.left, bottom.right
     for g in range(groups):
         if g % 2 == 0:
-            right_edge = min(left, ties.left) - plate_space if g == 0 else spine_x[g - 2][0] - plate_space
+            right_edge = backplate.left - plate_space if g == 0 else spine_x[g - 2][0] - plate_space
             spine_x[g] = (right_edge - SPINE_WIDTH, right_edge)
         else:
-            left_edge = max(right, ties.right) + plate_space if g == 1 else spine_x[g - 2][1] + plate_space
+            left_edge = backplate.right + plate_space if g == 1 else spine_x[g - 2][1] + plate_space
             spine_x[g] = (left_edge, left_edge + SPINE_WIDTH)
     lane_left = min(x0 for x0, _ in spine_x.values())
     lane_right = max(x1 for _, x1 in spine_x.values())
@@ -197,7 +199,7 @@ def cap_array(cell, w_um=9.1, l_um=9.1, units=8, groups=2):
 
     # unit vias onto the lane of the unit's group, two where the plate is wide enough
     via_span = VIAS_PER_UNIT * via_size + (VIAS_PER_UNIT - 1) * via_space
-    per_unit = VIAS_PER_UNIT if plate.width() >= via_span + 2 * rule("TV2_c") else 1
+    per_unit = VIAS_PER_UNIT if plate_width >= via_span + 2 * rule("TV2_c") else 1
     for r in range(1, rows + 1):
         for c in range(1, columns + 1):
             lane = lanes[(r, grid[r - 1][c - 1])]
@@ -228,7 +230,7 @@ def cap_array(cell, w_um=9.1, l_um=9.1, units=8, groups=2):
         draw.port(cell, "TopMetal1", NAMES[g], label)
         ports[NAMES[g]] = label
 
-    label = db.Box(bottom.left, bottom.bottom, bottom.left + 2000, bottom.bottom + 2000)
+    label = db.Box(backplate.left, backplate.bottom, backplate.left + 2000, backplate.bottom + 2000)
     draw.port(cell, "Metal5", "VSS", label)
     ports["VSS"] = label
     active = {(r - 1, c - 1): box for (r, c), box in units_at.items() if 1 <= r <= rows and 1 <= c <= columns}
@@ -250,8 +252,10 @@ def tie(cell, plate, axis, side, length):
     returns the tab's pad."""
     size, space, enclosure = rule("TV1_a"), rule("TV1_b"), rule("TV1_d")
     pad_depth = max(rule("TM1_a"), size + 2 * enclosure)
-    span = TIE_CUTS * size + (TIE_CUTS - 1) * space + 2 * enclosure
-    span = max(span, rule("TM1_a"))
+    # never wider than the plate, which would leave a notch where the tab meets it
+    along = plate.width() if axis == "y" else plate.height()
+    span = min(TIE_CUTS * size + (TIE_CUTS - 1) * space + 2 * enclosure, along)
+    span -= span % (2 * draw.GRID)
     if axis == "y":
         x = plate.center().x
         edge = plate.bottom if side < 0 else plate.top

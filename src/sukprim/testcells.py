@@ -31,6 +31,8 @@ BUILDERS = {
     "cap_array_2x8": lambda cell: caparray.cap_array(cell, w_um=9.1, l_um=9.1, units=8, groups=2),
     # smaller units, whose top plates are drawn taller than the MIM to land both lanes
     "cap_array_2x32": lambda cell: caparray.cap_array(cell, w_um=5.0, l_um=5.0, units=32, groups=2),
+    # the kit's narrowest MIM at just over 10 fF, whose top plates are drawn wider than the MIM
+    "cap_array_2x4": lambda cell: caparray.cap_array(cell, w_um=1.14, l_um=6.0, units=4, groups=2),
 }
 
 

@@ -21,7 +21,7 @@ Run the tests:
 | Folder | Contents |
 |---|---|
 | `src/sukprim/` | kit access (`pdk`), shapes and vias (`draw`), one module per primitive, the test cells and the command line (`python -m sukprim build`) |
-| `cells/` | schematics of the test cells, SPICE, written apart from the layout code |
+| `cells/` | schematics of the test cells, SPICE, written apart from the layout code; `cap_array.py` types out the capacitor arrays' |
 | `benches/` | ngspice testbenches, fed from `{vdd}`, printing `name = value` |
 | `signoff/` | `prims.toml` and `scref.toml`, the locked limits they include, and the open list `pending` |
 | `tests/` | pytest; `cases/` for inputs that the project writes, `fixtures/` for files from elsewhere, `faults/` for planted faults |
