@@ -3,6 +3,7 @@
 import klayout.db as db
 
 from . import draw, guard_ring, mirror, mos, pdk
+from . import pair
 
 
 def ringed_device(cell, device):
@@ -27,6 +28,8 @@ BUILDERS = {
                                                     rows=2, ring_width_um=0.52),
     "mirror_cc_p1x2": lambda cell: mirror.mirror_cc(cell, "pmos", w_um=0.15, l_um=0.13, fingers=1, ratio=2, units=1,
                                                     rows=1, ring_width_um=0.52),
+    "pair_cc_n4": lambda cell: pair.pair_cc(cell, "nmos", w_um=2.5, l_um=1.0, fingers=1, halves=4),
+    "pair_cc_p8": lambda cell: pair.pair_cc(cell, "pmos", w_um=2.0, l_um=0.5, fingers=2, halves=8),
 }
 
 
