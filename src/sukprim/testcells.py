@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from . import caparray, draw, guard_ring, mirror, mos, pdk
+from . import caparray, draw, guard_ring, mirror, mos, pair, pdk
 
 
 def ringed_device(cell, device):
@@ -27,6 +27,9 @@ BUILDERS = {
                                                     rows=2, ring_width_um=0.52),
     "mirror_cc_p1x2": lambda cell: mirror.mirror_cc(cell, "pmos", w_um=0.15, l_um=0.13, fingers=1, ratio=2, units=1,
                                                     rows=1, ring_width_um=0.52),
+    # input pairs of the bandgap op-amp (W/L 10 a device) and a PMOS pair
+    "pair_cc_n4": lambda cell: pair.pair_cc(cell, "nmos", w_um=2.5, l_um=1.0, fingers=1, halves=4),
+    "pair_cc_p8": lambda cell: pair.pair_cc(cell, "pmos", w_um=2.0, l_um=0.5, fingers=2, halves=8),
     # Ca and Cb of the block, 1 pF each
     "cap_array_2x8": lambda cell: caparray.cap_array(cell, w_um=9.1, l_um=9.1, units=8, groups=2),
     # smaller units, whose top plates are drawn taller than the MIM to land both lanes
