@@ -119,34 +119,19 @@ def test_ports_and_units(device, ring):
 
 def test_pattern():
     assert pair.pattern(2) == [["A", "B"], ["B", "A"]]
-    assert pair.pattern(4) == [["A", "B", "B", "A"], ["A", "B", "B", "A"]]
+    assert pair.pattern(4) == [["A", "B", "B", "A"], ["B", "A", "A", "B"]]
     assert pair.pattern(6) == [["A", "B", "B", "A", "A", "B"], ["B", "A", "A", "B", "B", "A"]]
-    assert pair.pattern(8)[0] == ["A", "B", "B", "A", "A", "B", "B", "A"]
+    assert pair.pattern(8) == [["A", "B", "B", "A", "A", "B", "B", "A"], ["B", "A", "A", "B", "B", "A", "A", "B"]]
 
 
-# With halves a multiple of 4, A B B A repeated puts A at both ends of both rows.
-ENDS = "only A units border the dummies when halves is a multiple of 4"
-SPREAD = "A units sit farther out than B units when halves is a multiple of 4"
-
-
-@pytest.mark.parametrize("halves", [
-    2,
-    6,
-    pytest.param(4, marks=pytest.mark.xfail(strict=True, reason=ENDS)),
-    pytest.param(8, marks=pytest.mark.xfail(strict=True, reason=ENDS)),
-])
+@pytest.mark.parametrize("halves", [2, 4, 6, 8])
 def test_row_ends_are_shared(halves):
     ends = [tag for row in pair.pattern(halves) for tag in (row[0], row[-1])]
     assert ends.count("A") == ends.count("B")
 
 
 # A gradient that is quadratic along the rows only cancels when A and B have equal second moments there.
-@pytest.mark.parametrize("halves", [
-    2,
-    6,
-    pytest.param(4, marks=pytest.mark.xfail(strict=True, reason=SPREAD)),
-    pytest.param(8, marks=pytest.mark.xfail(strict=True, reason=SPREAD)),
-])
+@pytest.mark.parametrize("halves", [2, 4, 6, 8])
 def test_quadratic_gradient_cancels(halves):
     centre = (halves - 1) / 2
     moments = {"A": 0.0, "B": 0.0}

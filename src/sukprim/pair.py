@@ -27,10 +27,12 @@ def check_halves(halves):
 
 
 def pattern(halves):
-    """Row 0 is A B B A repeated and cut to halves slots, row 1 the same reversed; dummies excluded."""
+    """Row 0 is A B B A repeated and cut to halves slots, row 1 the same with A and B exchanged;
+    dummies excluded. Every column then holds one unit of each device, so the two share their
+    centroid, both row ends and every moment along the rows."""
     check_halves(halves)
     row = [("A", "B", "B", "A")[i % 4] for i in range(halves)]
-    return [row, row[::-1]]
+    return [row, [{"A": "B", "B": "A"}[tag] for tag in row]]
 
 
 def place_row(cell, device, w, l, fingers, tags, y, flip):
