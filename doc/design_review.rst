@@ -129,7 +129,9 @@ stand open in ``signoff/pending``.
        the npn array (still 1:8, 8:64 by the study's scaling), A1's pair and the mirrors are sized
        for about 0.6% sigma there. The rule is in the block notes.
      - scref rows mismatch_startup_iref and mismatch_iref. Not built yet (step 3), open under
-       ``scref:spec:mismatch_startup_iref*``.
+       ``scref:spec:mismatch_startup_iref*``. The cross-coupled pair's stretch row pair_sigma
+       reads 1.87 mV at tt for pair_cc_n4 (10/1 um a device, commit 4a0ecf1), so by area
+       scaling A1's pair needs about 150 times that gate area for the 0.15 mV of the budget.
    * - R2-2
      - The start-up bench takes its own last value as settled. A 40 us run with a 200 us tail
        ends at 11.04 uA and has been within 1% of that since 18 us, so both start-up rows pass

@@ -58,6 +58,45 @@ The generator refuses a W or L under the kit's minimum or above its maximum, siz
 5 nm grid, a finger width under 0.3 um that is no multiple of 10 nm (the PCell then draws no
 contacts), a ratio or unit count under one and counts that cannot share one centre.
 
+Cross-coupled pair
+------------------
+
+``pair.pair_cc(cell, device, w_um, l_um, fingers, halves, ring_width_um)`` draws two matched
+sg13_lv devices A and B, each split into ``halves`` units of one PCell of ``w_um`` over all its
+``fingers`` by ``l_um``. The units are placed in two rows. Row 0 is ``A B B A`` repeated and cut
+to ``halves`` units, and row 1 is row 0 with A and B exchanged. For example ``halves = 2`` gives
+``A B`` over ``B A`` and ``halves = 4`` gives ``A B B A`` over ``B A A B``. Every column then
+holds one unit of each device, so the two share their centroid, both row ends and every moment of
+a gradient along the rows. Each row ends in a dummy whose gate, source and drain sit on one
+Metal1 plate tied to the ring, and a guard ring of the kind that the device needs encloses the
+whole.
+
+Row 0 has its gate bars down and row 1 is flipped under it with its gate bars up. The channel
+between them holds four Metal2 gate rails, GA, GB, GA and GB from row 0 down, and every gate bar
+drops on a Metal1 tab to a rail of its own net. Source and drain strips run on Metal1 to three
+Metal2 rails on the outer side of each row, in the order S, DA, DB away from row 0 and S, DB, DA
+away from row 1. A unit of A in row 0 is thus wired exactly like a unit of B in row 1, and since
+each row holds as many A as B units, both devices get the same length of wire on every layer.
+Every rail spans the whole array. Metal3 columns join the rails of the two rows (DA next to the
+left dummy, S at the centre, DB next to the right dummy), and Metal1 joiners under the DA and DB
+columns join the two GA rails and the two GB rails.
+
+=====  ===============================================
+Port   Function
+=====  ===============================================
+GA     gate of A
+GB     gate of B
+DA     drain of A
+DB     drain of B
+S      common source
+VSS    ring and substrate (nmos); VDD for pmos, ring and NWell
+=====  ===============================================
+
+The generator refuses an odd ``halves`` or one under 2, a device other than nmos or pmos, W and
+L outside the kit's limits or off the 5 nm grid, a finger width under 0.3 um that is no multiple
+of 10 nm, fingers outside 1 to 100 and a ring narrower than 0.52 um. Each ``ValueError`` names
+the parameter and its range.
+
 Unit capacitor array
 --------------------
 
@@ -127,15 +166,28 @@ mirror_cc_n2x6    nmos    0.32/0.13 um, 2, two against six       1:3    2
 mirror_cc_p1x2    pmos    0.15/0.13 um, 1, one against two       1:2    1
 ================  ======  =====================================  =====  ====
 
+==========  ======  ===================  ==============  ==========  ==========
+Cell        Device  Unit (W/L, fingers)  Units a device  Device W/L  Area (um2)
+==========  ======  ===================  ==============  ==========  ==========
+pair_cc_n4  nmos    2.5/1 um, 1          4               10/1 um     298
+pair_cc_p8  pmos    2/0.5 um, 2          8               16/0.5 um   454
+==========  ======  ===================  ==============  ==========  ==========
+
+pair_cc_n4 is sized as the NMOS input pair of the bandgap op-amp (W/L of 10 a device).
+
 ==============  ==============  ============  ====================  =========
 Cell            Unit (um)       Unit (fF)     Groups and units      Area (um2)
 ==============  ==============  ============  ====================  =========
 cap_array_2x8   9.1 by 9.1      125.7         2 of 8, 20 dummies    5275
 cap_array_2x32  5 by 5          38.3          2 of 32, 36 dummies   6903
+cap_array_2x4   1.14 by 6       10.8          2 of 4, 16 dummies    1319
 ==============  ==============  ============  ====================  =========
 
-cap_array_2x8 is Ca and Cb of the block, 1 pF each. The schematics of both are typed out by
-``cells/cap_array.py``.
+cap_array_2x4 uses the kit's narrowest MIM at just over the 10 fF floor, where the top plates
+are drawn wider than the MIM to land the vias.
+
+cap_array_2x8 is Ca and Cb of the block, 1 pF each. The schematics of the capacitor arrays are
+typed out by ``cells/cap_array.py``.
 
 mirror_cc_n2x6 and mirror_cc_p1x2 use the kit's minimum length, fingers under 0.3 um and the
 narrowest ring (0.52 um). Under 0.3 um the PCell's source and drain strips overhang Activ, and
@@ -179,13 +231,14 @@ ground, and reads each group's capacitance from the imaginary part of its curren
 ``cap_a_*_ff`` and ``cap_b_*_ff`` for each cell and ``ratio_err_pct``, the magnitude of the
 ratio's error, once per cell.
 
-Figures from ``signoff run signoff/prims.toml`` on the extracted layouts, commit 081e4f3:
+Figures from ``signoff run signoff/prims.toml`` on the extracted layouts, commit 4a0ecf1:
 
 ==============  ================  ================  ================  ====================
 Cell            tt (fF)           ss_hot (fF)       ff_cold (fF)      ratio_err_pct
 ==============  ================  ================  ================  ====================
 cap_array_2x8   1086.5            1186.3            987.0             0 at all five corners
 cap_array_2x32  1425.6            1546.1            1305.4            0 at all five corners
+cap_array_2x4   65.0              69.1              60.9              0 at all five corners
 ==============  ================  ================  ================  ====================
 
 The two groups come out equal to the ten digits printed, against the specification's 1%, because
@@ -199,3 +252,34 @@ and 6 units, so that a swapped group or sign shows.
 The fault ``dropped_unit_cap`` leaves out the MIM of the first active unit (group A). The faults
 check of the same run reported it caught by lvs (cap_array_2x32: group A at 775 um2 of MIM
 against 800 um2 in the schematic).
+
+Pair figures
+------------
+
+The pair bench feeds each pair from an ideal 10 uA tail into two 50 kohm loads and sweeps
+VGA - VGB from -30 to 30 mV in 0.1 mV steps. The offset is the input where the drains balance,
+interpolated between the steps. pair_cc_n4 is measured at 0.43 V and 0.70 V of common mode, the
+ends of the bandgap op-amp's input range, and pair_cc_p8 at 0.3 V. The signed
+``offset_signed_mv`` is printed for pair_cc_n4 at 0.70 V alone, because a mismatch statistic
+takes one value a run. The pairs are extracted with wire resistance (``parasitics = "rc"``), so
+that a source rail that favours one device shows.
+
+Figures from ``signoff run signoff/prims.toml`` on the extracted layouts, commit 4a0ecf1, in uV:
+
+=====================  ======================  ======================  ==================
+Corner                 pair_cc_n4 at 0.43 V    pair_cc_n4 at 0.70 V    pair_cc_p8
+=====================  ======================  ======================  ==================
+tt                     0.036                   0.049                   0.0010
+ss_hot                 0.051                   0.071                   0.0009
+ff_cold                0.027                   0.036                   0.0012
+ss_cold_fastpassives   0.032                   0.044                   0.0012
+ff_hot_slowpassives    0.053                   0.075                   0.0009
+=====================  ======================  ======================  ==================
+
+All are ``offset_mv`` against the specification's 0.5 mV, which is why the bench entry lists it
+in ``as_printed``. The mismatch sigma of pair_cc_n4's offset over 30 samples at tt is 1.87 mV
+(stretch row pair_sigma, no limit). The pytest ``test_planted_offset_is_read`` puts a source in
+series with one gate of each pair on the schematic and holds the reading to +1 mV for gate A and
+-1 mV for gate B, and ``test_balanced_schematics_read_zero`` holds the schematic pairs at zero
+within the sweep step. Note that the ss_cold_fastpassives run at 0.43 V puts pair_cc_n4's source
+near 77 mV, which only the ideal tail can hold.
