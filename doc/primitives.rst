@@ -104,8 +104,8 @@ Unit capacitor array
 equal cap_cmim units, each one SG13_dev cmim PCell of ``w_um`` by ``l_um``, in a grid with a
 ring of dummy units around it. The grid is as near square as the unit count allows. Every unit is
 paired with its image through the centre of the grid and each pair goes to one group, so every
-group's centroid lies exactly on the centre. The pairs are dealt diagonally, which gives a
-checkerboard for two groups (``cap_array_2x8`` is ``A B A B`` over ``B A B A``, four rows).
+group's centroid lies exactly on the centre. The pairs are dealt diagonally, or in turn where the
+diagonal would give unequal groups, which gives a checkerboard for two groups (``cap_array_2x8`` is ``A B A B`` over ``B A B A``, four rows).
 
 The top plates are wired on TopMetal2. Each row of active units carries one lane per group,
 spread evenly over the row pitch, and every unit drops two TopVia2 cuts (one on units narrower

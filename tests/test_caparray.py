@@ -112,7 +112,9 @@ def test_grid_is_the_squarest(total, shape):
     assert caparray.grid_shape(2, total // 2) == shape
 
 
-@pytest.mark.parametrize("groups, units", [(2, 8), (2, 32), (2, 10), (2, 50), (3, 8), (4, 2), (3, 6), (5, 4)])
+# (4, 6) and (6, 2) are dealt in turn, because the diagonal would give unequal groups there
+@pytest.mark.parametrize("groups, units", [(2, 8), (2, 32), (2, 10), (2, 50), (3, 8), (4, 2), (3, 6), (5, 4),
+                                           (4, 6), (6, 2)])
 def test_pattern_shares_one_centre(groups, units):
     grid = caparray.pattern(groups, units)
     places = {g: [(r, c) for r, row in enumerate(grid) for c, item in enumerate(row) if item == g] for g in range(groups)}

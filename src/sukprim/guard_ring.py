@@ -6,6 +6,7 @@ from . import draw, pdk
 from .draw import rule
 
 KINDS = {"p": "VSS", "n": "VDD"}
+CLEARANCE = 1000          # from the devices and rails to the ring's inner edge
 
 
 def default_width():
@@ -65,3 +66,26 @@ def guard_ring(cell, inner, kind="p", width_um=None, net=None):
     label = db.Box(inner.center().x - width // 2, outer.bottom, inner.center().x - width // 2 + width, inner.bottom)
     draw.port(cell, "Metal1", net, label)
     return outer
+
+
+def enclose_rows(cell, rows, boxes, kind, width_um=None):
+    """Ring round rows of (tag, mos.Unit) and the extra boxes (rails), with the dummy at each end of
+    every row on one Metal1 plate over its gate bar and strips, joined to the ring at the side;
+    returns the ring's inner box."""
+    body = db.Box()
+    for row in rows:
+        for _, unit in row:
+            body += unit.box
+    for box in boxes:
+        body += box
+    inner = body.enlarged(CLEARANCE, CLEARANCE)
+    for row in rows:
+        for side, (_, unit) in ((-1, row[0]), (1, row[-1])):
+            plate = unit.gate + unit.strips[0] + unit.strips[-1]
+            draw.rect(cell, "Metal1", plate.left, plate.bottom, plate.right, plate.top)
+            if side < 0:
+                draw.rect(cell, "Metal1", inner.left, plate.bottom, plate.left, plate.top)
+            else:
+                draw.rect(cell, "Metal1", plate.right, plate.bottom, inner.right, plate.top)
+    guard_ring(cell, inner, kind, width_um)
+    return inner

@@ -11,7 +11,6 @@ RAIL_WIDTH = 400
 RAIL_SPACE = 300
 RAIL_OFFSET = 500         # strip end to the centre of the first rail
 RAIL_OVERHANG = 200
-RING_CLEARANCE = 1000
 
 
 def interleave(first, second):
@@ -104,20 +103,9 @@ def mirror_cc(cell, device="nmos", w_um=2.0, l_um=1.0, fingers=2, ratio=1, units
         if rows == 2:
             strip_bottom = min(strip.bottom for _, unit in grid[1] for strip in unit.strips)
             rails[(1, net)] = strip_bottom - offset
-    reach = {key: [] for key in rails}
 
     # strips up (row 0) or down (row 1) to their rail, with a via
-    for row_index, placed in enumerate(grid):
-        for tag, unit in placed:
-            if tag == "D":
-                continue
-            for k, strip in enumerate(unit.strips):
-                net = "S" if k % 2 == 0 else nets[tag]
-                y = rails[(row_index, net)]
-                x = strip.center().x
-                draw.rect(cell, "Metal1", strip.left, strip.center().y, strip.right, y)
-                draw.via(cell, "Via1", x, y)
-                reach[(row_index, net)].append(x)
+    reach = mos.strips_to_rails(cell, grid, rails, nets)
 
     # gate band across the active units
     actives = [unit for tag, unit in grid[0] if tag != "D"]
@@ -151,24 +139,8 @@ def mirror_cc(cell, device="nmos", w_um=2.0, l_um=1.0, fingers=2, ratio=1, units
         rail_boxes[(row_index, net)] = draw.rect(cell, "Metal2", min(xs) - RAIL_OVERHANG, y - half,
                                                  max(xs) + RAIL_OVERHANG, y + half)
 
-    # dummies: one Metal1 plate over gate bar and strips, joined to the ring at the side
-    body = db.Box()
-    for placed in grid:
-        for _, unit in placed:
-            body += unit.box
-    for box in rail_boxes.values():
-        body += box
-    inner = body.enlarged(RING_CLEARANCE, RING_CLEARANCE)
-    for placed in grid:
-        for side, (tag, unit) in ((-1, placed[0]), (1, placed[-1])):
-            plate = unit.gate + unit.strips[0] + unit.strips[-1]
-            draw.rect(cell, "Metal1", plate.left, plate.bottom, plate.right, plate.top)
-            if side < 0:
-                draw.rect(cell, "Metal1", inner.left, plate.bottom, plate.left, plate.top)
-            else:
-                draw.rect(cell, "Metal1", plate.right, plate.bottom, inner.right, plate.top)
-
-    guard_ring.guard_ring(cell, inner, ring_kind, ring_width_um)
+    # dummies tied to the ring
+    guard_ring.enclose_rows(cell, grid, rail_boxes.values(), ring_kind, ring_width_um)
 
     # ports on the rails of row 0
     for net in ("S", "REF", "OUT"):

@@ -95,3 +95,21 @@ def unit(cell, device, w, l, fingers, x, y, flip=False):
         box += strip
     return Unit(strips=strips, gate=gate, active=active, box=box, implant=implant)
 
+
+
+def strips_to_rails(cell, rows, rails, drains):
+    """Run the source (even) and drain (odd) strips of every active unit in rows of (tag, Unit) on
+    Metal1 to the rail of their net at height rails[(row, net)], with a via there; drains maps a
+    tag to its drain net. Returns the x of every via, per rail."""
+    reach = {key: [] for key in rails}
+    for row_index, row in enumerate(rows):
+        for tag, unit in row:
+            if tag == "D":
+                continue
+            for k, strip in enumerate(unit.strips):
+                net = "S" if k % 2 == 0 else drains[tag]
+                x, y = strip.center().x, rails[(row_index, net)]
+                draw.rect(cell, "Metal1", strip.left, strip.center().y, strip.right, y)
+                draw.via(cell, "Via1", x, y)
+                reach[(row_index, net)].append(x)
+    return reach

@@ -11,7 +11,7 @@ import klayout.db as db
 
 from . import draw, guard_ring, mos
 from .draw import rule
-from .mirror import RAIL_OFFSET, RAIL_OVERHANG, RAIL_SPACE, RAIL_WIDTH, RING_CLEARANCE, UNIT_SPACE
+from .mirror import RAIL_OFFSET, RAIL_OVERHANG, RAIL_SPACE, RAIL_WIDTH, UNIT_SPACE
 
 DRAINS = {"A": "DA", "B": "DB"}
 
@@ -79,15 +79,7 @@ def pair_cc(cell, device="nmos", w_um=2.5, l_um=1.0, fingers=1, halves=2, ring_w
         rails[(1, RAILS[1][index])] = strip_bottom - offset
 
     # strips up (row 0) or down (row 1) to their rail, with a via
-    for row_index, row in enumerate(grid):
-        for tag, unit in row:
-            if tag == "D":
-                continue
-            for k, strip in enumerate(unit.strips):
-                net = "S" if k % 2 == 0 else DRAINS[tag]
-                y = rails[(row_index, net)]
-                draw.rect(cell, "Metal1", strip.left, strip.center().y, strip.right, y)
-                draw.via(cell, "Via1", strip.center().x, y)
+    mos.strips_to_rails(cell, grid, rails, DRAINS)
 
     # gate tabs from each bar into the channel, onto the rail of its own net
     for row_index, row in enumerate(grid):
@@ -121,24 +113,8 @@ def pair_cc(cell, device="nmos", w_um=2.5, l_um=1.0, fingers=1, halves=2, ring_w
     rail_boxes = {key: draw.rect(cell, "Metal2", left, y - half, right, y + half) for key, y in rails.items()}
     gate_boxes = [draw.rect(cell, "Metal2", left, y - half, right, y + half) for y in gate_rails]
 
-    # dummies: one Metal1 plate over gate bar and strips, joined to the ring at the side
-    body = db.Box()
-    for row in grid:
-        for _, unit in row:
-            body += unit.box
-    for box in list(rail_boxes.values()) + gate_boxes:
-        body += box
-    inner = body.enlarged(RING_CLEARANCE, RING_CLEARANCE)
-    for row in grid:
-        for side, (_, unit) in ((-1, row[0]), (1, row[-1])):
-            plate = unit.gate + unit.strips[0] + unit.strips[-1]
-            draw.rect(cell, "Metal1", plate.left, plate.bottom, plate.right, plate.top)
-            if side < 0:
-                draw.rect(cell, "Metal1", inner.left, plate.bottom, plate.left, plate.top)
-            else:
-                draw.rect(cell, "Metal1", plate.right, plate.bottom, inner.right, plate.top)
-
-    guard_ring.guard_ring(cell, inner, ring_kind, ring_width_um)
+    # dummies tied to the ring
+    guard_ring.enclose_rows(cell, grid, list(rail_boxes.values()) + gate_boxes, ring_kind, ring_width_um)
 
     # ports on the rails of row 0 and on the gate rails next to it
     labelled = [(net, rail_boxes[(0, net)]) for net in RAILS[0]] + list(zip(GATE_RAILS[:2], gate_boxes[:2]))

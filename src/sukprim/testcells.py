@@ -1,7 +1,5 @@
 """The primitive test cells that signoff/prims.toml lists, one builder each."""
 
-import klayout.db as db
-
 from . import caparray, draw, guard_ring, mirror, mos, pair, pdk
 
 
