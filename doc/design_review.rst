@@ -62,7 +62,9 @@ stand open in ``signoff/pending``.
      - Compute table, filter corner at 300 kHz to 1 MHz, runs started near their operating point,
        line steps inside one transient, faults caught by lvs or the guard ring check.
      - CI wall time on a clean clone, recorded at steps 4 and 5. CI at the first landing of the primitives, on an 8-core machine,
-       took 24 s (commit e6e5d36, two sign-off runs, pytest and the layout build).
+       took 24 s (commit e6e5d36, two sign-off runs, pytest and the layout build). With the pair,
+       the capacitor array and the first fault (commit 3758ac6) it took 41 s on eight cores and
+       72 s held to two cores with taskset, from a clean clone.
    * - DR6
      - Each npn13G2 instance has an independent 10% sigma on Is, so a 1:8 core puts 2.3% sigma on
        Iref and 30 samples sit only 3.4 sigma inside 11 to 13 uA.
