@@ -98,15 +98,6 @@ def test_smallest_unit_is_ten_femtofarads():
     assert caparray.unit_ff(9.1, 9.1) == pytest.approx(125.67, abs=0.01)
 
 
-def test_si_reads_the_kit_and_refuses_garbage():
-    assert caparray.si("1.5m") == pytest.approx(1.5e-3)
-    assert caparray.si("40p") == pytest.approx(40e-12)
-    with pytest.raises(ValueError):
-        caparray.si("fast")
-    with pytest.raises(ValueError):
-        caparray.si("")
-
-
 @pytest.mark.parametrize("total, shape", [(16, (4, 4)), (20, (4, 5)), (64, (8, 8)), (24, (4, 6)), (14, (2, 7)), (100, (10, 10))])
 def test_grid_is_the_squarest(total, shape):
     assert caparray.grid_shape(2, total // 2) == shape

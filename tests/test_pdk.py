@@ -41,6 +41,17 @@ def test_rules_come_from_the_kit():
     assert pdk.layers()["Metal1.pin"] == (8, 2)
 
 
+def test_si_reads_the_kit_and_refuses_garbage():
+    assert pdk.si("1.5m") == pytest.approx(1.5e-3)
+    assert pdk.si("40p") == pytest.approx(40e-12)
+    assert pdk.si_um("10m") == pytest.approx(1e4)
+    assert pdk.si_um("0.15u") == pytest.approx(0.15)
+    with pytest.raises(ValueError):
+        pdk.si("fast")
+    with pytest.raises(ValueError):
+        pdk.si("")
+
+
 def test_builds_under_klayout(tmp_path):
     klayout = shutil.which("klayout")
     assert klayout, "klayout is not on PATH"

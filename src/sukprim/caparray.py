@@ -32,19 +32,10 @@ class Array:
     ports: dict           # group name or "VSS" -> labelled box
 
 
-def si(text):
-    """'1.5m' or '40p', as the kit's tech file writes them, as a float."""
-    scale = {"m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-    text = str(text).strip()
-    if text and text[-1] in scale:
-        return float(text[:-1]) * scale[text[-1]]
-    return float(text)
-
-
 def density():
     """Area (fF/um2) and perimeter (fF/um) terms of cap_cmim from the kit's PCell tech file."""
     table = pdk.device_limits()
-    return si(table["cmim_caspec"]) * 1e3, si(table["cmim_cpspec"]) * 1e9
+    return pdk.si(table["cmim_caspec"]) * 1e3, pdk.si(table["cmim_cpspec"]) * 1e9
 
 
 def unit_ff(w_um, l_um):

@@ -98,13 +98,18 @@ def device_limits():
     return json.loads(path.read_text())["techParams"]
 
 
-def si_um(text):
-    """'0.15u' or '10m' (as the PCell tech file writes them) in um."""
-    scale = {"u": 1.0, "m": 1e3, "n": 1e-3, "p": 1e-6}
+def si(text):
+    """'1.5m', '0.15u' or '40p', as the PCell tech file writes them, as a plain number."""
+    scale = {"m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
     text = str(text).strip()
     if text and text[-1] in scale:
         return float(text[:-1]) * scale[text[-1]]
-    return float(text) * 1e6
+    return float(text)
+
+
+def si_um(text):
+    """A length from the PCell tech file ('0.15u', '10m') in um."""
+    return si(text) * 1e6
 
 
 def new_layout():
