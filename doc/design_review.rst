@@ -24,8 +24,10 @@ stand open in ``signoff/pending``.
      - high
      - The row compares the array's delta Vbe with an unwired pair of the same kit devices at the
        same currents (at most 1%), and nf(T) enters the bandgap arithmetic.
-     - prims row npn_dvbe and a pytest hand check of the reference pair against nf kT/q ln 8.
-       Comes with the npn array (step 2), open under ``prims:spec:npn_dvbe*``.
+     - prims row npn_dvbe, met at all five corners on the extracted npn_array_1x8 and
+       npn_array_4x32 (worst 6.3e-8%, commit d2a069f). The pytest hand check holds both
+       reference pairs within 1.5% of nf(T) kT/q ln 8 at 27 C and 125 C (the model reads 0.6%
+       and 0.8% high, from its reverse Early voltage).
    * - DR2
      - The Banba core can rest with both diodes off. At -40 C a 3 mV adverse offset in A1 needs
        57% of the branch current before the diodes conduct, so a start-up that lets go on a MOS
@@ -71,8 +73,9 @@ stand open in ``signoff/pending``.
      - medium
      - The core uses 4:32 units in a 6 by 6 array, and the budget carries A1's gain of 4 to 5.5
        and M1:M2's gain of 1.6.
-     - scref rows mismatch_iref and mc_3sigma. The npn array comes in step 2, the block in
-       steps 3 to 5. See also R2-1.
+     - scref rows mismatch_iref and mc_3sigma, with the block in steps 3 to 5. The npn array
+       generator draws 4:32 on 6 by 6 (test cell npn_array_4x32) and 16:128 on 12 by 12, each
+       unit its own instance. See also R2-1.
    * - DR7
      - Off-switch leakage at ff and 125 C adds 0.7 to 1.3% to Iref and takes
        ff_hot_slowpassives to 13.38 uA against 13.44 uA.
@@ -111,7 +114,10 @@ stand open in ``signoff/pending``.
        their pending rows. The capacitor array refuses groups of more than 50 units and units
        under 10 fF, with a pytest case just past and just inside each bound. The fault
        dropped_unit_cap is caught by lvs in the faults check of ``signoff/prims.toml`` on every
-       landing. The npn fault comes with the npn array.
+       landing. The fault broken_npn_ratio draws one unit of side 2 as a shorted dummy with the
+       schematic left at 1:8, and lvs catches it in the same faults check (7 emitters against 8).
+       The generator refuses a ratio that has no centred grid with a ``ValueError``, which is a
+       pytest case and not a fault.
    * - DR11
      - R2/R1 for zero slope is about 7.0, not 7.9, because the diode current is PTAT and nf is
        above one; 7.9 gives 2.6% of drift. The block's parts need 20,000 to 27,000 um2.

@@ -151,6 +151,54 @@ different distances from the dummy ties, and a three-group array of 8 units of 6
 and extracted once outside CI, showed 90.1, 91.4 and 93.9 fF of wiring on its three groups,
 about 1% of each group. No test cell has more than two groups.
 
+npn array
+---------
+
+``npnarray.npn_array(cell, units, ratio, diode, ring_width_um)`` places npn13G2 units of one
+emitter each (the SG13_dev PCell at ``Nx = 1``) on a square grid: ``units`` units of side 1 in a
+centred square block and ``ratio * units`` units of side 2 around them. The grid is the smallest
+square that holds both sides with the block centred, so 1:8 takes 3 by 3, 4:32 takes 6 by 6 and
+16:128 takes 12 by 12. Side 2 takes the cells nearest the centre in pairs that are point-symmetric
+about it, and dummy units fill whatever is left (1:2 gives ``D 2 D`` over ``D 1 D`` over
+``D 2 D``). Both sides therefore share one centroid. Every unit has the same orientation, so the
+emitter windows sit at the same place in every cell.
+
+The units touch. The PCell draws a p+ ring round every unit without contacts, and the generator
+joins these rings with Activ into one mesh, contacts it along every band and covers it with
+Metal1. Every unit is thus closed in by a substrate tie on all four sides, which keeps every N+
+area of the array within a few um of a tie however large the grid, and the mesh is bridged on
+Metal1 to the guard ring round the whole.
+
+Every row of units carries one Metal3 lane per net across the whole grid (C1, C2, E1, E2, and B1,
+B2 when the bases are brought out). The emitter lanes run over the emitter's Metal2 pad and take a
+Via2 there, and the collector lanes run above the collector bar and take a Metal2 stub from it.
+Every unit of a side has the same stubs. With ``diode = True`` (the default, and the bandgap's
+use) a Metal1 strap at the right of each unit ties the base bar to the collector bar. The lanes
+of a net meet a Metal2 spine at both sides of the grid, and the spines carry the port labels.
+Dummies have collector, base and emitter tied to the mesh on Metal1, so LVS drops them as
+shorted devices.
+
+=====  =====================================================================
+Port   Function
+=====  =====================================================================
+C1     collector of side 1, and its base with ``diode = True``
+E1     emitter of side 1
+C2     collector of side 2, and its base with ``diode = True``
+E2     emitter of side 2
+B1     base of side 1, only with ``diode = False``
+B2     base of side 2, only with ``diode = False``
+VSS    guard ring, substrate mesh, every substrate terminal and every dummy
+=====  =====================================================================
+
+The generator refuses ``units`` or ``ratio`` under one or not an integer, a ``units`` that is not
+a square number (side 1 could not fill a centred block), an odd ``ratio * units`` (side 2 could
+not be point-symmetric) and sizes that need a grid of more than 16 by 16. Each ``ValueError``
+names the parameter.
+
+Magic's extraction gives the npn13G2 wiring no resistance. By hand, the longest emitter path of
+npn_array_4x32 is about 25 um of 0.5 um Metal3 at 88 mohm/sq to each spine, under 5 ohm, which at
+1 uA moves delta Vbe by under 5 uV (0.01%).
+
 Test cells
 ----------
 
@@ -182,6 +230,20 @@ cap_array_2x8   9.1 by 9.1      125.7         2 of 8, 20 dummies    5275
 cap_array_2x32  5 by 5          38.3          2 of 32, 36 dummies   6903
 cap_array_2x4   1.14 by 6       10.8          2 of 4, 16 dummies    1319
 ==============  ==============  ============  ====================  =========
+
+==============  ==================  ============  ========  ==========
+Cell            Sides (units)       Grid          Dummies   Area (um2)
+==============  ==================  ============  ========  ==========
+npn_array_1x8   1 and 8             3 by 3        0         801
+npn_array_4x32  4 and 32            6 by 6        0         2417
+==============  ==================  ============  ========  ==========
+
+Both npn arrays are diode-connected, as in the bandgap core. npn_array_4x32 is the 4:32 core of
+DR6, and the generator draws the 16:128 and 25:200 cores of the mismatch budget on 12 by 12 and
+15 by 15 grids. A 16:128 array drawn from the generator and checked once with
+``signoff run --only drc,lvs,pex`` on a probe configuration outside CI (commit d2a069f) passed
+all three at 8220 um2, the guard ring included. The schematics of the npn arrays are typed out by
+``cells/npn_array.py``.
 
 cap_array_2x4 uses the kit's narrowest MIM at just over the 10 fF floor, where the top plates
 are drawn wider than the MIM to land the vias.
@@ -283,3 +345,47 @@ series with one gate of each pair on the schematic and holds the reading to +1 m
 -1 mV for gate B, and ``test_balanced_schematics_read_zero`` holds the schematic pairs at zero
 within the sweep step. Note that the ss_cold_fastpassives run at 0.43 V puts pair_cc_n4's source
 near 77 mV, which only the ideal tail can hold.
+
+npn array figures
+-----------------
+
+The npnarray bench feeds 1 uA into C1 and 1 uA into C2 of each array, emitters and substrate at
+ground, and the same currents into an unwired reference pair of the same number of npn13G2
+instances in the same deck. It prints ``dvbe_err_pct``, the magnitude of the error of the array's
+delta Vbe against the reference pair's, once per cell, and the signed ``dvbe_signed_pct`` for
+npn_array_4x32 alone, because a mismatch statistic takes one value a run. The reference units are
+one line each, never a multiplier, so that each gets its own draw in the kit's mismatch model.
+
+Figures from ``signoff run signoff/prims.toml`` on the extracted layouts, commit d2a069f:
+
+=====================  ===================  ===================  =====================
+Corner                 npn_array_1x8 (mV)   npn_array_4x32 (mV)  dvbe_err_pct (worst)
+=====================  ===================  ===================  =====================
+tt                     55.063               55.045               6.3e-8
+ss_hot                 74.267               74.308               9.6e-9
+ff_cold                42.289               42.276               3.0e-8
+ss_cold_fastpassives   42.289               42.276               3.0e-8
+ff_hot_slowpassives    74.267               74.308               9.6e-9
+=====================  ===================  ===================  =====================
+
+The error is in %, against the specification's 1%. The array and its reference pair agree to
+the solver's precision, because the extraction carries the same devices and no wire resistance,
+and the hand estimate above puts the Metal3 lanes at about 0.01%. The figure therefore catches a
+lost, added or swapped unit and not the wiring. The two cold corners and the two hot ones read
+alike because they take the same npn corner.
+
+The pytest ``test_reference_pairs_against_hand_value`` runs the bench on the schematics and holds
+both reference pairs within 1.5% of nf(T) kT/q ln 8, with nf = 1.018 and tnf = 1.5e-4/K read from
+the kit's model card: 54.75 mV by hand against 55.06 mV at 27 C, and 73.70 mV against 74.26 mV
+(npn_array_1x8's pair) at 125 C. The model sits 0.6% and 0.8% above the hand value, nearly all of
+it from the reverse Early voltage of 5.3 V, because a copy of the model with that term removed
+read 54.78 mV at 27 C. A factor of 2 or a swapped side (-200%) is far outside. Stand-ins in
+``tests/cases`` with one unit of side 2 missing (6.42% against 6.42% by hand), with the sides
+swapped, and with 493 ohm and 602 ohm in the emitter of side 1 (0.90% and 1.09%, either side of
+the limit) are read back by the bench.
+
+The fault ``broken_npn_ratio`` draws the corner unit of the grid, one of side 2, as a shorted
+dummy with the schematics left at 1:8. The faults check of the same run reported it caught by
+lvs (npn_array_1x8: 7 emitters of side 2 in the layout against 8 in the schematic; npn_array_4x32:
+31 against 32).
+
