@@ -3,6 +3,7 @@ import importlib.util
 import pytest
 import klayout.db as db
 
+import layout_nets
 import spice
 from sukprim import caparray, pdk, testcells
 
@@ -24,24 +25,12 @@ def texts(layout, cell, layer_name):
 
 def nets(layout, cell):
     """Connectivity of the top and bottom plates, named by the port labels."""
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
-    names = {}
-    for name in ("Metal5", "TopVia1", "TopMetal1", "TopVia2", "TopMetal2"):
-        names[name] = l2n.make_layer(pdk.layer(layout, name), name)
-        l2n.connect(names[name])
-    for lower, cut, upper in (("Metal5", "TopVia1", "TopMetal1"), ("TopMetal1", "TopVia2", "TopMetal2")):
-        l2n.connect(names[lower], names[cut])
-        l2n.connect(names[cut], names[upper])
-    for metal in ("Metal5", "TopMetal1"):
-        label = l2n.make_text_layer(pdk.layer(layout, f"{metal}.text"), f"{metal}_text")
-        l2n.connect(names[metal], label)
-    l2n.extract_netlist()
-    return l2n, names
+    return layout_nets.extract(layout, cell, ["Metal5", "TopVia1", "TopMetal1", "TopVia2", "TopMetal2"],
+                               ["Metal5", "TopMetal1"])
 
 
 def net_at(l2n, layer, box, dbu):
-    net = l2n.probe_net(layer, db.DPoint(box.center().x * dbu, box.center().y * dbu))
-    return net.name if net is not None else None
+    return layout_nets.net_at(l2n, layer, box.center(), dbu)
 
 
 def mim_by_group(layout, cell):

@@ -3,6 +3,7 @@ import importlib.util
 import pytest
 import klayout.db as db
 
+import layout_nets
 import spice
 from sukprim import npnarray, pdk, testcells
 
@@ -106,39 +107,18 @@ def test_drawn_emitters_share_one_centre():
     assert abs(x1 / n1 - x2 / n2) < 1 and abs(y1 / n1 - y2 / n2) < 1
 
 
-def connectivity(layout, cell):
-    """Nets of Metal1 to Metal3, named by the port labels."""
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
-    layers = {name: l2n.make_layer(pdk.layer(layout, name), name)
-              for name in ("Metal1", "Via1", "Metal2", "Via2", "Metal3")}
-    for name in layers.values():
-        l2n.connect(name)
-    for lower, cut, upper in (("Metal1", "Via1", "Metal2"), ("Metal2", "Via2", "Metal3")):
-        l2n.connect(layers[lower], layers[cut])
-        l2n.connect(layers[cut], layers[upper])
-    for metal in ("Metal1", "Metal2"):
-        label = l2n.make_text_layer(pdk.layer(layout, f"{metal}.text"), f"{metal}_text")
-        l2n.connect(layers[metal], label)
-    l2n.extract_netlist()
-    return l2n, layers
-
-
-def net_at(l2n, layer, point, dbu):
-    net = l2n.probe_net(layer, db.DPoint(point.x * dbu, point.y * dbu))
-    return net.name if net is not None else None
-
-
 @pytest.mark.parametrize("sizes", [{"units": 1, "ratio": 2}, {"units": 4, "ratio": 8, "diode": False}])
 def test_every_unit_reaches_its_own_ports(sizes):
     layout, cell, array = draw(**sizes)
     _, unit = npnarray.device(layout)
-    l2n, layers = connectivity(layout, cell)
+    l2n, layers = layout_nets.extract(layout, cell, ["Metal1", "Via1", "Metal2", "Via2", "Metal3"],
+                                      ["Metal1", "Metal2"])
     for (r, c), box in array.units.items():
         tag = array.pattern[r][c]
         shift = db.Vector(box.left - unit.box.left, box.bottom - unit.box.bottom)
-        collector = net_at(l2n, layers["Metal1"], unit.collector.moved(shift).center(), layout.dbu)
-        base = net_at(l2n, layers["Metal1"], unit.base.moved(shift).center(), layout.dbu)
-        emitter = net_at(l2n, layers["Metal2"], unit.pad.moved(shift).center(), layout.dbu)
+        collector = layout_nets.net_at(l2n, layers["Metal1"], unit.collector.moved(shift).center(), layout.dbu)
+        base = layout_nets.net_at(l2n, layers["Metal1"], unit.base.moved(shift).center(), layout.dbu)
+        emitter = layout_nets.net_at(l2n, layers["Metal2"], unit.pad.moved(shift).center(), layout.dbu)
         if tag == "D":
             assert (collector, base, emitter) == ("VSS", "VSS", "VSS")
         else:

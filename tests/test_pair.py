@@ -1,6 +1,7 @@
 import pytest
 import klayout.db as db
 
+import layout_nets
 from sukprim import pair, pdk
 
 CONDUCTORS = ["GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3"]
@@ -25,16 +26,7 @@ class Nets:
 
     def __init__(self, layout, cell):
         cell.flatten(True)
-        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
-        self.layers = {name: self.l2n.make_layer(pdk.layer(layout, name), name) for name in CONDUCTORS}
-        for lower, upper in zip(CONDUCTORS, CONDUCTORS[1:]):
-            self.l2n.connect(self.layers[lower])
-            self.l2n.connect(self.layers[lower], self.layers[upper])
-        self.l2n.connect(self.layers["Metal3"])
-        for metal in ("Metal1", "Metal2"):
-            label = self.l2n.make_text_layer(pdk.layer(layout, f"{metal}.text"), f"{metal}_text")
-            self.l2n.connect(self.layers[metal], label)
-        self.l2n.extract_netlist()
+        self.l2n, self.layers = layout_nets.extract(layout, cell, CONDUCTORS, ["Metal1", "Metal2"])
         self.circuit = self.l2n.netlist().circuit_by_name(cell.name)
         self.gates = db.Region(cell.begin_shapes_rec(pdk.layer(layout, "GatPoly")))
         self.metal1 = db.Region(cell.begin_shapes_rec(pdk.layer(layout, "Metal1")))
