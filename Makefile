@@ -2,15 +2,26 @@ PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/src
 CONFIGS = signoff/prims.toml signoff/scref.toml
 
-.PHONY: layout check test signoff clean
+# test cells that each own layout check judges
+RINGED = build/gds/guard_ring_*.gds build/gds/mirror_cc_*.gds build/gds/pair_cc_*.gds build/gds/npn_array_*.gds
+ARRAYS = build/gds/mirror_cc_*.gds build/gds/pair_cc_*.gds build/gds/cap_array_*.gds build/gds/npn_array_*.gds
+
+.PHONY: layout check check-guard-ring test signoff clean
 
 layout:
 	$(PYTHON) -m sukprim build --out build/gds
 
-# the own layout checks (guard rings, LU.b, wide-metal spacing, centroids) are not written yet
+# the own layout checks on the built layouts; all four run, and any failure fails the target
 check:
-	@echo "make check: the own layout checks are not written yet (signoff/pending, sukprim:check:*)" >&2
-	@exit 1
+	status=0; \
+	$(PYTHON) -m sukprim.checks.guard_ring $(RINGED) || status=1; \
+	$(PYTHON) -m sukprim.checks.latchup $(RINGED) || status=1; \
+	$(PYTHON) -m sukprim.checks.wide_metal build/gds/*.gds || status=1; \
+	$(PYTHON) -m sukprim.checks.centroid $(ARRAYS) || status=1; \
+	exit $$status
+
+check-guard-ring:
+	$(PYTHON) -m sukprim.checks.guard_ring $(RINGED)
 
 test:
 	$(PYTHON) -m pytest -q

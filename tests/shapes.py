@@ -4,6 +4,7 @@ A list holds one shape a line, coordinates in um, '#' to the end of a line is a 
 
     cell NAME                        name of the top cell (default: case)
     box LAYER X1 Y1 X2 Y2
+    array LAYER X1 Y1 X2 Y2 COLUMNS ROWS PITCH_X PITCH_Y    the box repeated
     polygon LAYER X1 Y1 X2 Y2 X3 Y3 ...
     text LAYER STRING X Y
 """
@@ -22,12 +23,13 @@ def nm(text):
 
 
 def build(name, folder):
-    """GDS file in folder from the shape list tests/cases/checks/NAME.shapes; returns its path."""
+    """GDS file in folder from the shape list tests/cases/checks/NAME.shapes, or from a shape list at
+    the path name; returns its path."""
     layout = db.Layout()
     layout.dbu = 0.001
     cell_name = "case"
     shapes = []
-    source = CASES / f"{name}.shapes"
+    source = name if isinstance(name, Path) else CASES / f"{name}.shapes"
     for number, line in enumerate(source.read_text().splitlines(), 1):
         fields = line.split("#")[0].split()
         if not fields:
@@ -41,6 +43,14 @@ def build(name, folder):
             if kind == "box" and len(rest) == 5:
                 x1, y1, x2, y2 = (nm(value) for value in rest[1:])
                 shapes.append((layer, db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))))
+            elif kind == "array" and len(rest) == 9:
+                x1, y1, x2, y2 = (nm(value) for value in rest[1:5])
+                columns, rows = int(rest[5]), int(rest[6])
+                pitch_x, pitch_y = nm(rest[7]), nm(rest[8])
+                for column in range(columns):
+                    for row in range(rows):
+                        box = db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+                        shapes.append((layer, box.moved(column * pitch_x, row * pitch_y)))
             elif kind == "polygon" and len(rest) >= 7 and len(rest) % 2:
                 values = [nm(value) for value in rest[1:]]
                 shapes.append((layer, db.Polygon([db.Point(x, y) for x, y in zip(values[::2], values[1::2])])))
@@ -53,6 +63,6 @@ def build(name, folder):
     cell = layout.create_cell(cell_name)
     for (number, datatype), shape in shapes:
         cell.shapes(layout.layer(number, datatype)).insert(shape)
-    path = Path(folder) / f"{name}.gds"
+    path = Path(folder) / f"{source.stem}.gds"
     layout.write(str(path))
     return path

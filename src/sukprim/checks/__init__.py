@@ -77,46 +77,58 @@ def texts(layout, cell, name):
     return found
 
 
-def circle(radius):
-    """Polygon inscribed in a circle of radius (dbu), with vertices on both axes, so that reach along
-    an axis is exact and reach in any other direction reads short, never long."""
-    points = [db.Point(round(radius * math.cos(2 * math.pi * k / CIRCLE_POINTS)),
-                       round(radius * math.sin(2 * math.pi * k / CIRCLE_POINTS))) for k in range(CIRCLE_POINTS)]
-    return db.Polygon(points)
+def circle(radius, points=CIRCLE_POINTS):
+    """Polygon inscribed in a circle of radius (dbu), with vertices on both axes (points a multiple of 4),
+    so that reach along an axis is exact and reach in any other direction reads short, never long."""
+    return db.Polygon([db.Point(round(radius * math.cos(2 * math.pi * k / points)),
+                                round(radius * math.sin(2 * math.pi * k / points))) for k in range(points)])
 
 
-def reach(sources, radius):
-    """Everything within radius (dbu) of sources. Each edge is swept with the circle on its own, which is
-    far faster than one Minkowski sum of a large concave region."""
+def reach(sources, radius, points=CIRCLE_POINTS):
+    """Everything within radius (dbu) of sources. A box takes one Minkowski sum with the circle, and any
+    other polygon has the circle swept along each edge, which is far faster than one Minkowski sum of a
+    large concave region."""
     if radius <= 0:
         return sources.dup()
-    disc = circle(radius)
-    swept = db.Region([disc.minkowski_sum(edge, False) for edge in sources.edges().each()])
-    return (swept + sources).merged()
+    disc = circle(radius, points)
+    swept = []
+    for polygon in sources.each():
+        if polygon.is_box():
+            swept.append(polygon.minkowski_sum(disc, False))
+        else:
+            swept += [disc.minkowski_sum(edge, False) for edge in polygon.each_edge()]
+    return (db.Region(swept) + sources).merged()
 
 
-def farthest(targets, sources, ceiling):
+def farthest(targets, sources, ceiling, points=CIRCLE_POINTS):
     """Smallest distance d (dbu) such that every part of targets lies within d of sources, and a point
-    of targets at that distance. Raises CheckError when a part lies beyond ceiling (dbu)."""
+    of targets at that distance. With a circle of fewer points the figure comes faster and reads up to
+    1 / cos(pi / points) long off the axes, never short. Raises CheckError when a part lies beyond
+    ceiling (dbu)."""
     if sources.is_empty():
         raise CheckError("nothing to measure from")
     if targets.is_empty():
         raise CheckError("nothing to measure")
     if (targets - sources).is_empty():
-        return 0, targets.bbox().center()
+        return 0, first_point(targets)
     low, high = 0, 1000
-    while not (targets - reach(sources, high)).is_empty():
+    while not (targets - reach(sources, high, points)).is_empty():
         if high > ceiling:
-            left = targets - reach(sources, high)
-            raise CheckError(f"parts at {where(left.bbox().center())} lie more than {ceiling / 1000:g} um away")
+            left = targets - reach(sources, high, points)
+            raise CheckError(f"parts at {where(first_point(left))} lie more than {ceiling / 1000:g} um away")
         low, high = high, 2 * high
     while high - low > 1:
         middle = (low + high) // 2
-        if (targets - reach(sources, middle)).is_empty():
+        if (targets - reach(sources, middle, points)).is_empty():
             high = middle
         else:
             low = middle
-    return high, (targets - reach(sources, low)).bbox().center()
+    return high, first_point(targets - reach(sources, low, points))
+
+
+def first_point(shapes):
+    """Centre of the first polygon of shapes, a point that lies on them for small pieces."""
+    return next(iter(shapes.each())).bbox().center()
 
 
 def um(value):
