@@ -35,6 +35,8 @@ def load(path, cell_name=None):
         layout.read(str(path))
     except RuntimeError as error:
         raise CheckError(f"{path}: not a readable layout ({str(error).splitlines()[0]})") from error
+    if abs(layout.dbu - pdk.DBU_UM) > 1e-9:
+        raise CheckError(f"{path}: database unit {layout.dbu:g} um, the checks measure in {pdk.DBU_UM:g} um")
     if cell_name is not None:
         cell = layout.cell(cell_name)
         if cell is None:

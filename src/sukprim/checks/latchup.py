@@ -9,8 +9,6 @@ def nm(value_um):
 
 
 def check(layout, cell):
-    if abs(layout.dbu - pdk.DBU_UM) > 1e-9:
-        raise CheckError(f"database unit {layout.dbu:g} um, the checks measure in {pdk.DBU_UM:g} um")
     limit = nm(pdk.rules()["LU_b"])
 
     # layers

@@ -59,8 +59,6 @@ def nearest(metal, wide, rule):
 
 
 def check(layout, cell):
-    if abs(layout.dbu - pdk.DBU_UM) > 1e-9:
-        raise CheckError(f"database unit {layout.dbu:g} um, the checks measure in {pdk.DBU_UM:g} um")
     table = rules()
     metals = {name: region(layout, cell, name, required=False) for name in LAYERS}
     if all(shapes.is_empty() for shapes in metals.values()):

@@ -14,14 +14,14 @@ Run the tests:
 
     python3 -m pip install -e ".[test]" && make test
 
-`.ci/run` does both in a fresh virtual environment and prints `signoff/pending` at the end.
+`.ci/run` does both in a fresh virtual environment, runs `make check`, and prints `signoff/pending` and the listed test misses in `tests/misses.txt` at the end.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| `src/sukprim/` | kit access (`pdk`), shapes and vias (`draw`), one module per primitive, the test cells and the command line (`python -m sukprim build`) |
-| `cells/` | schematics of the test cells, SPICE, written apart from the layout code; `cap_array.py` types out the capacitor arrays' |
+| `src/sukprim/` | kit access (`pdk`), shapes and vias (`draw`), one module per primitive, the test cells, the command line (`python -m sukprim build`) and the own layout checks (`checks/`) |
+| `cells/` | schematics of the test cells, SPICE, written apart from the layout code; `cap_array.py` and `npn_array.py` type out the arrays' |
 | `benches/` | ngspice testbenches, fed from `{vdd}`, printing `name = value` |
 | `signoff/` | `prims.toml` and `scref.toml`, the locked limits they include, and the open list `pending` |
 | `tests/` | pytest; `cases/` for inputs that the project writes, `fixtures/` for files from elsewhere, `faults/` for planted faults |
@@ -34,7 +34,7 @@ Run the tests:
 | `make layout` | draws every test cell into `build/gds/` |
 | `make test` | runs pytest |
 | `make signoff` | draws the layouts and runs `signoff run` on both configurations |
-| `make check` | the own layout checks; not written yet, so it fails and says so |
+| `make check` | the own layout checks (guard ring, LU.b, wide-metal spacing, common centroid) on the built layouts |
 
 ## Python
 
