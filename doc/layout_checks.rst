@@ -56,3 +56,97 @@ The npn arrays have a substrate mesh round every unit as well, but the mesh has 
 unit and so counts as no ring. The planted fault ``missing_guard_ring`` leaves the ring out of
 the npn array, and its entry in ``signoff/prims.toml`` runs ``make check-guard-ring``, which must
 fail and print ``no closed ptap ring``.
+
+Latch-up, LU.b
+--------------
+
+N+ area and substrate tie are taken as the kit's deck derives them. The substrate is everything
+outside NWell and PWell.block. An N+ area is Activ under neither pSD nor nSD.block on the
+substrate, and a tie is Activ under pSD on the substrate that carries at least one contact. The
+kit's deck counts an uncontacted p+ area as a tie, and so does not the check. The figure is the
+distance from the farthest part of any N+ area to the nearest tie, against the 20 um of rule
+LU_b in the kit's rule table. Note that the kit's own LU.b flags an N+ area only when no part
+of it lies within reach of a tie, so ours is stricter for large areas.
+
+A cell with no N+ area outside NWell, such as a PMOS mirror, passes with a line that says so.
+N+ with no tie at all, or more than twice the limit from one, is a violation.
+
+Wide-metal spacing
+------------------
+
+The rules are read from the kit's rule table: M1.e (0.22 um beside Metal1 wider than 0.3 um),
+Mn.e on Metal2 to Metal5 (0.24 um beside metal wider than 0.39 um), both over a parallel run
+above 1 um, M1.f and Mn.f (0.6 um where width and run pass 10 um) and TM2.bR (5 um beside
+TopMetal2 wider than 5 um over a run above 50 um). The wide part of a layer is its opening by
+half the width, so metal of exactly the width stays out. The check measures the separation
+between the whole layer and its wide part, with the run taken as the projection of one edge on
+the other, as in the kit's deck, and searches to twice each limit so that a passing cell still
+shows its nearest value.
+
+Shielding is off. With KLayout's default shielding, which the kit's deck uses, a pair between two
+wide lines is dropped, because the edge of the one wide line shields the other; two 1 um lines
+0.2 um apart gave no marker in the kit's M1.e and two with shielding off. TM2.bR is a recommended
+rule, which the kit's deck runs only when asked.
+
+The run is taken edge by edge. A neighbour whose edge is split by a jog of one grid step runs
+under the limit over 1.6 um and is not judged, because each piece runs only 0.8 um. The case
+``wm_jogged_run`` stays in as a listed miss (``tests/misses.txt``); the kit's deck has the same
+gap.
+
+Common centroid
+---------------
+
+The devices come from their markers (MOS channels, npn13G2 emitter windows, MIM), and each
+device's group is the set of net names on its terminals: gate and both diffusions for a MOS, the
+Metal1 over the emitter for an npn13G2, the TopMetal1 over the MIM for a capacitor. The nets are
+traced through the whole conductor stack and named by the labels, and an unlabelled net stays
+apart in every instance. Devices whose terminals are all on VSS or VDD are dummies and are left
+out. The centroid of a group is the area-weighted centre of its markers, and the figure is the
+largest distance between the centroids of any two groups, against one 5 nm grid step. The whole
+cell is taken as one array, so the check runs on array cells only.
+
+A unit lost from the large side of an npn array moves that side's centroid by the unit's offset
+from the centre over the units left. Drawn with one unit of side 2 as a dummy, npn_array_4x32
+read 788 nm (corner unit), npn_array_1x8 1396 nm (corner unit, as in the fault
+``broken_npn_ratio``), and a 16:128 array 423 nm (corner unit) and 142 nm (the side-2 unit
+nearest the centre), each matching the hand figure in its test. LVS accepts one unit in 128 lost
+(0.78% against its 1%), so the centroid check is what catches it there.
+
+Figures
+-------
+
+From ``make check`` on the layouts of commit 21f95dc, every check passing:
+
+================  =====================  =====================  =======================  ========
+Cell              Ring to contact (um)   N+ to tie (um)         Nearest wide space (um)  Centroid
+================  =====================  =====================  =======================  ========
+guard_ring_p      0.210                  2.090                  none under 0.44          n/a
+guard_ring_n      0.210                  no N+                  none under 0.44          n/a
+mirror_cc_n4      0.295                  2.480                  0.300 (M2.e)             0.00 nm
+mirror_cc_n2x8    0.237                  4.100                  0.300 (M2.e)             0.00 nm
+mirror_cc_p8      0.257                  no N+                  0.300 (M2.e)             0.00 nm
+mirror_cc_n2x6    0.242                  3.380                  0.300 (M2.e)             0.00 nm
+mirror_cc_p1x2    0.283                  no N+                  0.300 (M2.e)             0.00 nm
+pair_cc_n4        0.214                  5.600                  0.300 (M2.e)             0.00 nm
+pair_cc_p8        0.242                  no N+                  0.300 (M2.e)             0.00 nm
+cap_array_2x8     n/a                    n/a                    none                     0.00 nm
+cap_array_2x32    n/a                    n/a                    none                     0.00 nm
+cap_array_2x4     n/a                    n/a                    none                     0.00 nm
+npn_array_1x8     0.222                  2.100                  0.400 (M2.e, M3.e)       0.00 nm
+npn_array_4x32    0.280                  2.100                  0.400 (M2.e, M3.e)       0.00 nm
+================  =====================  =====================  =======================  ========
+
+The npn arrays' substrate mesh keeps every N+ area within 2.1 um of a tie, and a 16:128 array
+drawn outside CI read the same, where a ring alone would leave the centre about 40 um away.
+
+Tests
+-----
+
+Each check has tests on small layouts that the tests build from the shape lists in
+``tests/cases/checks/``: a case just inside and just past each limit (a ring contact 0.99 and
+1.01 um away, N+ at 19.99 and 20.01 um, 0.219 and 0.221 um beside wide Metal1, 0.239 and
+0.241 um beside wide Metal2, 0.59 and 0.61 um for the 10 um rules, 4.99 and 5.01 um for TM2.bR,
+centroids one and two grid steps apart, a ring with a slit of one grid step), the same worst
+value from unequal cases listed in both orders, a diagonal distance against its hand figure, and
+a missing file, a text file named ``.gds``, a missing layer and an unknown cell, each of which
+must exit non-zero. Every test cell that a check judges passes it in pytest as well.
