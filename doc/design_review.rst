@@ -66,7 +66,9 @@ stand open in ``signoff/pending``.
      - CI wall time on a clean clone, recorded at steps 4 and 5. CI at the first landing of the primitives, on an 8-core machine,
        took 24 s (commit e6e5d36, two sign-off runs, pytest and the layout build). With the pair,
        the capacitor array and the first fault (commit 3758ac6) it took 41 s on eight cores and
-       72 s held to two cores with taskset, from a clean clone.
+       72 s held to two cores with taskset, from a clean clone. With the npn arrays, the four own
+       layout checks on every built layout and three faults (two caught by lvs, missing_guard_ring
+       by the guard ring check), commit 13437e6 took 135 s held to two cores.
    * - DR6
      - Each npn13G2 instance has an independent 10% sigma on Is, so a 1:8 core puts 2.3% sigma on
        Iref and 30 samples sit only 3.4 sigma inside 11 to 13 uA.
@@ -117,7 +119,9 @@ stand open in ``signoff/pending``.
        landing. The fault broken_npn_ratio draws one unit of side 2 as a shorted dummy with the
        schematic left at 1:8, and lvs catches it in the same faults check (7 emitters against 8).
        The generator refuses a ratio that has no centred grid with a ``ValueError``, which is a
-       pytest case and not a fault.
+       pytest case and not a fault. One unit lost from the 128 of a 16:128 array is inside LVS's
+       1%; the own common-centroid check reads 142 to 423 nm for it against 5 nm in pytest, and
+       its planted fault comes with the bandgap's npn array.
    * - DR11
      - R2/R1 for zero slope is about 7.0, not 7.9, because the diode current is PTAT and nf is
        above one; 7.9 gives 2.6% of drift. The block's parts need 20,000 to 27,000 um2.
