@@ -1,5 +1,5 @@
 caparray testbench: AC current into each group of the unit capacitor arrays at 1 MHz
-.param vdd=1.2
+* signoff sets vdd at each corner; the deck does not define it, since a later .param would win over signoff's
 
 * Top plates sit at half the supply. One group is driven at a time while the other is held at
 * AC ground through its source, as in the SC resistor, where the idle capacitor is shorted.

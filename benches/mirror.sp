@@ -1,5 +1,5 @@
 mirror testbench: common-centroid mirrors with each output drain held at its reference drain voltage
-.param vdd=1.2
+* signoff sets vdd at each corner; the deck does not define it, since a later .param would win over signoff's
 
 Vsupply vdd 0 {vdd}
 

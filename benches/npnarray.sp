@@ -1,5 +1,5 @@
 npnarray testbench: npn array test cells and unwired reference pairs of npn13G2 units, 1 uA into each side
-.param vdd=1.2
+* signoff sets vdd at each corner; the deck does not define it, since a later .param would win over signoff's
 
 Vsupply vdd 0 {vdd}
 

@@ -1,5 +1,5 @@
 pair testbench: cross-coupled pairs with an ideal tail and equal load resistors, differential input swept about the common mode
-.param vdd=1.2
+* signoff sets vdd at each corner; the deck does not define it, since a later .param would win over signoff's
 
 Vsupply vdd 0 {vdd}
 Vdiff diff 0 0

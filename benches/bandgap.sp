@@ -1,0 +1,40 @@
+bandgap testbench: operating point, supply at 1.08, 1.2 and 1.32 V, 27 C, and temperature from -40 to 125 C
+* signoff sets vdd and the temperature of each corner; the deck defines neither, so that its own would not win
+Vdd vdd 0 {vdd}
+Xbg vdd 0 vbg pbias bandgap
+
+.control
+set num_threads=1
+* KLU gives the same figures as the default solver on this deck (doc/bandgap.rst) in a third of the time
+option klu
+
+* operating point at the corner
+op
+let vbg_v = v(vbg)
+let isupply_ua = -i(Vdd) * 1e6
+print vbg_v isupply_ua
+
+* supply at the corner's temperature; index 1 is 1.2 V
+dc Vdd 1.08 1.32 0.12
+let line_pct = 100 * (vecmax(v(vbg)) - vecmin(v(vbg))) / v(vbg)[1]
+print line_pct
+
+* 27 C, kept as a variable of the control language for use in the sweep's plot
+option temp=27
+op
+let vbg_27 = v(vbg)
+set vbg_27 = "$&vbg_27"
+
+* temperature in 5 C steps at the corner's supply: -40, -10, 60, 90 and 125 C are among them, and 27 C joins from above
+dc temp -40 125 5
+let vbg_27 = $vbg_27
+let vbg_m40 = v(vbg)[0]
+let vbg_125 = v(vbg)[33]
+let vbg_hi = vecmax(v(vbg))
+let vbg_lo = vecmin(v(vbg))
+let vbg_hi = (vbg_hi + vbg_27 + abs(vbg_hi - vbg_27)) / 2
+let vbg_lo = (vbg_lo + vbg_27 - abs(vbg_lo - vbg_27)) / 2
+let drift_pct = 100 * (vbg_hi - vbg_lo) / vbg_27
+print vbg_m40 vbg_27 vbg_125 drift_pct
+.endc
+.end
