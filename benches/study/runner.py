@@ -1,0 +1,126 @@
+"""Plain ngspice runs of study decks on the kit's models, one process and one thread a run."""
+
+import os
+import re
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+import sys
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "src"))
+
+from sukprim import pdk  # noqa: E402
+
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+TIMEOUT_S = 300
+
+# The five corners of the bandgap and scref specifications: process, vdd, temperature, passives
+CORNERS = {
+    "tt": ("tt", 1.2, 27, "typ"),
+    "ss_hot": ("ss", 1.08, 125, "wcs"),
+    "ff_cold": ("ff", 1.32, -40, "bcs"),
+    "ss_cold_fastpassives": ("ss", 1.08, -40, "bcs"),
+    "ff_hot_slowpassives": ("ff", 1.08, 125, "wcs"),
+}
+
+
+class RunError(RuntimeError):
+    pass
+
+
+def kit_models():
+    try:
+        ngspice = pdk.ngspice_tech()
+    except pdk.KitError as error:
+        raise RunError(str(error)) from error
+    for name in (".spiceinit", "models/cornerMOSlv.lib", "models/cornerRES.lib", "models/cornerHBT.lib"):
+        if not (ngspice / name).is_file():
+            raise RunError(f"{ngspice / name} is missing from the kit")
+    return ngspice
+
+
+def header(corner, seed=None):
+    """Model, temperature and supply lines for a corner; a seed selects the mismatch sections."""
+    if corner not in CORNERS:
+        raise RunError(f"unknown corner {corner!r}")
+    process, vdd, temp, passives = CORNERS[corner]
+    models = kit_models() / "models"
+    suffix = "" if seed is None else "_mismatch"
+    lines = [
+        f".lib {models}/cornerMOSlv.lib mos_{process}{suffix}",
+        f".lib {models}/cornerMOShv.lib mos_{process}{suffix}",
+        f".lib {models}/cornerRES.lib res_{passives}{suffix}",
+        f".lib {models}/cornerCAP.lib cap_{passives}{suffix}",
+        f".lib {models}/cornerHBT.lib hbt_{passives}{suffix}",
+        f".lib {models}/cornerDIO.lib dio_{process}",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+    ]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    return lines
+
+
+def write_deck(path, deck_text, header_lines, includes=()):
+    """The kit lines go after the title, because ngspice reads the first line of a deck as its title."""
+    title, *body = deck_text.splitlines()
+    lines = [title, *header_lines, *(f".include {Path(item).resolve()}" for item in includes), *body]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)
+
+
+def parse(text, names, where):
+    values = {}
+    for line in text.splitlines():
+        if re.search(r"\berror\b", line, re.IGNORECASE):
+            raise RunError(f"{where}: ngspice reported: {line.strip()}")
+        if "=" not in line:
+            continue
+        name, _, value = (part.strip() for part in line.partition("="))
+        if name not in names:
+            continue
+        if not NUMBER.match(value):
+            raise RunError(f"{where}: cannot read {line.strip()!r}")
+        if name in values:
+            raise RunError(f"{where}: {name} printed twice")
+        values[name] = float(value)
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise RunError(f"{where}: no value printed for {', '.join(missing)}")
+    return values
+
+
+def run_one(deck, names, timeout=TIMEOUT_S):
+    """Runs ngspice on deck in its own folder, which must hold the kit's .spiceinit, and reads names."""
+    if shutil.which("ngspice") is None:
+        raise RunError("ngspice is not on PATH")
+    deck = Path(deck)
+    log = deck.with_suffix(".log")
+    environment = dict(os.environ, PDK=pdk.KIT)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=environment,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as expired:
+        log.write_text(expired.stdout or "")
+        raise RunError(f"{deck.name}: ngspice ran past {timeout} s") from expired
+    log.write_text(done.stdout)
+    if done.returncode != 0:
+        raise RunError(f"{deck.name}: ngspice exited with {done.returncode}, see {log}")
+    return parse(done.stdout, names, deck.name)
+
+
+def run_folder(study):
+    """A new folder under build/study/STUDY for this run, with the kit's .spiceinit in it."""
+    stamp = time.strftime("%Y%m%d-%H%M%S")
+    base = ROOT / "build" / "study" / study
+    folder = base / stamp
+    suffix = 1
+    while folder.exists():
+        suffix += 1
+        folder = base / f"{stamp}-{suffix}"
+    folder.mkdir(parents=True)
+    shutil.copy(kit_models() / ".spiceinit", folder / ".spiceinit")
+    return folder
