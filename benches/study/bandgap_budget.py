@@ -20,7 +20,7 @@ NETLIST = runner.ROOT / "cells" / "bandgap.spice"
 DECK = Path(__file__).resolve().with_name("bandgap_budget.sp")
 FIGURES = ["vbg_v", "vbe1_v", "offset_v"]
 
-# Groups by instance name, in report order; rest takes every instance no pattern claims
+# Groups by instance name in report order. Rest takes every instance that no pattern claims.
 GROUPS = {
     "npn": r"XQ[12]_",
     "A1": r"XM[AL]",

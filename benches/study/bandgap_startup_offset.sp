@@ -6,8 +6,11 @@ Xbg vdd 0 vbg pbias bandgap
 .control
 set num_threads=1
 option klu
-* no initial conditions, as in benches/bandgap_startup.sp, whose meas names runner.parse would read as garbled
+* no initial conditions, as in benches/bandgap_startup.sp
 tran 20n 60u
+
+* settled value and settle time
+* meas prints its window on the result line, which runner.parse rejects, so the figures are printed again
 meas tran vbg_mean avg v(vbg) from=50u to=60u
 let vbg_settled_v = vbg_mean
 let outside = abs(v(vbg) / vbg_mean - 1) gt 0.01
