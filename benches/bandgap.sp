@@ -3,10 +3,16 @@ bandgap testbench: operating point, supply at 1.08, 1.2 and 1.32 V, 27 C, and te
 Vdd vdd 0 {vdd}
 Xbg vdd 0 vbg pbias bandgap
 
+* The core also has a state with both diodes off, and Newton from all-zero sometimes fails at the cascode nodes.
+* A nodeset on the two ports starts it near the working point; the start-up bench has none.
+.nodeset v(vbg)=0.6 v(pbias)={vdd-0.5}
+
 .control
 set num_threads=1
-* KLU gives the same figures as the default solver on this deck (doc/bandgap.rst) in a third of the time
-option klu
+* KLU gives the same figures as the default solver on this deck in a third of the time. A 1 Tohm shunt on
+* every node and gmin at 1e-11 S let a fresh operating point converge in every corner and sample; together
+* they move VBG by about 0.1 mV (doc/bandgap.rst).
+option klu rshunt=1e12 gmin=1e-11
 
 * operating point at the corner
 op

@@ -31,7 +31,7 @@ def models(corner):
     ]
 
 
-def run(bench, cells, folder, corner="tt", temp=27, timeout=120):
+def run(bench, cells, folder, corner="tt", temp=27, vdd=1.2, timeout=120):
     """Figures printed by the bench as name -> list of floats, in the order printed. A cell is a
     name in cells/ or the path of a stand-in schematic."""
     if shutil.which("ngspice") is None:
@@ -41,7 +41,8 @@ def run(bench, cells, folder, corner="tt", temp=27, timeout=120):
     kit = pdk.ngspice_tech() / ".spiceinit"
     shutil.copy(kit, folder / ".spiceinit")
     title, *body = (ROOT / bench).read_text().splitlines()
-    header = models(corner) + [f".temp {temp}"] + [f".include {include(cell)}" for cell in cells]
+    # the benches take vdd from the header, as signoff gives it
+    header = models(corner) + [f".temp {temp}", f".param vdd={vdd}"] + [f".include {include(cell)}" for cell in cells]
     (folder / "run.sp").write_text("\n".join([title, *header, *body]) + "\n")
     environment = dict(os.environ, PDK=pdk.KIT)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,

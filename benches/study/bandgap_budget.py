@@ -24,8 +24,8 @@ FIGURES = ["vbg_v", "vbe1_v", "offset_v"]
 GROUPS = {
     "npn": r"XQ[12]_",
     "A1": r"XM[AL]",
-    "M1:M2": r"XM[12]_",
-    "M3": r"XM3_",
+    "M1:M2": r"XM[12][_C]",
+    "M3": r"XM3[_C]",
     "resistors": r"XR",
 }
 REST = "rest"

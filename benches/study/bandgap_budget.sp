@@ -1,10 +1,11 @@
 bandgap mismatch budget: VBG, Vbe1 and A1's input offset at the operating point
 Vdd vdd 0 {vdd}
 Xbg vdd 0 vbg pbias bandgap
+.nodeset v(vbg)=0.6 v(pbias)={vdd-0.5}
 
 .control
 set num_threads=1
-option klu
+option klu rshunt=1e12 gmin=1e-11
 op
 let vbg_v = v(vbg)
 let vbe1_v = v(xbg.a)
