@@ -5,13 +5,12 @@ import tomllib
 import pytest
 
 import spice
-from sukprim import pdk
+from npn_model import emission_coefficient, thermal_voltage
 
 BENCH = "benches/npnarray.sp"
 CELLS = ["npn_array_1x8", "npn_array_4x32"]
 SUFFIXES = [cell.removeprefix("npn_array_") for cell in CELLS]
 CASES = spice.ROOT / "tests" / "cases"
-K_OVER_Q = 8.617333262e-5
 
 
 def limit_pct():
@@ -19,18 +18,8 @@ def limit_pct():
     return next(row["max"] for row in spec if row["name"] == "npn_dvbe")
 
 
-def model(*names):
-    """Values of the kit's npn13G2 VBIC card."""
-    # the header of the model file carries a Latin-1 micro sign, which is not UTF-8
-    text = (pdk.ngspice_tech() / "models" / "sg13g2_hbt_mod.lib").read_text(encoding="latin-1")
-    card = re.search(r"^\.model npn13G2_NX_vbic npn\n((?:\+.*\n)+)", text, re.MULTILINE).group(1)
-    values = dict(re.findall(r"^\+ (\w+) = (\S+)$", card, re.MULTILINE))
-    return [float(values[name]) for name in names]
-
-
 def hand_dvbe_mv(temp):
-    nf, tnf, tnom = model("nf", "tnf", "tnom")
-    return 1e3 * nf * (1 + tnf * (temp - tnom)) * K_OVER_Q * (temp + 273.15) * math.log(8)
+    return 1e3 * emission_coefficient(temp) * thermal_voltage(temp) * math.log(8)
 
 
 def test_hand_value_from_the_model_card():

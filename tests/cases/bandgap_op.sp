@@ -1,0 +1,15 @@
+bandgap operating point: VBG and Vbe1 (node A) for the hand figure
+Vdd vdd 0 {vdd}
+Xbg vdd 0 vbg pbias bandgap
+.nodeset v(vbg)=0.6 v(pbias)={vdd-0.5}
+
+.control
+set num_threads=1
+set numdgt=10
+option klu rshunt=1e12 gmin=1e-11
+op
+let vbg_v = v(vbg)
+let vbe1_v = v(xbg.a)
+print vbg_v vbe1_v
+.endc
+.end
