@@ -1,6 +1,6 @@
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/src
-CONFIGS = signoff/prims.toml signoff/scref.toml
+CONFIGS = signoff/prims.toml signoff/bandgap.toml signoff/scref.toml
 
 # test cells that each own layout check judges
 RINGED = build/gds/guard_ring_*.gds build/gds/mirror_cc_*.gds build/gds/pair_cc_*.gds build/gds/npn_array_*.gds

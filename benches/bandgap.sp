@@ -9,10 +9,10 @@ Xbg vdd 0 vbg pbias bandgap
 
 .control
 set num_threads=1
-* KLU gives the same figures as the default solver on this deck in a third of the time. A 1 Tohm shunt on
-* every node and gmin at 1e-11 S let a fresh operating point converge in every corner and sample; together
-* they move VBG by about 0.1 mV (doc/bandgap.rst).
-option klu rshunt=1e12 gmin=1e-11
+* KLU gives the same figures as the default solver on this deck in a third of the time. A 100 Tohm shunt on
+* every node lets a fresh operating point converge in every corner and sample. At the default reltol the
+* temperature sweep shows false steps of up to 0.08 mV, a twentieth of the drift (doc/bandgap.rst).
+option klu rshunt=1e14 reltol=1e-5
 
 * operating point at the corner
 op
@@ -25,15 +25,14 @@ dc Vdd 1.08 1.32 0.12
 let line_pct = 100 * (vecmax(v(vbg)) - vecmin(v(vbg))) / v(vbg)[1]
 print line_pct
 
-* 27 C, kept as a variable of the control language for use in the sweep's plot
+* 27 C, the third plot of the run (op2), which the sweep's plot reads back in full precision
 option temp=27
 op
 let vbg_27 = v(vbg)
-set vbg_27 = "$&vbg_27"
 
 * temperature in 5 C steps at the corner's supply: -40, -10, 60, 90 and 125 C are among them, and 27 C joins from above
 dc temp -40 125 5
-let vbg_27 = $vbg_27
+let vbg_27 = op2.vbg_27
 let vbg_m40 = v(vbg)[0]
 let vbg_125 = v(vbg)[33]
 let vbg_hi = vecmax(v(vbg))

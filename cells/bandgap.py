@@ -15,7 +15,7 @@ NPN = "npn13G2 Nx=1 selft=0"
 RESISTOR_UNIT = "w=1u l=8u"
 R1_UNITS = 24
 R2_UNITS = 201
-R3_UNITS = 115.75
+R3_UNITS = 116
 
 # sg13_lv devices: (model, w, l, ng)
 MIRROR_UNIT = ("sg13_lv_pmos", "20u", "20u", 1)     # M1, M2 and M3 are MIRROR_UNITS of these each

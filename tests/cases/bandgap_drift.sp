@@ -6,10 +6,9 @@ Xbg vdd 0 vbg pbias bandgap
 .control
 set num_threads=1
 set numdgt=12
-option klu rshunt=1e12 gmin=1e-11
+option klu rshunt=1e14 reltol=1e-5
 
-* The sweep starts from the 27 C point as in the bench. Each point of it is only as close as reltol, about
-* 0.1 mV here, so another starting point gives other values.
+* The sweep starts from the 27 C point as in the bench, so that both land on the same values within reltol
 option temp=27
 op
 let vbg_27 = v(vbg)

@@ -6,7 +6,7 @@ Xbg vdd 0 vbg pbias bandgap
 .control
 set num_threads=1
 set numdgt=10
-option klu rshunt=1e12 gmin=1e-11
+option klu rshunt=1e14 reltol=1e-5
 op
 let vbg_v = v(vbg)
 let vbe1_v = v(xbg.a)

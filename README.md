@@ -6,7 +6,7 @@ sukprim draws the analog primitives of IHP SG13G2 (guard rings, common-centroid 
 
 The machine needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, KLayout and the sign-off command `signoff`. The project can't be signed off without `signoff`, and only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the open list in `signoff/pending`.
 
-Build every layout and sign off both configurations:
+Build every layout and sign off the three configurations (the primitives, the bandgap and scref):
 
     python3 -m pip install -e ".[test]" && make signoff
 
@@ -21,9 +21,9 @@ Run the tests:
 | Folder | Contents |
 |---|---|
 | `src/sukprim/` | kit access (`pdk`), shapes and vias (`draw`), one module per primitive, the test cells, the command line (`python -m sukprim build`) and the own layout checks (`checks/`) |
-| `cells/` | schematics of the test cells, SPICE, written apart from the layout code; `cap_array.py` and `npn_array.py` type out the arrays' |
-| `benches/` | ngspice testbenches, fed from `{vdd}`, printing `name = value` |
-| `signoff/` | `prims.toml` and `scref.toml`, the locked limits they include, and the open list `pending` |
+| `cells/` | schematics of the test cells and of the bandgap, SPICE, written apart from the layout code; `cap_array.py`, `npn_array.py` and `bandgap.py` type out the long ones |
+| `benches/` | ngspice testbenches, fed from `{vdd}`, printing `name = value`; `study/` for the studies reported in `doc/` |
+| `signoff/` | `prims.toml`, `bandgap.toml` and `scref.toml`, the limits they include, and the open list `pending` |
 | `tests/` | pytest; `cases/` for inputs that the project writes, `fixtures/` for files from elsewhere, `faults/` for planted faults |
 | `doc/` | design notes and the design review table, reStructuredText |
 
@@ -33,7 +33,7 @@ Run the tests:
 |---|---|
 | `make layout` | draws every test cell into `build/gds/` |
 | `make test` | runs pytest |
-| `make signoff` | draws the layouts and runs `signoff run` on both configurations |
+| `make signoff` | draws the layouts and runs `signoff run` on the three configurations |
 | `make check` | the own layout checks (guard ring, LU.b, wide-metal spacing, common centroid) on the built layouts |
 
 ## Python
