@@ -11,7 +11,7 @@ Xbg vdd 0 vbg pbias bandgap
 set num_threads=1
 * KLU gives the same figures as the default solver on this deck in a third of the time. A 100 Tohm shunt on
 * every node lets a fresh operating point converge in every corner and sample. At the default reltol the
-* temperature sweep shows false steps of up to 0.08 mV, a twentieth of the drift (doc/bandgap.rst).
+* temperature sweep shows false steps of up to 0.08 mV, a twentieth of the drift (bandgap design notes, section Benches).
 option klu rshunt=1e14 reltol=1e-5
 
 * operating point at the corner

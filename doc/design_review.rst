@@ -4,7 +4,8 @@ Design review
 The sukprim design review lists eleven faults of the architecture (DR1 to DR11), found by
 reading and hand calculation before any design work, and the architecture was changed for all
 of them with no limit eased. A second reading of the architecture and the specification added
-two cases (R2-1 and R2-2). This table keeps each finding with its failing case, the fix, and
+two cases (R2-1 and R2-2), and a reading of the bandgap part after it was changed for R2-1 added
+five more (R3-1 to R3-5). This table keeps each finding with its failing case, the fix, and
 the test or run that covers it. Where the covering part is not built yet, the last column names
 the step of the architecture's order of work that brings it, and the rows that it will meet
 stand open in ``signoff/pending``.
@@ -35,9 +36,13 @@ stand open in ``signoff/pending``.
      - high
      - The start-up releases on the voltage across R1 or another condition that the diodes-off
        state cannot meet. Rows startup_iref and the two slow, cold mismatch rows were added.
-     - scref rows startup_time, startup_iref, mismatch_startup_time, mismatch_startup_iref and a
-       schematic run with A1's offset at +/-4 sigma at both -40 C corners. Step 3, open under
-       ``scref:spec:startup_*`` and ``sukprim:study:startup_offset``.
+     - scref rows startup_time, startup_iref, mismatch_startup_time, mismatch_startup_iref, open
+       under ``scref:spec:startup_*`` until the block is built. The bandgap releases its start-up
+       once Qs, three npn units beside Q1, carries current, which the diodes-off state can't do.
+       Its rows startup_time, startup_vbg, startup_tail, mismatch_startup_vbg and
+       mismatch_startup_time are met on the schematic at 6c561ff (18.30 us at worst, 10 cold
+       samples 0.5924 to 0.6017 V). The forced-offset study runs A1's offset at +/-4 sigma at
+       both -40 C corners and reaches the working point in every run.
    * - DR3
      - Iref carries 1 + e from the sawtooth on X (e about Ca / 2 Cx, 4% at 10 pF), which moves
        with a MOS Cx over corners. A PMOS Cx to VDD would give about 2% of line error.
@@ -77,7 +82,8 @@ stand open in ``signoff/pending``.
        and M1:M2's gain of 1.6.
      - scref rows mismatch_iref and mc_3sigma, with the block in steps 3 to 5. The npn array
        generator draws 4:32 on 6 by 6 (test cell npn_array_4x32) and 16:128 on 12 by 12, each
-       unit its own instance. See also R2-1.
+       unit its own instance. The bandgap schematic uses 25:200 units. The budget study measured
+       A1's gain into VBG at 6.0 (hand 5.9). See also R2-1 and R3-1.
    * - DR7
      - Off-switch leakage at ff and 125 C adds 0.7 to 1.3% to Iref and takes
        ff_hot_slowpassives to 13.38 uA against 13.44 uA.
@@ -128,7 +134,9 @@ stand open in ``signoff/pending``.
      - low
      - First sizing R1 = 54 kohm, R2 = 375 kohm, R3 = 215 kohm, area budgeted per part and
        floorplanned with the bandgap.
-     - scref rows drift_temp and area. Step 3.
+     - scref rows drift_temp and area. The bandgap's R2/R1 came out at 201/24 = 8.4 with the
+       25:200 array and cascoded sources (drift 0.51% at worst on the schematic, 6c561ff). Its
+       area is for the layout issue.
    * - R2-1
      - At ss_cold_fastpassives the architecture's corner table predicts 10.75 uA against a floor of 10.56 uA in each of
        10 mismatch samples, which is 1.8% of room, and the mismatch budget was made at typical
@@ -140,10 +148,13 @@ stand open in ``signoff/pending``.
      - The mismatch budget is made at ss_cold_fastpassives before the bandgap is laid out, and
        the npn array (still 1:8, 8:64 by the study's scaling), A1's pair and the mirrors are sized
        for about 0.6% sigma there. The rule is in the block notes.
-     - scref rows mismatch_startup_iref and mismatch_iref. Not built yet (step 3), open under
-       ``scref:spec:mismatch_startup_iref*``. The cross-coupled pair's stretch row pair_sigma
-       reads 1.87 mV at tt for pair_cc_n4 (10/1 um a device, commit 4a0ecf1), so by area
-       scaling A1's pair needs about 150 times that gate area for the 0.15 mV of the budget.
+     - scref rows mismatch_startup_iref and mismatch_iref, open until the block is built. The
+       bandgap's own row sigma_cold is missed on the schematic: 0.607% in 30 samples at
+       6c561ff, 0.501% for the same circuit at 3101e02, whose R3 differs by a quarter unit and
+       so draws other samples. The budget study's groups add to 0.51%. The row stays open on
+       ``signoff/pending`` with three recorded attempts in the bandgap notes. The cross-coupled
+       pair's stretch row pair_sigma reads 1.87 mV at tt for pair_cc_n4 (10/1 um a device,
+       commit 4a0ecf1). A1's pair, at 12/60 um, measures 0.17 mV alone.
    * - R2-2
      - The start-up bench takes its own last value as settled. A 40 us run with a 200 us tail
        ends at 11.04 uA and has been within 1% of that since 18 us, so both start-up rows pass
@@ -154,5 +165,54 @@ stand open in ``signoff/pending``.
      - The startup bench starts with every node discharged (none of the initial conditions of the
        other benches) and fails its run unless the period-mean Iref moves by less than 0.05% over
        the last 10 us. See the start-up bench in the block notes.
-     - scref rows startup_time and startup_iref. Not built yet (step 4), open under
-       ``scref:spec:startup_time*`` and ``scref:spec:startup_iref*``.
+     - scref rows startup_time and startup_iref, open until the block is built. The bandgap's
+       start-up bench ramps from zero with no initial conditions, runs 60 us and prints
+       tail_pct over its last 10 us, and settle_us is taken against the settled value. The
+       tail is at most 1.7e-5% on the schematic (6c561ff).
+   * - R3-1
+     - The 16:128 budget took one unit's Vbe at 1 uA, but Q1's units share the diode current, so
+       Vbe1 is lower and the gains into Vbg are 5.6 for Q1, 5.0 for Q2 and about 5.9 for A1's
+       offset. The total came to 0.63% against the 0.6% of sigma_cold.
+     - high
+     - First sizing at the per-unit current. The budget study measures each part and chooses
+       between 16:128 with tight A1 and mirrors, 25:200, and a branch current ratio.
+     - The bandgap budget study, one device group at a time at ss_cold_fastpassives. At 16:128
+       (143a1b4) A1 gave 0.466% and the npn array 0.431%, 0.662% in all. The study chose 25:200
+       with a larger A1 (npn 0.37%, A1 0.28%, groups 0.51%). Measured gain of A1's offset 6.0
+       against 5.9 by hand. sigma_cold stays open, see R2-1.
+   * - R3-2
+     - Vbg windows of 0.594 to 0.606 V typical and 0.591 to 0.609 V at corners let Iref reach
+       13.49 uA at ss_hot against 13.44 uA.
+     - medium
+     - Windows from the spread table: 0.598 to 0.602 V at tt, 0.595 to 0.607 V at every corner,
+       0.590 V floor in each cold mismatch sample.
+     - Bandgap rows vbg_typ, vbg_spread, startup_vbg and mismatch_startup_vbg, met on the
+       schematic at 6c561ff: 0.60023 V at tt, 0.59796 to 0.60614 V over the corners, 0.59238 V
+       lowest cold sample.
+   * - R3-3
+     - A1's inputs sit at Vbe1, 0.44 V at ss_hot. A pair near W/L = 1 puts the tail in triode
+       there, while the input common mode moves 0.26 V over temperature.
+     - medium
+     - Input range 0.43 to 0.70 V, and the tail's and pair's drain-source voltages checked on the
+       schematic at ss_hot and ss_cold_fastpassives.
+     - The headroom study at both corners. The pair is 12/60 um (W/L 0.2, chosen for
+       ss_cold_fastpassives, where PBIAS sits at 0.5 V and leaves the pair about 0.15 V), and
+       the tail node stays near 0.19 V at ss_hot. Bandgap row drift, met at ss_hot (0.47%).
+   * - R3-4
+     - The plan's own area items (npn 7,500, resistors 2,600, A1 and mirrors 3,000 um2) exceed the
+       bandgap's 12,000 um2 stretch row before any mismatch sizing.
+     - low
+     - Area recomputed with routing lanes (bandgap 14,000 to 15,000 um2). The stretch row stays
+       as the aim and is printed as unmet.
+     - Bandgap stretch row area, not measured until the layout issue. The 25:200 array and the
+       larger A1 add to the estimate.
+   * - R3-5
+     - One unit lost from the 128 of the large side passes LVS (0.78% against 1%) and moves Vbg by
+       about 0.17%, which no row sees.
+     - low
+     - The common-centroid check reads each group's units from connectivity, and a planted fault
+       redraws one unit of the large side as a shorted dummy.
+     - The centroid check reads 142 to 423 nm for a lost unit of a 16:128 array in pytest. The
+       bandgap now uses 25:200, where one lost unit is 0.5%, also inside LVS. The fault
+       lost_npn_unit_large_side comes with the bandgap's npn array in the layout issue and stays
+       open on ``signoff/pending``.

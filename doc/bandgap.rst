@@ -1,0 +1,211 @@
+Bandgap
+=======
+
+The bandgap of scref is a Banba current-summing reference that gives 0.600 V at VBG from a 1.08 to 1.32 V
+supply, with about 10 uA. Two diode-connected npn13G2 groups at a 1:8 emitter ratio sit under cascoded PMOS
+sources, op-amp A1 holds their tops equal, and a third source copies the branch current into R3. It is
+signed off alone in ``signoff/bandgap.toml`` against the project's own rows, so far on its schematic. The
+layout comes with a later issue.
+
+Circuit
+-------
+
+The schematic is ``cells/bandgap.spice``, typed out by ``cells/bandgap.py`` from the sizes at the top of that
+script. Every npn, resistor and mirror unit is its own instance.
+
+**Core.** Q1 is 25 npn13G2 units (Nx = 1) at node A. Q2 is 200 units at node QB, which hangs from node B
+through R1. R2A and R2B tie A and B to VSS. M1, M2 and M3 are two 20/20 um PMOS units each, all gates on
+PBIAS, and each has a 20/2 um cascode on top, with the gates on VC. With A held equal to B, each branch
+carries
+
+    I = nf VT ln(8) / R1 + Vbe1 / R2
+
+and M3 drives the same current into R3, so VBG = R3 I. All resistors are rppd units of 1 by 8 um: R1 is 24
+units, R2A and R2B are 201 each, and R3 is 116. A quarter or half unit would be made of units in parallel.
+
+**A1.** The input pair is a 12/60 um NMOS (XMA1 with its gate on B, XMA2 on A), each under an 80/1 um
+self-cascode (four fingers) with the same gate. The load is an 8/20 um PMOS mirror, with its diode on the B
+side, so PBIAS rises with B - A. A 4/4 um NMOS tail takes its current from the diode XMB, which is fed by M4
+(8/10 um, gate PBIAS). A1's current therefore follows the core, and A1 is dead while the core is off.
+
+**Cascode bias.** VC is the gate of a 1/40 um PMOS diode from VDD, sunk by a 1/8 um NMOS from NB. This sets
+VC about 0.1 V below what a cascode needs, so M1 to M3 keep roughly 0.1 V across them at every corner.
+
+**Start-up.** Three npn units (Qs) share Q1's base and emitter, so they carry current only when Q1 does. A
+0.5/2 um PMOS diode takes their collector current and an 8/2 um copy pulls node S up against a 0.15/50 um
+NMOS that is always on. While S is low, the inverter output SB is high. This turns on a stack of two
+0.3/5 um NMOS from PBIAS to VSS, and a 0.5/2 um NMOS that pulls VC down. The diodes-off state carries no
+current in Q1 and so can never release the start-up. The kick is long and stacked so that it leaks little
+at 125 C. A 1/1 um kick leaked enough to set 1.2 to 3.7 mV of offset on A1 at 125 C.
+
+Ports
+-----
+
+=====  ======  =================================================================
+Port   Dir     Function
+=====  ======  =================================================================
+VDD    supply  1.08 to 1.32 V
+VSS    supply  ground, substrate of every device
+VBG    out     0.600 V, drives R3 only; any load adds to the current in R3
+PBIAS  out     gate of M1 to M3, for the PMOS copies that scref hangs on it
+=====  ======  =================================================================
+
+Sizing
+------
+
+We sized for the slow, cold corner first (sukprim design review, finding R3-1). The first sizing used 16:128
+npn units, uncascoded 10/10 um sources and a 10/20 um pair with 4/10 um loads. At ss_cold_fastpassives it
+gave 0.662% sigma of VBG in 30 samples, against 0.6% (the bandgap budget study on netlist 143a1b4). Taken one
+group at a time, A1 gave 0.466% and the npn array 0.431%.
+
+Each step below came from a failing figure on the schematic:
+
+* The first kick leaked into PBIAS when hot, so it became the long stack above.
+* Drift had a hot-side rise and was first tuned with R2. The final R2 of 201 units balances ff_cold
+  (0.51%) against the hot corners (0.47%).
+* A1 was made larger for its offset: 12/60 um pair, 8/20 um loads. This left it short of headroom at
+  ss_cold_fastpassives and 1.08 V. PBIAS sits only 0.5 V above VSS there, while the pair's sources sit
+  near 0.35 V. With the uncascoded sources, line reached 0.10 to 0.16% at the cold corners. Most of that
+  came from M1 and M3 having different drain voltages (A against VBG), not from A1.
+* The cascodes fixed line: it is now 0.021% at worst. The start-up needed the VC kick, because VC rises
+  with the supply ramp and would otherwise keep the cascodes off until late.
+* The sense copy and its pull-down were resized against two failures. With a weak pull-down, the PMOS
+  copy's leakage holds S high at ff and 125 C during the ramp, so the kick comes late. With a strong
+  pull-down, the undershoot after start-up at ff_cold fell below the release threshold and fired the
+  kick again.
+* Even with A1 larger, the budget did not close at 16:128: A1 came to about 0.28% and the npn array
+  stayed at 0.43%. The array therefore moved to 25:200, one of the routes the sukprim architecture
+  names (section Bandgap core). The npn share fell to 0.37% (hand figure 0.40%), with three sense units
+  so that Qs still carries about an eighth of Q1's current.
+
+A compensation capacitor on PBIAS was dropped. The six 20/20 um source gates already load PBIAS with about
+20 pF, which makes it the dominant pole, and the loop study found 77 degrees or more without it. Each
+source unit's gate leaks about 0.4 nA at tt into PBIAS, and A1 has to sink that.
+
+Self-heating is turned off in every npn instance (``selft=0``). A unit dissipates under 0.1 uW, which is
+about 1 mK through the model's thermal resistance. With self-heating on, the model's thermal node turned to
+NaN in some operating-point iterations.
+
+Results on the schematic
+------------------------
+
+From ``signoff run signoff/bandgap.toml`` at commit 6c561ff, every row on the schematic (the ROW/schematic
+items):
+
+=====================  =====================  ==================================  =======================
+Row                    Limit                  Schematic                           Status
+=====================  =====================  ==================================  =======================
+vbg_typ                0.598 to 0.602 V       0.60023 V (tt)                      met
+vbg_spread             0.595 to 0.607 V       0.59796 (ff_cold) to 0.60614 V      met
+                                              (ss_hot)
+drift                  at most 0.8%           0.507% (ff_cold)                    met
+line                   at most 0.1%           0.0213% (ff_hot_slowpassives)       met
+supply                 at most 12 uA          11.61 uA (ff_cold)                  met
+startup_time           at most 20 us          18.30 us (ff_cold)                  met
+startup_vbg            0.595 to 0.607 V       0.59796 to 0.60614 V                met
+startup_tail           at most 0.05%          1.7e-5% (ff_cold)                   met
+sigma_cold             at most 0.6%           0.607% (30 samples)                 missed, see Mismatch
+mismatch_startup_vbg   0.590 to 0.610 V       0.59238 to 0.60166 V (10 samples)   met
+mismatch_startup_time  at most 20 us          17.45 to 17.53 us (10 samples)      met
+sigma_typ (stretch)    at most 0.4%           0.709% (30 samples)                 missed
+area (stretch)         at most 12,000 um2     no layout                           not measured
+=====================  =====================  ==================================  =======================
+
+The same run, corner by corner:
+
+=====================  =========  ========  ========  =========  ===========  =========
+Corner                 VBG        Supply    Line      Drift      Start-up     Tail
+=====================  =========  ========  ========  =========  ===========  =========
+tt                     0.60023 V  10.14 uA  0.0005%   0.231%     16.67 us     6.6e-6%
+ss_hot                 0.60614 V  8.96 uA   0.0101%   0.473%     18.09 us     1.8e-6%
+ff_cold                0.59796 V  11.61 uA  0.0081%   0.507%     18.30 us     1.7e-5%
+ss_cold_fastpassives   0.59922 V  11.09 uA  0.0130%   0.232%     17.45 us     2.4e-6%
+ff_hot_slowpassives    0.60446 V  9.12 uA   0.0213%   0.470%     16.13 us     2.9e-6%
+=====================  =========  ========  ========  =========  ===========  =========
+
+The supply row has 3% of room and the start-up row 8.5%. Both are set by A1's tail current. A larger A1 or
+larger sources would cut the mismatch, but their gate capacitance slows the loop after release, and two
+load sizes above 8/20 um made the start-up ring or oscillate at ff_cold.
+
+Mismatch
+--------
+
+The row sigma_cold is missed on the schematic. The 30 samples of commit 6c561ff give 0.607%. The netlist
+of 3101e02 differs only in R3 (115.75 units, a quarter unit built as four units in parallel) and gave 0.501%
+on the same seeds. The kit draws each instance's mismatch in netlist order, so a change in the instance
+count gives other samples. A sigma from 30 samples carries about 13% of sampling error, and these two
+figures sit within that. The bandgap budget study takes the groups one at a time (npn 0.37%, A1 0.28%,
+M1:M2 0.16%, M3 0.09%, resistors 0.09%, rest 0.05%). Their root sum of squares is 0.51%, so the design
+sits near 0.55%. That is below the row but not below it by enough to pass every draw. The row stays open on
+``signoff/pending`` with these figures. Three attempts were recorded:
+
+==============================================  ============================================
+Attempt                                         sigma_cold at ss_cold_fastpassives, 30 seeds
+==============================================  ============================================
+16:128, first sizing (143a1b4)                  0.662%
+16:128, larger A1, cascoded sources             0.60 to 0.67% (working tree before 3101e02,
+                                                three draws)
+25:200 (3101e02 and 6c561ff)                    0.501% and 0.607%
+==============================================  ============================================
+
+A fourth probe ran the branches at a 2:1 current ratio, which raises delta Vbe to nf VT ln 16. It read
+0.554% and slowed the start-up to 21.5 us at ss_cold_fastpassives, so it was not kept. What is left is
+A1's offset (0.25 mV, split evenly between the pair and the loads) and M1:M2. Both need more gate area,
+and that area has to come with a faster loop, for example a larger A1 tail current, which the supply row
+has no room for.
+
+Benches
+-------
+
+``benches/bandgap.sp`` prints vbg_v and isupply_ua from the operating point at the corner, and line_pct
+from a supply sweep at 1.08, 1.2 and 1.32 V. It then runs an operating point at 27 C and a temperature
+sweep from -40 to 125 C in 5 C steps, and prints drift_pct as the peak to peak of the sweep and the 27 C
+point over the 27 C value. The supply and temperature come from signoff, so no deck defines vdd. A deck's
+own ``.param vdd`` would come after signoff's and win. That was true of the four primitive benches until
+this issue, so their corner runs had all been at 1.2 V.
+
+``benches/bandgap_startup.sp`` ramps VDD from 0 V in 10 us, with no initial conditions, and runs 60 us. It
+prints vbg_final_v (the mean over 50 to 60 us), tail_pct (peak to peak over that window) and settle_us (the
+last time VBG is more than 1% from vbg_final_v).
+
+The operating points of this netlist converge poorly from scratch. The bandgap bench therefore starts
+from ``.nodeset`` values on VBG and PBIAS and uses a 100 Tohm shunt on every node. Without the shunt the
+ff_cold operating point failed. The start-up bench uses neither. Each option was compared on one run
+(6c561ff, tt, ff_cold and ff_hot_slowpassives):
+
+===============================  ==========================================================
+Change                           Effect
+===============================  ==========================================================
+KLU against the default solver   VBG equal to 5 digits, drift_pct within 0.0001%, 3 times
+                                 faster
+No shunt                         VBG equal to 5 digits at tt and ff_hot, ff_cold fails to
+                                 converge
+Default reltol (1e-3)            drift_pct 0.512% against 0.507% at ff_cold, from false steps
+                                 of up to 0.08 mV in the sweep
+===============================  ==========================================================
+
+The spec check of ``signoff run signoff/bandgap.toml`` (5 corners, 2 x 30 and 10 samples) took 112 s on six
+cores at 6c561ff.
+
+Hand checks
+-----------
+
+``tests/test_bandgap_hand.py`` holds VBG at tt within 0.5% of R3 (nf VT ln(8) / R1 + Vbe1 / R2), using the
+simulated Vbe1. It reads 0.016% high, because two errors of about 0.6% cancel: the npn's reverse Early
+voltage raises delta Vbe, and A1's systematic offset (B 0.3 mV below A) lowers the drop across R1. The
+same file works drift_pct out again from every printed VBG of the sweep and matches the bench to 1e-4.
+
+Studies
+-------
+
+The budget, the start-up with A1's offset forced to plus and minus 4 sigma at both cold corners, A1's loop
+at the five corners, and A1's headroom at ss_hot and ss_cold_fastpassives are reported in the bandgap budget
+study, the forced-offset start-up study, the loop study and the headroom study. Each report names the run and
+netlist it used.
+
+Not done
+--------
+
+There is no layout yet, so drc, lvs and pex are only noted and every row's extracted item stays open. The
+stretch rows sigma_typ (0.709% against 0.4%) and area are unmet. The start-up bench ramps only from zero,
+so a supply dip from a running state has not been run.
