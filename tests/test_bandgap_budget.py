@@ -140,6 +140,8 @@ def test_npn_hand_sigma():
     # nf VT at -40 C is 20.45 mV, sqrt(0.56^2/16 + 0.5^2/128) = 0.14681
     assert study.thermal_voltage(-40) == pytest.approx(20.091e-3, rel=1e-4)
     assert study.npn_hand_sigma(16, 128, -40) == pytest.approx(3.0027e-3, rel=1e-4)
+    # 25:200: sqrt(0.56^2/25 + 0.5^2/200) = 0.11745
+    assert study.npn_hand_sigma(25, 200, -40) == pytest.approx(2.4022e-3, rel=1e-4)
     # four times the units halve it
     assert study.npn_hand_sigma(64, 512, -40) == pytest.approx(study.npn_hand_sigma(16, 128, -40) / 2)
 

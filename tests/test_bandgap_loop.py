@@ -163,6 +163,52 @@ def test_garbled_sweeps(frequencies, gains):
         study.margins(frequencies, gains)
 
 
+# phase split at the unity-gain frequency
+
+def split_sweep(amplifier_lag, core_lag, unity=1e5):
+    """Three points around unity, A1 an integrator with the given extra lag, the core a gain of -1
+    with the given lag."""
+    frequencies = [unity / 1.1, unity, unity * 1.1]
+    drive = 1.0
+    pbias = cmath.exp(-1j * math.radians(90 + amplifier_lag))
+    core = -pbias * cmath.exp(-1j * math.radians(core_lag))
+    values = {"ga": [-drive / 2] * 3, "gb": [drive / 2] * 3, "pbias": [pbias] * 3,
+              "a": [-core / 2] * 3, "b": [core / 2] * 3}
+    return frequencies, values
+
+
+@pytest.mark.parametrize("amplifier_lag, core_lag", [(14.0, 15.0), (15.0, 14.0), (-5.0, 40.0)])
+def test_phase_split(amplifier_lag, core_lag):
+    found = study.phase_split(*split_sweep(amplifier_lag, core_lag), 1e5)
+    assert found == (pytest.approx(amplifier_lag), pytest.approx(core_lag))
+    # the margin is what the two lags leave of 90 degrees
+    frequencies, values = split_sweep(amplifier_lag, core_lag)
+    gain = study.transfer("total", values)[1]
+    assert 180 + math.degrees(cmath.phase(gain)) == pytest.approx(90 - amplifier_lag - core_lag)
+
+
+def test_phase_split_takes_the_nearest_point():
+    frequencies, values = split_sweep(10.0, 10.0)
+    values["pbias"][0] = values["pbias"][0] * cmath.exp(-1j * math.radians(30))
+    values["pbias"][2] = values["pbias"][2] * cmath.exp(-1j * math.radians(50))
+    assert study.phase_split(frequencies, values, 1.04e5)[0] == pytest.approx(10.0)
+    assert study.phase_split(frequencies, values, 0.94e5)[0] == pytest.approx(40.0)
+    assert study.phase_split(frequencies, values, 1.06e5)[0] == pytest.approx(60.0)
+
+
+def test_phase_split_refuses_a_bad_sweep():
+    frequencies, values = split_sweep(10.0, 10.0)
+    with pytest.raises(RunError, match="outside"):
+        study.phase_split(frequencies, values, 1e6)
+    values["pbias"][1] = 0
+    with pytest.raises(RunError):
+        study.phase_split(frequencies, values, 1e5)
+    frequencies, values = split_sweep(10.0, 10.0)
+    values["a"][1] = values["b"][1]
+    with pytest.raises(RunError, match="no signal"):
+        study.phase_split(frequencies, values, 1e5)
+
+
 # verdict
 
 @pytest.mark.parametrize("negative, positive, passes", [(3.0, 2.9, True), (2.9, 3.0, False), (3.0, 3.0, False)])
@@ -211,25 +257,28 @@ def test_no_test_signal():
 # wrdata files
 
 HEADER = " frequency       v(a)            v(a)            v(b)            v(b)            v(ga)           v(ga)" \
-         "           v(gb)           v(gb)\n"
+         "           v(gb)           v(gb)           v(pbias)        v(pbias)\n"
+ROW = " 1.0e+00 -1.0e-01 0.0e+00 -4.0e-01 1.0e-02 -5.0e-01 0.0e+00 5.0e-01 0.0e+00 9.0e+02 -1.0e+01\n"
 
 
 def test_read_sweep(tmp_path):
     path = tmp_path / "tt_total.txt"
-    path.write_text(HEADER + " 1.0e+00 -1.0e-01 0.0e+00 -4.0e-01 1.0e-02 -5.0e-01 0.0e+00 5.0e-01 0.0e+00\n"
-                             " 1.0e+01 -9.0e-02 0.0e+00 -3.0e-01 2.0e-02 -5.0e-01 0.0e+00 5.0e-01 0.0e+00\n")
+    path.write_text(HEADER + ROW + " 1.0e+01 -9.0e-02 0.0e+00 -3.0e-01 2.0e-02 -5.0e-01 0.0e+00 5.0e-01 0.0e+00"
+                                   " 8.0e+02 -9.0e+01\n")
     frequencies, values = study.read_sweep(path)
     assert frequencies == [1.0, 10.0]
     assert values["b"][0] == complex(-0.4, 0.01)
     assert values["gb"] == [0.5, 0.5]
+    assert values["pbias"][1] == complex(800, -90)
 
 
 @pytest.mark.parametrize("text", [
     "",
     " frequency v(a) v(a)\n 1.0 0.1 0.0\n",
+    HEADER.replace(" v(pbias)", "", 2) + ROW,
     HEADER + " 1.0e+00 -1.0e-01 0.0e+00 -4.0e-01\n",
-    HEADER + " 1.0e+00 -1.0e-01 0.0e+00 -4.0e-01 1.0e-02 -5.0e-01 0.0e+00 5.0e-01 zero\n",
-    HEADER + " 1.0e+00 -1.0e-01 0.0e+00 -4.0e-01 1.0e-02 -5.0e-01 0.0e+00 5.0e-01 nan\n",
+    HEADER + ROW.replace("-1.0e+01", "zero"),
+    HEADER + ROW.replace("-1.0e+01", "nan"),
 ])
 def test_garbled_sweep_files(tmp_path, text):
     path = tmp_path / "tt_total.txt"
@@ -247,7 +296,8 @@ def test_missing_sweep_file(tmp_path):
 
 NETLIST = """* a bandgap
 .subckt bandgap VDD VSS VBG PBIAS
-XM1_1 A PBIAS VDD VDD sg13_lv_pmos w=20u l=20u ng=1
+XM1_1 DM1 PBIAS VDD VDD sg13_lv_pmos w=20u l=20u ng=1
+XM1C A VC DM1 VDD sg13_lv_pmos w=20u l=2u ng=1
 XM2_1 B PBIAS VDD VDD sg13_lv_pmos w=20u l=20u ng=1
 XR1_1 B QB VSS rppd w=1u l=8u
 XMA1 D1 B TAIL VSS sg13_lv_nmos w=10u l=20u ng=1
@@ -255,7 +305,8 @@ XMA1C N1 B D1 VSS sg13_lv_nmos w=80u l=1u ng=4
 XMA2 D2 A TAIL VSS sg13_lv_nmos w=10u l=20u ng=1
 XMA2C PBIAS A D2 VSS sg13_lv_nmos w=80u l=1u ng=4
 XML2 PBIAS N1 VDD VDD sg13_lv_pmos w=4u l=10u ng=1
-XMC VDD PBIAS VDD VDD sg13_lv_pmos w=20u l=20u ng=1
+XM4 NB PBIAS VDD VDD sg13_lv_pmos w=8u l=10u ng=1
+XMB NB NB VSS VSS sg13_lv_nmos w=4u l=4u ng=1
 XQS_1 CS A VSS VSS npn13G2 Nx=1
 .ends
 """
@@ -276,17 +327,17 @@ def test_gates_moved_and_loads_kept():
     assert "load_" not in bare
 
 
-def test_drop_compensation():
-    lines = study.kept_lines(NETLIST, ["XMC"])
-    assert not any(line.startswith("XMC") for line in lines)
-    assert any(line.startswith("XMA1C") for line in lines)
+def test_drop_an_instance():
+    lines = study.kept_lines(NETLIST, ["XM1"])
+    assert not any(line.startswith("XM1_") for line in lines)
+    assert any(line.startswith("XM1C") for line in lines)
     with pytest.raises(RunError, match="XMZ"):
         study.kept_lines(NETLIST, ["XMZ"])
 
 
 def test_devices_for_the_operating_point():
     names = [device[0] for device in study.op_devices(study.kept_lines(NETLIST))]
-    assert names == ["XM1_1", "XM2_1", "XMA2C", "XML2", "XMC", "XMA1", "XMA1C", "XMA2"]
+    assert names == ["XM1_1", "XM2_1", "XMA2C", "XML2", "XM4", "XM1C", "XMA1", "XMA1C", "XMA2"]
 
 
 SIDE_2 = ["XMA2 D2 A TAIL VSS sg13_lv_nmos w=10u l=20u ng=1\n", "XMA2C PBIAS A D2 VSS sg13_lv_nmos w=80u l=1u ng=4\n"]
@@ -297,7 +348,7 @@ SIDE_2 = ["XMA2 D2 A TAIL VSS sg13_lv_nmos w=10u l=20u ng=1\n", "XMA2C PBIAS A D
     ([(line, "") for line in SIDE_2], "gate on A"),
     ([(".subckt bandgap VDD VSS VBG PBIAS", ".subckt bandgap VDD VSS VBG")], "ports"),
     ([(".subckt bandgap VDD", ".subckt other VDD")], "one .subckt bandgap"),
-    ([("XM1_1 A PBIAS", "XM1_1 sg13_lv_pmos w=1u")], "cannot read"),
+    ([("XM1_1 DM1 PBIAS", "XM1_1 sg13_lv_pmos w=1u")], "cannot read"),
 ])
 def test_netlists_the_study_cannot_break(changes, message):
     text = NETLIST
@@ -312,7 +363,7 @@ def test_deck_runs_one_thread_and_three_sweeps():
     assert "set num_threads=1" in text
     assert text.count("\nac dec ") == 3
     for kind in study.KINDS:
-        assert f"wrdata tt_{kind}.txt v(a) v(b) v(ga) v(gb)" in text
+        assert f"wrdata tt_{kind}.txt v(a) v(b) v(ga) v(gb) v(pbias)" in text
 
 
 def test_table_for_rest():

@@ -37,7 +37,7 @@ SUPPLIES = ("VDD", "VSS")
 KINDS = ("total", "negative", "positive")
 # AC magnitudes of the sources behind GB and GA
 DRIVE = {"total": (0.5, -0.5), "negative": (1, 0), "positive": (0, 1)}
-NODES = ("a", "b", "ga", "gb")
+NODES = ("a", "b", "ga", "gb", "pbias")
 
 BENCH = """bandgap loop gain: A1 broken at its input gates, AC driven into GB and GA
 Vdd vdd 0 {vdd}
@@ -154,9 +154,13 @@ def study_netlist(lines, gate_loads=True):
 
 
 def op_devices(lines):
-    """Every MOS with its gate or drain on PBIAS, then A1's input devices."""
+    """Every MOS with its gate or drain on PBIAS, then the cascodes whose sources sit on the drains
+    of those gated on PBIAS, then A1's input devices."""
     devices = [device for device in map(instance, lines)
                if device and is_mos(device[2]) and "PBIAS" in device[1][:2]]
+    drains = {nodes[0] for _, nodes, _, _ in devices if nodes[1] == "PBIAS" and nodes[0] != "PBIAS"}
+    devices += [device for device in map(instance, lines)
+                if device and is_mos(device[2]) and device[1][2] in drains and device not in devices]
     devices += [device for device in map(instance, lines)
                 if device and INPUT.match(device[0]) and is_mos(device[2]) and device not in devices]
     return devices
@@ -225,7 +229,7 @@ def read_sweep(path):
 def transfer(kind, values):
     """Loop gain of one run, signed so that a negative loop is positive at DC."""
     result = []
-    for a, b, ga, gb in zip(*(values[node] for node in NODES)):
+    for a, b, ga, gb in zip(*(values[node] for node in ("a", "b", "ga", "gb"))):
         if kind == "total":
             top, bottom = -(b - a), gb - ga
         elif kind == "negative":
@@ -309,6 +313,26 @@ def margins(frequencies, gains):
     return figures
 
 
+def wrapped(degrees):
+    return (degrees + 180) % 360 - 180
+
+
+def phase_split(frequencies, values, unity_hz):
+    """Phase lag of A1 beyond its integrator (GB - GA to PBIAS) and of the core (PBIAS to B - A) at the
+    sweep point nearest the unity-gain frequency, from the total run."""
+    check_sweep(frequencies, values["pbias"])
+    if not frequencies[0] <= unity_hz <= frequencies[-1]:
+        raise RunError(f"{unity_hz:g} Hz lies outside the sweep")
+    k = min(range(len(frequencies)), key=lambda n: abs(math.log10(frequencies[n] / unity_hz)))
+    pbias = values["pbias"][k]
+    drive = values["gb"][k] - values["ga"][k]
+    core = values["b"][k] - values["a"][k]
+    if drive == 0 or core == 0:
+        raise RunError(f"no signal at {frequencies[k]:g} Hz")
+    amplifier = wrapped(-90 - math.degrees(cmath.phase(pbias / drive)))
+    return amplifier, wrapped(180 - math.degrees(cmath.phase(core / pbias)))
+
+
 def verdict(total, negative_dc, positive_dc):
     """Reasons the corner fails; none when it passes."""
     reasons = []
@@ -339,14 +363,13 @@ def run_corner(folder, corner, netlist_path, op_names=(), op_expressions=()):
     path = runner.write_deck(folder / f"{corner}.sp", deck(corner, op_expressions), runner.header(corner),
                              [netlist_path])
     printed = check_operating_point(runner.run_one(path, [*OP_NAMES, *op_names]), corner)
-    gains = {}
-    for kind in KINDS:
-        frequencies, values = read_sweep(folder / f"{corner}_{kind}.txt")
-        gains[kind] = (frequencies, transfer(kind, values))
+    sweeps = {kind: read_sweep(folder / f"{corner}_{kind}.txt") for kind in KINDS}
+    gains = {kind: (frequencies, transfer(kind, values)) for kind, (frequencies, values) in sweeps.items()}
     total = margins(*gains["total"])
+    split = phase_split(*sweeps["total"], total["unity_hz"]) if total["dc_positive"] else None
     negative = dc_gain(*gains["negative"])
     positive = dc_gain(*gains["positive"])
-    return {"op": printed, "total": total, "negative": negative, "positive": positive,
+    return {"op": printed, "total": total, "negative": negative, "positive": positive, "split": split,
             "reasons": verdict(total, negative, positive)}
 
 
@@ -386,6 +409,15 @@ def result_rows(results):
     return rows
 
 
+def split_rows(results):
+    rows = [["Corner", "Unity gain", "A1 lag beyond 90 deg", "Core lag"]]
+    for corner, result in results.items():
+        if isinstance(result, dict) and result["split"] is not None:
+            amplifier, core = result["split"]
+            rows.append([corner, si(result["total"]["unity_hz"], "Hz"), f"{amplifier:.1f} deg", f"{core:.1f} deg"])
+    return rows
+
+
 def op_rows(printed, devices):
     rows = [["Instance", "Id", "gm", "gds", "gmb", "cgg"]]
     for name, *_ in devices:
@@ -412,7 +444,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--netlist", type=Path, default=NETLIST)
     parser.add_argument("--drop", action="append", default=[], metavar="INSTANCE",
-                        help="delete an instance and its INSTANCE_* units from the study copy, e.g. XMC")
+                        help="delete an instance and its INSTANCE_* units from the study copy")
     parser.add_argument("--no-gate-load", action="store_true",
                         help="leave out the copies of the input devices that keep A and B loaded")
     parser.add_argument("--corners", nargs="+", default=list(runner.CORNERS), choices=list(runner.CORNERS))
@@ -446,6 +478,10 @@ def main(argv=None):
           + (", no gate-load copies" if arguments.no_gate_load else ""))
     print(f"run folder {folder}\n")
     print(table(result_rows(results)))
+    splits = split_rows(results)
+    if len(splits) > 1:
+        print("\nPhase at the unity-gain frequency, from the total run\n")
+        print(table(splits))
     if isinstance(results.get("tt"), dict):
         op = results["tt"]["op"]
         print(f"\nOperating point at tt: A {op['a_v']:.4f} V, B {op['b_v']:.4f} V, PBIAS {op['pbias_v']:.4f} V, "

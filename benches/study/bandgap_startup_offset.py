@@ -19,8 +19,8 @@ HERE = Path(__file__).resolve().parent
 TRANSIENT = HERE / "bandgap_startup_offset.sp"
 OPERATING_POINT = HERE / "bandgap_startup_offset_op.sp"
 
-# A1's offset sigma from the A1-only run of bandgap_budget.py at ss_cold_fastpassives, netlist 143a1b4
-SIGMA_MV = 0.4728
+# A1's offset sigma from the A1-only run of bandgap_budget.py at ss_cold_fastpassives, netlist 3101e02
+SIGMA_MV = 0.2801
 MULTIPLES = (-4, 0, 4)
 CORNERS = ("ff_cold", "ss_cold_fastpassives")
 

@@ -2,9 +2,13 @@ bandgap operating point with A1's offset forced, the reference for the start-up 
 Vdd vdd 0 {vdd}
 Xbg vdd 0 vbg pbias bandgap
 
+* Nodeset and options as in benches/bandgap.sp. Without them the op fails to converge at ss_cold_fastpassives
+* with no offset and at ff_cold with 10 mV. They put this op about 0.4 mV above a transient without them.
+.nodeset v(vbg)=0.6 v(pbias)={vdd-0.5}
+
 .control
 set num_threads=1
-option klu
+option klu rshunt=1e12 gmin=1e-11
 op
 let vbg_op_v = v(vbg)
 let offset_v = v(xbg.b) - v(xbg.a)
