@@ -30,7 +30,7 @@ XR1_1 B QB VSS rppd w=1u l=8u
 .ends
 """
 
-NAMES = ["XM1_1", "XM1C", "XMA1", "XMA1C", "XML1", "XMT_1"]
+NAMES = ["XMT_1", "XMA1", "XMA1C", "XML1", "XM1_1", "XM1C"]
 
 
 def found():
@@ -45,7 +45,7 @@ def test_devices_by_role():
     roles = {device["name"]: device["role"] for device in devices}
     assert roles == {"XM1_1": "source", "XM1C": "cascode", "XMA1": "input, bottom", "XMA1C": "input, top",
                      "XML1": "load", "XMT_1": "tail"}
-    cascode = devices[1]
+    cascode = devices[-1]
     assert (cascode["drain"], cascode["source"], cascode["model"]) == ("A", "DM1", "sg13_lv_pmos")
     assert [device["name"] for device in devices if not device["must"]] == ["XMA1"]
 

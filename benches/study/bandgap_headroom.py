@@ -45,7 +45,8 @@ Xbg vdd 0 vbg pbias bandgap
 # devices from the netlist
 
 def devices(text):
-    """Role, name, model, drain and source of every MOS of the bandgap subckt that a role claims."""
+    """Role, name, model, drain and source of every MOS of the bandgap subckt that a role claims,
+    in the order of ROLES and then of the netlist."""
     found = []
     inside = False
     seen = False
@@ -76,7 +77,8 @@ def devices(text):
     missing = [role for role, _, _ in ROLES if not any(device["role"] == role for device in found)]
     if missing:
         raise RunError(f"no instance for {', '.join(missing)} in the bandgap subckt")
-    return found
+    order = [role for role, _, _ in ROLES]
+    return sorted(found, key=lambda device: order.index(device["role"]))
 
 
 def node_vector(node):
