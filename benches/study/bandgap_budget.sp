@@ -5,7 +5,7 @@ Xbg vdd 0 vbg pbias bandgap
 
 .control
 set num_threads=1
-option klu rshunt=1e14
+option klu rshunt=1e14 reltol=1e-5
 op
 let vbg_v = v(vbg)
 let vbe1_v = v(xbg.a)

@@ -102,7 +102,7 @@ def printed_names(found):
 def deck(found):
     lines = [BENCH, ".control", "set num_threads=1",
              "* nodeset and options of benches/bandgap.sp",
-             "option klu rshunt=1e12 gmin=1e-11", "op",
+             "option klu rshunt=1e14 reltol=1e-5", "op",
              "let r1_mv = 1000 * (v(xbg.b) - v(xbg.qb))", "let vbg_v = v(vbg)", "print r1_mv", "print vbg_v"]
     for name in printed_names(found)[2:]:
         if name.startswith("v_"):

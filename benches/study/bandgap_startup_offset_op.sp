@@ -8,7 +8,7 @@ Xbg vdd 0 vbg pbias bandgap
 
 .control
 set num_threads=1
-option klu rshunt=1e12 gmin=1e-11
+option klu rshunt=1e14 reltol=1e-5
 op
 let vbg_op_v = v(vbg)
 let offset_v = v(xbg.b) - v(xbg.a)
