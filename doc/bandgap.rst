@@ -28,8 +28,9 @@ self-cascode (four fingers) with the same gate. The load is an 8/20 um PMOS mirr
 side, so PBIAS rises with B - A. A 4/4 um NMOS tail takes its current from the diode XMB, which is fed by M4
 (8/10 um, gate PBIAS). A1's current therefore follows the core, and A1 is dead while the core is off.
 
-**Cascode bias.** VC is the gate of a 1/40 um PMOS diode from VDD, sunk by a 1/8 um NMOS from NB. This sets
-VC about 0.1 V below what a cascode needs, so M1 to M3 keep roughly 0.1 V across them at every corner.
+**Cascode bias.** VC is the gate of a 1/40 um PMOS diode from VDD, sunk by a 1/8 um NMOS from NB. This keeps
+about 0.2 V across M1 to M3, which is 42 mV above their saturation voltage at ss_cold_fastpassives, the least
+of the five corners (headroom study).
 
 **Start-up.** Three npn units (Qs) share Q1's base and emitter, so they carry current only when Q1 does. A
 0.5/2 um PMOS diode takes their collector current and an 8/2 um copy pulls node S up against a 0.15/50 um
@@ -79,8 +80,8 @@ Each step below came from a failing figure on the schematic:
   so that Qs still carries about an eighth of Q1's current.
 
 A compensation capacitor on PBIAS was dropped. The six 20/20 um source gates already load PBIAS with about
-20 pF, which makes it the dominant pole, and the loop study found 77 degrees or more without it. Each
-source unit's gate leaks about 0.4 nA at tt into PBIAS, and A1 has to sink that.
+20 pF, which makes it the dominant pole, and on the first sizing the loop study found 77 to 82 degrees
+without it. Each source unit's gate leaks about 0.4 nA at tt into PBIAS, and A1 has to sink that.
 
 Self-heating is turned off in every npn instance (``selft=0``). A unit dissipates under 0.1 uW, which is
 about 1 mK through the model's thermal resistance. With self-heating on, the model's thermal node turned to
@@ -198,14 +199,27 @@ same file works drift_pct out again from every printed VBG of the sweep and matc
 Studies
 -------
 
-The budget, the start-up with A1's offset forced to plus and minus 4 sigma at both cold corners, A1's loop
-at the five corners, and A1's headroom at ss_hot and ss_cold_fastpassives are reported in the bandgap budget
-study, the forced-offset start-up study, the loop study and the headroom study. Each report names the run and
-netlist it used.
+Four studies are reported on their own, each with the runs and netlists it used. All were run again at
+commit 4b5f3c7, whose netlist is that of 6c561ff:
+
+* The bandgap budget study gives 0.607% with every device on at ss_cold_fastpassives and 0.51% from the
+  groups, as in Mismatch above.
+* The forced-offset start-up study runs A1's offset at plus and minus 4 sigma (1.12 mV) at both -40 C
+  corners. Every run reaches the working point, within 18.43 us.
+* The loop study breaks A1's loop at its input gates. It finds phase margins of 53.0 degrees (ff_cold) to
+  67.1 degrees (ss_hot), and the negative loop through B is 2.75 times the positive one through A at
+  every corner.
+* The headroom study finds every device that must be saturated out of triode at ss_hot, the tail least at
+  16 mV. At ss_cold_fastpassives the tops of A1's self-cascodes are 26 mV into triode, because PBIAS and N1
+  sit only 0.16 V above the tail there. The study fails on that, and the miss is listed below. The rows
+  at that corner are met (line 0.013%, drift 0.23%), and the loop gain there is the highest of the five.
 
 Not done
 --------
 
 There is no layout yet, so drc, lvs and pex are only noted and every row's extracted item stays open. The
-stretch rows sigma_typ (0.709% against 0.4%) and area are unmet. The start-up bench ramps only from zero,
-so a supply dip from a running state has not been run.
+stretch rows sigma_typ (0.709% against 0.4%) and area are unmet. Two misses stay listed: the row
+sigma_cold on ``signoff/pending``, and the headroom study's self-cascode tops at ss_cold_fastpassives. The
+start-up bench ramps only from zero, so a supply dip from a running state has not been run. At -10 mV of
+forced offset (36 sigma) the start-up at ff_cold fires again and again, and a start-up run with mismatch in
+the sense devices at that corner has not been made.

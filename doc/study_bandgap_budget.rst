@@ -25,7 +25,7 @@ Both columns are sigma over mean at ss_cold_fastpassives with seeds 1 to 30. The
 Bench and runs
 --------------
 
-The deck ``benches/study/bandgap_budget.sp`` feeds the bandgap subckt from an ideal supply at the corner's vdd. From one operating point it prints VBG, Vbe1 (V(A)) and A1's input offset (V(B) minus V(A), which A1 holds at its own offset). It carries the same nodeset on VBG and PBIAS and the same ``option klu rshunt=1e12 gmin=1e-11`` as ``benches/bandgap.sp``, because a fresh operating point fails to converge in a few samples without them.
+The deck ``benches/study/bandgap_budget.sp`` feeds the bandgap subckt from an ideal supply at the corner's vdd. From one operating point it prints VBG, Vbe1 (V(A)) and A1's input offset (V(B) minus V(A), which A1 holds at its own offset). It carries the same nodeset on VBG and PBIAS and the same options as ``benches/bandgap.sp``, because a fresh operating point fails to converge in a few samples without them. The runs of 3101e02 below used ``option klu rshunt=1e12 gmin=1e-11``. From 6c561ff both decks use ``option klu rshunt=1e14 reltol=1e-5``, which leaves VBG as it is without the shunt, where the older pair moved it by 0.3 to 0.4 mV.
 
 The script ``benches/study/bandgap_budget.py`` reads ``cells/bandgap.spice`` at run time and writes seven copies of it into the run folder. The first is unchanged, so every device draws its mismatch. In each of the others, every instance outside one group gets ``mm_ok=0`` appended to its line, and the kit's mismatch libraries then give that instance its typical value. The groups are picked by instance name, and the counts below are those of 3101e02:
 
@@ -130,7 +130,29 @@ npn sigma over the mean                   0.516%    0.479%
 
 The npn figures are 8% and 7% below the hand values, which is within one standard error of a 30-sample sigma. The gains 5.6 and 5.0 belong to the first sizing. With the resistor counts of 3101e02 (R1 of 24 units, R2A and R2B of 201, R3 of 115.75) the formulas of the same finding give 5.7 and 5.1, which would raise the hand figure by about 1.4%. The script keeps 5.6 and 5.0.
 
+The final netlist
+-----------------
+
+The sizing that signoff runs (commit 6c561ff) differs from 3101e02 only in R3, which is 116 units against 115.75. The quarter unit is four units in parallel, so the instance count changes by three and every later instance draws another number. The same script at commit 4b5f3c7 (netlist as 6c561ff), run folders ``build/study/bandgap_budget/20261224-071455`` and ``20261224-071455-2`` for tt:
+
+=============  ======================  =================
+Mismatch on    ss_cold_fastpassives    tt
+=============  ======================  =================
+all            0.607% (0.2967 mV)      0.709% (0.3113 mV)
+npn            0.371%                  0.481%
+A1             0.281% (0.2801 mV)      0.303% (0.3016 mV)
+M1:M2          0.156%                  0.142%
+M3             0.087%                  0.080%
+resistors      0.093%                  0.099%
+rest           0.048%                  0.013%
+RSS of groups  0.509%                  0.600%
+=============  ======================  =================
+
+Every group reads within 0.004% of 3101e02, while the all-on figure moves from 0.500% to 0.607% at ss_cold_fastpassives, past the row. The signoff run of 6c561ff gave the same 0.607% and 0.709%. The design therefore sits near 0.51 to 0.55% at ss_cold_fastpassives, and the row passes or fails with the draw. It stays open on ``signoff/pending``.
+
+A1 split into its parts, in a separate run of the A1-only case at ss_cold_fastpassives on the netlist of 6c561ff (seeds 1 to 30, mismatch on one part at a time): the input pair XMA1 and XMA2 give 0.169 mV of offset, the loads XML1 and XML2 0.169 mV and the self-cascodes 0.075 mV. A1's 0.28 mV is therefore shared evenly between the pair and the loads.
+
 Not covered
 -----------
 
-Only ss_cold_fastpassives and tt were run, with seeds 1 to 30, so every sigma above carries about 13% of sampling error, and the groups are not the same samples as the all-on run. The figures come from one operating point per sample, with no temperature sweep and no start-up. Q1 and Q2 were switched on together, so their separate gains were not measured. A1 was not split into its input pair, self-cascodes and load, and the cascodes were not split from their sources.
+Only ss_cold_fastpassives and tt were run, with seeds 1 to 30, so every sigma above carries about 13% of sampling error, and the groups are not the same samples as the all-on run. The figures come from one operating point per sample, with no temperature sweep and no start-up. Q1 and Q2 were switched on together, so their separate gains were not measured. The source cascodes were not split from their sources.

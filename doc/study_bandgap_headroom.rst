@@ -142,6 +142,11 @@ XM2C          cascode        DM2 - B      356 mV  158 mV  +198 mV      saturated
 XM3C          cascode        DM3 - VBG    180 mV  158 mV  +22 mV       saturated
 ============  =============  ===========  ======  ======  ===========  =========
 
+The final netlist
+-----------------
+
+The sizing that signoff runs (commit 6c561ff) differs from 3101e02 only in R3, and the decks now use ``option klu rshunt=1e14 reltol=1e-5``. ``python3 benches/study/bandgap_headroom.py`` at commit 4b5f3c7 gives the same verdicts: every device that must be saturated is at ss_hot, with the tail least at 16 mV, and at ss_cold_fastpassives the self-cascode tops XMA1C and XMA2C are 26 mV into triode, so the script exits with 1. This is a listed miss of the study, named in the bandgap notes. A 40 by 2 um top (two fingers) brought it to 20 mV in a probe and was not kept. A wider tail with a longer pair put the PMOS sources into triode through the cascode bias, which takes its current from the tail's diode.
+
 Verdict
 -------
 

@@ -122,6 +122,11 @@ The formula matches the run with XM4's gate held and falls 9% short of the study
 
 The extra transconductance comes through the tail. A change of PBIAS changes XM4's current and, through XMB and XMT (equal sizes), the tail current. The pair splits that change equally, and the mirror cancels it at PBIAS only below its pole at N1. At 66 kHz the residue is about (f / 335 kHz) gm(XM4)/2 = 0.198 x 10.5 uS / 2 = 1.0 uS, nearly in phase with Gm. The differential part loses 1.4% in the mirror, so A1 acts as about 8.1 uS, which gives the 67.7 kHz in the table, 2.4% above the simulation.
 
+The final netlist
+-----------------
+
+The sizing that signoff runs (commit 6c561ff) differs from 3101e02 only in R3, which the loop does not pass through. ``python3 benches/study/bandgap_loop.py`` at commit 4b5f3c7 gave the same DC gain, unity-gain frequency, phase margin, gain margin and loop ratio at every corner to the digits of the table above, so the least phase margin is 53.0 degrees at ff_cold.
+
 Not covered
 -----------
 

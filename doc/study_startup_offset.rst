@@ -77,6 +77,24 @@ Hand comparison
 
 VBG should follow the offset with the gain of about 6.0 from the budget study (R3/(Z_B - Z_A), sukprim design review, finding R3-1). From -4 to +4 sigma, the op VBG moves by 13.43 mV for 2.240 mV of B minus A at ff_cold (6.00), and by 13.44 mV for 2.243 mV at ss_cold_fastpassives (5.99). A 4 sigma offset alone therefore moves VBG by about 1.1%. At ss_cold_fastpassives the settled VBG of the -4 sigma run (0.5912 V) lies 1.2 mV above the 0.590 V floor that each cold mismatch sample must meet.
 
+The final netlist
+-----------------
+
+``python3 benches/study/bandgap_startup_offset.py`` at commit 4b5f3c7, whose netlist is that of 6c561ff (R3 of 116 units against 115.75), with the same offset sigma of 0.2801 mV. All six runs pass:
+
+====================  =====  =========  =========  ===========  ========
+Corner                Sigma  VOS        op VBG     Settled VBG  Settle
+====================  =====  =========  =========  ===========  ========
+ff_cold               -4     -1.120 mV  0.59120 V  0.59120 V    18.36 us
+ff_cold               0      0          0.59796 V  0.59796 V    18.34 us
+ff_cold               +4     +1.120 mV  0.60469 V  0.60468 V    18.43 us
+ss_cold_fastpassives  -4     -1.120 mV  0.59246 V  0.59246 V    17.51 us
+ss_cold_fastpassives  0      0          0.59922 V  0.59922 V    17.45 us
+ss_cold_fastpassives  +4     +1.120 mV  0.60595 V  0.60595 V    17.41 us
+====================  =====  =========  =========  ===========  ========
+
+The +/-10 mV runs were not repeated on this netlist.
+
 Not covered
 -----------
 
