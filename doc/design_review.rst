@@ -199,7 +199,7 @@ stand open in ``signoff/pending``.
        ss_cold_fastpassives, where PBIAS sits at 0.5 V and leaves the pair about 0.15 V), and
        the tail node stays near 0.19 V at ss_hot. Bandgap row drift, met at ss_hot (0.47%).
    * - R3-4
-     - The plan's own area items (npn 7,500, resistors 2,600, A1 and mirrors 3,000 um2) exceed the
+     - The architecture's own area items (npn 7,500, resistors 2,600, A1 and mirrors 3,000 um2) exceed the
        bandgap's 12,000 um2 stretch row before any mismatch sizing.
      - low
      - Area recomputed with routing lanes (bandgap 14,000 to 15,000 um2). The stretch row stays

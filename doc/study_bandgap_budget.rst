@@ -6,7 +6,7 @@ The spread of VBG comes from five device groups of the bandgap: the npn array, A
 How the sizing got here
 -----------------------
 
-The first sizing (commit 143a1b4, Q1:Q2 = 16:128) gave 0.662% with every device on at ss_cold_fastpassives. A1 was the largest term at 0.466%, with an offset sigma of 0.473 mV, and the npn array gave 0.431%. The larger A1 of the next step brought A1's share near 0.28%, but the total stayed near 0.6%, because the npn share at 16:128 is 0.43% and leaves little room for the rest. That intermediate sizing was not committed, and no run of it is repeated here. As a check with the runs below, the npn share of 16:128 (0.431%) together with the other groups of 3101e02 gives 0.554% by root-sum-square. That is within 0.05% of the row, which is less than the sampling error of a 30-sample sigma (about 0.07% here). The study therefore moved the core to 25:200, one of the routes the plan names (sukprim architecture, section Bandgap core).
+The first sizing (commit 143a1b4, Q1:Q2 = 16:128) gave 0.662% with every device on at ss_cold_fastpassives. A1 was the largest term at 0.466%, with an offset sigma of 0.473 mV, and the npn array gave 0.431%. The larger A1 of the next step brought A1's share near 0.28%, but the total stayed near 0.6%, because the npn share at 16:128 is 0.43% and leaves little room for the rest. That intermediate sizing was not committed, and no run of it is repeated here. As a check with the runs below, the npn share of 16:128 (0.431%) together with the other groups of 3101e02 gives 0.554% by root-sum-square. That is within 0.05% of the row, which is less than the sampling error of a 30-sample sigma (about 0.07% here). The study therefore moved the core to 25:200, one of the routes that the sukprim architecture names (section Bandgap core).
 
 =========  ==================  ==================
 Group      143a1b4, 16:128     3101e02, 25:200
@@ -82,12 +82,12 @@ RSS of groups                        3.576 mV   0.597%
 
 The signoff run of commit 3101e02 gave sigma_cold = 0.500% (30 samples) and sigma_typ = 0.622% at tt. The all-on rows above agree with both to the last digit shown.
 
-Without A1 the groups at ss_cold_fastpassives add to 0.424%, so A1 may grow to about 0.42% (an offset sigma near 0.42 mV at the measured gain) before the cold total reaches 0.6%. At tt the npn share alone is 0.478%, above the 0.4% of sigma_typ, so the stretch row can't be met by any change outside the npn array. The plan (sukprim architecture, section Budgets) expects this, since the npn share at typical is 1.29 times the cold one.
+Without A1 the groups at ss_cold_fastpassives add to 0.424%, so A1 may grow to about 0.42% (an offset sigma near 0.42 mV at the measured gain) before the cold total reaches 0.6%. At tt the npn share alone is 0.478%, above the 0.4% of sigma_typ, so the stretch row can't be met by any change outside the npn array. The sukprim architecture (section Budgets) expects this, since the npn share at typical is 1.29 times the cold one.
 
-The budget of the plan at 25:200 against the cold shares:
+The budget of the sukprim architecture (section Budgets) at 25:200 against the cold shares:
 
 =========  =========================  ================
-Group      Plan                       Measured
+Group      Architecture               Measured
 =========  =========================  ================
 npn        0.41%                      0.370%
 A1         0.2 mV                     0.280 mV (0.281%)
@@ -98,7 +98,7 @@ rest                                  0.048%
 bandgap    0.6% (sigma_cold)          0.500%
 =========  =========================  ================
 
-A1 is 40% over the 0.2 mV of the plan and M1:M2 is more than twice its share, while the npn array and M3 are below theirs. The total closes with 0.1% to spare.
+A1 is 40% over the 0.2 mV of the architecture's budget and M1:M2 is more than twice its share, while the npn array and M3 are below theirs. The total closes with 0.1% to spare.
 
 Samples and sampling error
 --------------------------

@@ -150,7 +150,7 @@ The sizing that signoff runs (commit 6c561ff) differs from 3101e02 only in R3, a
 Verdict
 -------
 
-At ss_hot, where the inputs sit lowest (A = 0.427 V), every device that must be saturated is. The tail has the least margin, 16 mV (185 mV against a Vdsat of 169 mV), and the plan's figure of about 90 mV out of triode (sukprim architecture, section Bandgap core) is not reached. M3's cascode follows with 38 mV, because VBG sits 0.18 V above A and B at the hot corners and leaves it less than the other two cascodes, then the self-cascode tops with 43 to 45 mV and the sources with 59 to 60 mV. The bottom devices XMA1 and XMA2 sit at the edge of saturation (Vds - Vdsat of 0.2 mV and 0.1 mV).
+At ss_hot, where the inputs sit lowest (A = 0.427 V), every device that must be saturated is. The tail has the least margin, 16 mV (185 mV against a Vdsat of 169 mV), and the sukprim architecture's figure of about 90 mV out of triode (section Bandgap core) is not reached. M3's cascode follows with 38 mV, because VBG sits 0.18 V above A and B at the hot corners and leaves it less than the other two cascodes, then the self-cascode tops with 43 to 45 mV and the sources with 59 to 60 mV. The bottom devices XMA1 and XMA2 sit at the edge of saturation (Vds - Vdsat of 0.2 mV and 0.1 mV).
 
 At ss_cold_fastpassives, where the inputs sit highest (A = 0.685 V), the loads take 583 mV of the 1.08 V, because 8 by 20 um PMOS at half the tail current need a large source-gate voltage at ss and -40 C. That leaves N1 at 0.497 V, only 157 mV above TAIL (0.340 V) for both devices of each self-cascode. The bottom devices take 98 mV and are 36 mV into triode, which their role allows. The top devices are left with 59 and 60 mV against a Vdsat of 85 mV, which fails. The sources keep 42 mV, their cascodes 86 mV and the tail 234 mV.
 

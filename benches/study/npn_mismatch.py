@@ -4,21 +4,16 @@
 import argparse
 import concurrent.futures
 import csv
-import os
-import re
-import shutil
 import statistics
-import subprocess
 import sys
-import time
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT / "src"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from sukprim import pdk  # noqa: E402
+import runner  # noqa: E402
+from runner import RunError, parse  # noqa: E402, F401  (parse is tested through this module)
+
 DECK = Path(__file__).resolve().with_name("npn_mismatch.sp")
-OUT = ROOT / "build" / "study" / "npn_mismatch"
 
 R1 = 54e3
 R2 = 375e3
@@ -32,24 +27,6 @@ CORNERS = [
 ]
 TEMP_TAG = {-40: "m40", 27: "27"}
 
-NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
-TIMEOUT_S = 300
-
-
-class RunError(RuntimeError):
-    pass
-
-
-def kit_models():
-    try:
-        ngspice = pdk.ngspice_tech()
-    except pdk.KitError as error:
-        raise RunError(str(error)) from error
-    for path in (ngspice / ".spiceinit", ngspice / "models" / "cornerHBT.lib"):
-        if not path.is_file():
-            raise RunError(f"{path} is missing from the kit")
-    return ngspice
-
 
 def header(models, hbt_section, seed):
     return [
@@ -62,64 +39,7 @@ def header(models, hbt_section, seed):
 
 
 def write_deck(folder, models, corner, hbt_section, seed):
-    # The kit lines go after the title, because ngspice reads the first line of a deck as its title and would drop a .lib there.
-    title, *body = DECK.read_text().splitlines()
-    deck = folder / f"{corner}_seed{seed:03d}.sp"
-    deck.write_text("\n".join([title, *header(models, hbt_section, seed), *body]) + "\n")
-    return deck
-
-
-def parse(text, names, where):
-    values = {}
-    for line in text.splitlines():
-        if re.search(r"error", line, re.IGNORECASE):
-            raise RunError(f"{where}: ngspice reported: {line.strip()}")
-        if "=" not in line:
-            continue
-        name, _, value = (part.strip() for part in line.partition("="))
-        if name not in names:
-            continue
-        if not NUMBER.match(value):
-            raise RunError(f"{where}: cannot read {line.strip()!r}")
-        if name in values:
-            raise RunError(f"{where}: {name} printed twice")
-        values[name] = float(value)
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise RunError(f"{where}: no value printed for {', '.join(missing)}")
-    return values
-
-
-def run_one(folder, deck, names, env):
-    log = deck.with_suffix(".log")
-    try:
-        done = subprocess.run(
-            ["ngspice", "-b", deck.name],
-            cwd=folder,
-            env=env,
-            stdout=subprocess.PIPE,
-            stderr=subprocess.STDOUT,
-            text=True,
-            timeout=TIMEOUT_S,
-        )
-    except subprocess.TimeoutExpired as expired:
-        log.write_text(expired.stdout or "")
-        raise RunError(f"{deck.name}: ngspice ran past {TIMEOUT_S} s") from expired
-    log.write_text(done.stdout)
-    if done.returncode != 0:
-        raise RunError(f"{deck.name}: ngspice exited with {done.returncode}, see {log}")
-    return parse(done.stdout, names, deck.name)
-
-
-def run_folder():
-    stamp = time.strftime("%Y%m%d-%H%M%S")
-    folder = OUT / stamp
-    suffix = 1
-    while folder.exists():
-        suffix += 1
-        folder = OUT / f"{stamp}-{suffix}"
-    folder.mkdir(parents=True)
-    return folder
+    return runner.write_deck(folder / f"{corner}_seed{seed:03d}.sp", DECK.read_text(), header(models, hbt_section, seed))
 
 
 def share_pct(dvbe, vbe1):
@@ -135,20 +55,16 @@ def main():
     if args.seeds < 2:
         parser.error("a sigma needs at least 2 seeds")
 
-    ngspice = kit_models()
-    if shutil.which("ngspice") is None:
-        raise RunError("ngspice is not on PATH")
-    folder = run_folder()
-    shutil.copy(ngspice / ".spiceinit", folder / ".spiceinit")
-    env = dict(os.environ, PDK=pdk.KIT)
+    models = runner.kit_models() / "models"
+    folder = runner.run_folder("npn_mismatch")
 
     names = [f"{figure}_{TEMP_TAG[temp]}" for temp in (-40, 27) for figure in ("dvbe", "vbe1")]
     jobs = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
         for corner, section, _ in CORNERS:
             for seed in range(1, args.seeds + 1):
-                deck = write_deck(folder, ngspice / "models", corner, section, seed)
-                jobs[(corner, seed)] = pool.submit(run_one, folder, deck, names, env)
+                deck = write_deck(folder, models, corner, section, seed)
+                jobs[(corner, seed)] = pool.submit(runner.run_one, deck, names)
         failures = []
         for job in jobs.values():
             try:
@@ -176,7 +92,7 @@ def main():
         if len(set(dvbe)) == 1:
             raise RunError(f"{corner} at {temp} C: every seed gave Delta-Vbe {dvbe[0]:.6e} V, so mismatch is off")
 
-    print(f"run folder {folder.relative_to(ROOT)}, seeds 1 to {args.seeds}, ngspice one thread a run")
+    print(f"run folder {folder.relative_to(runner.ROOT)}, seeds 1 to {args.seeds}, ngspice one thread a run")
     print(f"npn share of Iref sigma = sigma(R3/R1 dDeltaVbe + R3/R2 dVbe1) / {VBG} V, R1 {R1 / 1e3:g}k R2 {R2 / 1e3:g}k R3 {R3 / 1e3:g}k")
     print()
     print(f"{'corner':6} {'temp_C':>6} {'dvbe_mean_mV':>12} {'dvbe_sigma_mV':>13} {'vbe1_mean_V':>11} {'vbe1_sigma_mV':>13} {'npn_share_pct':>13}")
