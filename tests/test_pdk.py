@@ -18,6 +18,16 @@ def build(environment, tmp_path):
                           env=env, capture_output=True, text=True, timeout=120)
 
 
+def test_builds_started_together(tmp_path):
+    # The kit's PCell import once shared a temp file between processes, and about one in three of eight
+    # builds started together failed on it.
+    env = dict(os.environ, PYTHONPATH=os.path.join(ROOT, "src"))
+    runs = [subprocess.Popen([sys.executable, "-m", "sukprim", "build", "guard_ring_p", "--out", str(tmp_path / str(k))],
+                             env=env, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True) for k in range(8)]
+    results = [(run.wait(timeout=300), run.stderr.read()) for run in runs]
+    assert [code for code, _ in results] == [0] * 8, [error[-300:] for code, error in results if code]
+
+
 def test_unset_kit_root(tmp_path):
     result = build({"PDK_ROOT": None}, tmp_path)
     assert result.returncode == 2 and "PDK_ROOT is not set" in result.stderr

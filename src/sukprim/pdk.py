@@ -3,7 +3,9 @@
 import functools
 import json
 import os
+import shutil
 import sys
+import tempfile
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
@@ -51,10 +53,18 @@ def library():
             raise KitError(f"the PCell library folder {folder} is missing from the kit")
         if str(folder) not in sys.path:
             sys.path.insert(0, str(folder))
+    # The kit writes its preprocessed PCell modules under one fixed name in the temp folder and deletes them
+    # again, so two builds that start at once (the fault builds) can delete each other's file. Each import
+    # gets a temp folder of its own.
+    shared_temp = tempfile.tempdir
+    tempfile.tempdir = tempfile.mkdtemp(prefix="sukprim-pcells-")
     try:
         import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
     except ImportError as error:
         raise KitError(f"the {LIBRARY} PCell library could not be loaded from {python}: {error}") from error
+    finally:
+        shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+        tempfile.tempdir = shared_temp
     found = db.Library.library_by_name(LIBRARY)
     if found is None:
         raise KitError(f"importing sg13g2_pycell_lib did not register {LIBRARY}")
