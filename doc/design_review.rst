@@ -73,7 +73,9 @@ stand open in ``signoff/pending``.
        the capacitor array and the first fault (commit 3758ac6) it took 41 s on eight cores and
        72 s held to two cores with taskset, from a clean clone. With the npn arrays, the four own
        layout checks on every built layout and three faults (two caught by lvs, missing_guard_ring
-       by the guard ring check), commit 13437e6 took 135 s held to two cores.
+       by the guard ring check), commit 13437e6 took 135 s held to two cores. With the bandgap
+       signed off on its schematic (5 corners, 2 x 30 and 10 samples, 345 s of it), commit
+       c76318d took 7 min 51 s held to two cores with an empty HOME.
    * - DR6
      - Each npn13G2 instance has an independent 10% sigma on Is, so a 1:8 core puts 2.3% sigma on
        Iref and 30 samples sit only 3.4 sigma inside 11 to 13 uA.
