@@ -2,7 +2,6 @@
 """Mismatch budget of the bandgap: sigma of VBG with every device's mismatch on, then one group at a time."""
 
 import argparse
-import concurrent.futures
 import csv
 import math
 import re
@@ -184,29 +183,21 @@ def main():
     # one operating point per group and seed
     deck_text = DECK.read_text()
     seeds = range(1, args.seeds + 1)
-    jobs = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        for run in runs:
-            for seed in seeds:
-                deck = runner.write_deck(folder / f"{netlists[run].stem}_seed{seed:03d}.sp", deck_text,
-                                         runner.header(args.corner, seed), [netlists[run]])
-                jobs[(run, seed)] = pool.submit(runner.run_one, deck, FIGURES)
-    failures = []
-    for job in jobs.values():
-        try:
-            job.result()
-        except RunError as error:
-            failures.append(str(error))
-    if failures:
-        raise RunError("\n".join(failures))
+    decks = {}
+    for run in runs:
+        for seed in seeds:
+            decks[(run, seed)] = runner.write_deck(folder / f"{netlists[run].stem}_seed{seed:03d}.sp", deck_text,
+                                                   runner.header(args.corner, seed), [netlists[run]])
+    results = runner.run_parallel(lambda key: runner.run_one(decks[key], FIGURES), decks, args.jobs)
+    runner.raise_failures(results)
 
     with open(folder / "samples.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["mismatch", "seed", *FIGURES])
-        for (run, seed), job in jobs.items():
-            writer.writerow([run, seed, *(f"{job.result()[figure]:.7e}" for figure in FIGURES)])
+        for (run, seed), values in results.items():
+            writer.writerow([run, seed, *(f"{values[figure]:.7e}" for figure in FIGURES)])
 
-    samples = {run: {figure: [jobs[(run, seed)].result()[figure] for seed in seeds] for figure in FIGURES}
+    samples = {run: {figure: [results[(run, seed)][figure] for seed in seeds] for figure in FIGURES}
                for run in runs}
     stats = {run: {figure: (drawn_spread if figure == "vbg_v" else spread)(samples[run][figure], f"{run} {figure}")
                    for figure in FIGURES} for run in runs}

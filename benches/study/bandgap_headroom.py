@@ -2,7 +2,6 @@
 """Headroom of A1 and the bandgap's PMOS sources: drain-source voltage against the model's saturation voltage."""
 
 import argparse
-import concurrent.futures
 import math
 import re
 import sys
@@ -200,15 +199,8 @@ def main(argv=None):
     found = devices(arguments.netlist.read_text())
     folder = runner.run_folder(STUDY)
 
-    results = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = {pool.submit(run_corner, folder, corner, arguments.netlist, found): corner
-                for corner in arguments.corners}
-        for job in concurrent.futures.as_completed(jobs):
-            try:
-                results[jobs[job]] = job.result()
-            except RunError as error:
-                results[jobs[job]] = error
+    results = runner.run_parallel(lambda corner: run_corner(folder, corner, arguments.netlist, found),
+                                  arguments.corners, WORKERS)
 
     print(f"{arguments.netlist} at {netlist_commit(arguments.netlist)}, run folder {folder}")
     print(f"must be saturated: {', '.join(row['name'] for row in found if row['must'])}")

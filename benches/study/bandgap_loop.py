@@ -3,7 +3,6 @@
 
 import argparse
 import cmath
-import concurrent.futures
 import math
 import re
 import subprocess
@@ -459,18 +458,11 @@ def main(argv=None):
     netlist_path = folder / "bandgap_open.spice"
     netlist_path.write_text(study)
 
-    results = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = {}
-        for corner in arguments.corners:
-            names, expressions = op_figures(devices) if corner == "tt" else ((), ())
-            jobs[pool.submit(run_corner, folder, corner, netlist_path, names, expressions)] = corner
-        for job in concurrent.futures.as_completed(jobs):
-            try:
-                results[jobs[job]] = job.result()
-            except RunError as error:
-                results[jobs[job]] = error
-    results = {corner: results[corner] for corner in arguments.corners}
+    def run(corner):
+        names, expressions = op_figures(devices) if corner == "tt" else ((), ())
+        return run_corner(folder, corner, netlist_path, names, expressions)
+
+    results = runner.run_parallel(run, arguments.corners, WORKERS)
 
     print(f"{arguments.netlist} at {netlist_commit(arguments.netlist)}, "
           f"A1 broken at {', '.join(moved['1'] + moved['2'])}"

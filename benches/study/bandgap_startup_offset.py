@@ -2,7 +2,6 @@
 """Start-up of the bandgap with A1's input offset forced by a source in series with the gates of XMA2 and XMA2C."""
 
 import argparse
-import concurrent.futures
 import math
 import re
 import sys
@@ -109,19 +108,20 @@ def main():
     netlist = folder / "bandgap_offset.spice"
     netlist.write_text(force_offset(NETLIST.read_text()))
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        jobs = {(corner, multiple): pool.submit(run_pair, folder, netlist, corner, multiple, args.sigma_mv)
-                for corner in CORNERS for multiple in MULTIPLES}
+    def judged(key):
+        op, transient = run_pair(folder, netlist, *key, args.sigma_mv)
+        return op, transient, verdict(transient["vbg_settled_v"], op["vbg_op_v"], transient["settle_us"])
+
+    results = runner.run_parallel(judged, [(corner, multiple) for corner in CORNERS for multiple in MULTIPLES],
+                                  args.jobs)
     rows = []
     failures = []
-    for (corner, multiple), job in jobs.items():
-        try:
-            op, transient = job.result()
-            reasons = verdict(transient["vbg_settled_v"], op["vbg_op_v"], transient["settle_us"])
-        except RunError as error:
-            failures.append(f"{corner} at {multiple:+d} sigma: {error}")
+    for (corner, multiple), result in results.items():
+        if isinstance(result, RunError):
+            failures.append(f"{corner} at {multiple:+d} sigma: {result}")
             rows.append([corner, f"{multiple:+d}", f"{multiple * args.sigma_mv:+.3f} mV", "", "", "", "", "", "no run"])
             continue
+        op, transient, reasons = result
         failures += [f"{corner} at {multiple:+d} sigma: {reason}" for reason in reasons]
         rows.append([
             corner, f"{multiple:+d}", f"{multiple * args.sigma_mv:+.3f} mV", f"{1e3 * op['offset_v']:+.3f} mV",

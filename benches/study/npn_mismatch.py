@@ -2,7 +2,6 @@
 """Mismatch spread of the bandgap's npn13G2 pair, from benches/study/npn_mismatch.sp over fixed seeds."""
 
 import argparse
-import concurrent.futures
 import csv
 import statistics
 import sys
@@ -59,20 +58,10 @@ def main():
     folder = runner.run_folder("npn_mismatch")
 
     names = [f"{figure}_{TEMP_TAG[temp]}" for temp in (-40, 27) for figure in ("dvbe", "vbe1")]
-    jobs = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        for corner, section, _ in CORNERS:
-            for seed in range(1, args.seeds + 1):
-                deck = write_deck(folder, models, corner, section, seed)
-                jobs[(corner, seed)] = pool.submit(runner.run_one, deck, names)
-        failures = []
-        for job in jobs.values():
-            try:
-                job.result()
-            except RunError as error:
-                failures.append(str(error))
-    if failures:
-        raise RunError("\n".join(failures))
+    decks = {(corner, seed): write_deck(folder, models, corner, section, seed)
+             for corner, section, _ in CORNERS for seed in range(1, args.seeds + 1)}
+    results = runner.run_parallel(lambda key: runner.run_one(decks[key], names), decks, args.jobs)
+    runner.raise_failures(results)
 
     rows = []
     with open(folder / "samples.csv", "w", newline="") as handle:
@@ -81,8 +70,8 @@ def main():
         for corner, _, temps in CORNERS:
             for temp in temps:
                 tag = TEMP_TAG[temp]
-                dvbe = [jobs[(corner, seed)].result()[f"dvbe_{tag}"] for seed in range(1, args.seeds + 1)]
-                vbe1 = [jobs[(corner, seed)].result()[f"vbe1_{tag}"] for seed in range(1, args.seeds + 1)]
+                dvbe = [results[(corner, seed)][f"dvbe_{tag}"] for seed in range(1, args.seeds + 1)]
+                vbe1 = [results[(corner, seed)][f"vbe1_{tag}"] for seed in range(1, args.seeds + 1)]
                 for seed, d, v in zip(range(1, args.seeds + 1), dvbe, vbe1):
                     writer.writerow([corner, temp, seed, f"{d:.7e}", f"{v:.7e}"])
                 rows.append((corner, temp, dvbe, vbe1))

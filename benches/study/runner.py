@@ -1,5 +1,6 @@
 """Plain ngspice runs of study decks on the kit's models, one process and one thread a run."""
 
+import concurrent.futures
 import os
 import re
 import shutil
@@ -124,3 +125,25 @@ def run_folder(study):
     folder.mkdir(parents=True)
     shutil.copy(kit_models() / ".spiceinit", folder / ".spiceinit")
     return folder
+
+
+def run_parallel(function, keys, workers):
+    """function(key) for every key, at most workers at once. Each key maps to its result, or to the
+    RunError it raised; any other exception stops the run."""
+    keys = list(keys)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        jobs = {key: pool.submit(function, key) for key in keys}
+    results = {}
+    for key in keys:
+        try:
+            results[key] = jobs[key].result()
+        except RunError as error:
+            results[key] = error
+    return results
+
+
+def raise_failures(results):
+    """Raises one RunError that lists every failed run of run_parallel's results."""
+    failures = [str(value) for value in results.values() if isinstance(value, RunError)]
+    if failures:
+        raise RunError("\n".join(failures))
