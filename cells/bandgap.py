@@ -11,11 +11,12 @@ Q2_UNITS = 200
 # model's thermal node turns to NaN in some operating-point iterations.
 NPN = "npn13G2 Nx=1 selft=0"
 
-# rppd units of one size, in series
-RESISTOR_UNIT = "w=1u l=8u"
-R1_UNITS = 24
-R2_UNITS = 201
-R3_UNITS = 116
+# rppd units of one size, in series. The matched resistor array sets each group's units in point-symmetric
+# pairs, so every count is even: 1 by 4 um units, twice as many as 1 by 8 um would need.
+RESISTOR_UNIT = "w=1u l=4u"
+R1_UNITS = 48
+R2_UNITS = 402
+R3_UNITS = 232
 
 # sg13_lv devices: (model, w, l, ng)
 MIRROR_UNIT = ("sg13_lv_pmos", "20u", "20u", 1)     # M1, M2 and M3 are MIRROR_UNITS of these each

@@ -42,11 +42,19 @@ def snap_down(value):
     return (value // GRID) * GRID
 
 
+def snap_up(value):
+    return -((-value) // GRID) * GRID
+
+
 def rect(cell, layer_name, left, bottom, right, top):
     layout = cell.layout()
     box = db.Box(min(left, right), min(bottom, top), max(left, right), max(bottom, top))
     cell.shapes(pdk.layer(layout, layer_name)).insert(box)
     return box
+
+
+def rect_box(cell, layer_name, box):
+    return rect(cell, layer_name, box.left, box.bottom, box.right, box.top)
 
 
 def cut_array(cell, cut, box, margin_x=0, margin_y=0):

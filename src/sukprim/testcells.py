@@ -1,6 +1,6 @@
 """The primitive test cells that signoff/prims.toml lists, one builder each."""
 
-from . import caparray, draw, guard_ring, mirror, mos, npnarray, pair, pdk
+from . import caparray, draw, guard_ring, mirror, mos, npnarray, pair, pdk, resarray
 
 
 def ringed_device(cell, device):
@@ -13,6 +13,9 @@ def ringed_device(cell, device):
     kind = "p" if device == "nmos" else "n"
     guard_ring.guard_ring(cell, unit.box.enlarged(1500, 1500), kind)
 
+
+RES_2X4 = (("A", 4, "series"), ("B", 4, "series"))
+RES_BANDGAP = (("R1", 48, "series"), ("R2A", 402, "series"), ("R2B", 402, "series"), ("R3", 232, "series"))
 
 BUILDERS = {
     "guard_ring_p": lambda cell: ringed_device(cell, "nmos"),
@@ -37,6 +40,10 @@ BUILDERS = {
     # the bandgap core's 1:8 at one and at four units a side
     "npn_array_1x8": lambda cell: npnarray.npn_array(cell, units=1, ratio=8),
     "npn_array_4x32": lambda cell: npnarray.npn_array(cell, units=4, ratio=8),
+    # a matched pair of four-unit chains in one row
+    "res_array_2x4": lambda cell: resarray.res_array(cell, w_um=1.0, l_um=4.0, groups=RES_2X4, rows=1),
+    # R1, R2A, R2B and R3 of the bandgap in two rows
+    "res_array_bandgap": lambda cell: resarray.res_array(cell, w_um=1.0, l_um=4.0, groups=RES_BANDGAP, rows=2),
 }
 
 
