@@ -6,6 +6,7 @@ from pathlib import Path
 CELLS = {
     "npn_array_1x8": (1, 8),
     "npn_array_4x32": (4, 32),
+    "npn_array_25x200": (25, 200),
 }
 
 

@@ -34,9 +34,10 @@ BUILDERS = {
     "cap_array_2x32": lambda cell: caparray.cap_array(cell, w_um=5.0, l_um=5.0, units=32, groups=2),
     # the kit's narrowest MIM at just over 10 fF, whose top plates are drawn wider than the MIM
     "cap_array_2x4": lambda cell: caparray.cap_array(cell, w_um=1.14, l_um=6.0, units=4, groups=2),
-    # the bandgap core's 1:8 at one and at four units a side
+    # the bandgap core's 1:8 at one and at four units a side, and Q1:Q2 of the bandgap at 25:200 on 15 by 15
     "npn_array_1x8": lambda cell: npnarray.npn_array(cell, units=1, ratio=8),
     "npn_array_4x32": lambda cell: npnarray.npn_array(cell, units=4, ratio=8),
+    "npn_array_25x200": lambda cell: npnarray.npn_array(cell, units=25, ratio=8),
 }
 
 
