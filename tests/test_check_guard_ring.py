@@ -5,7 +5,7 @@ from sukprim import checks, npnarray, pdk, testcells
 from sukprim.checks import guard_ring
 
 RINGED = ["guard_ring_p", "guard_ring_n", "mirror_cc_n4", "mirror_cc_p8", "mirror_cc_n2x6", "pair_cc_n4", "pair_cc_p8",
-          "npn_array_1x8", "npn_array_4x32"]
+          "npn_array_1x8", "npn_array_4x32", "npn_array_25x200"]
 
 
 def run(name, folder, capsys, *options):

@@ -7,7 +7,7 @@ import layout_nets
 import spice
 from sukprim import npnarray, pdk, testcells
 
-CELLS = {"npn_array_1x8": (1, 8), "npn_array_4x32": (4, 8)}
+CELLS = {"npn_array_1x8": (1, 8), "npn_array_4x32": (4, 8), "npn_array_25x200": (25, 8)}
 
 
 def draw(**sizes):
@@ -92,19 +92,51 @@ def test_side_two_takes_the_cells_nearest_the_centre():
     assert ["".join(row) for row in rows] == ["D2D", "D1D", "D2D"]
 
 
-def test_drawn_emitters_share_one_centre():
-    layout, cell, array = draw(units=4, ratio=8)
+def emitter_sums(layout, cell, array):
+    """Summed emitter window centres and the count of each tag, from the drawn EmWind shapes."""
     windows = db.Region(cell.begin_shapes_rec(pdk.layer(layout, "EmWind")))
-    assert windows.count() == 36
     sums = {}
     for polygon in windows.each():
         centre = polygon.bbox().center()
         tag = next(array.pattern[r][c] for (r, c), box in array.units.items() if box.contains(centre))
         x, y, n = sums.get(tag, (0, 0, 0))
         sums[tag] = (x + centre.x, y + centre.y, n + 1)
+    return sums
+
+
+def test_drawn_emitters_share_one_centre():
+    layout, cell, array = draw(units=4, ratio=8)
+    sums = emitter_sums(layout, cell, array)
     (x1, y1, n1), (x2, y2, n2) = sums["1"], sums["2"]
     assert (n1, n2) == (4, 32)
     assert abs(x1 / n1 - x2 / n2) < 1 and abs(y1 / n1 - y2 / n2) < 1
+
+
+def test_bandgap_array():
+    layout = pdk.new_layout()
+    cell = layout.create_cell("npn_array_25x200")
+    array = testcells.BUILDERS["npn_array_25x200"](cell)
+    rows = array.pattern
+
+    # side 1 fills the centred 5 by 5 block, side 2 every other place
+    assert len(rows) == 15 and all(len(row) == 15 for row in rows)
+    for r, row in enumerate(rows):
+        for c, tag in enumerate(row):
+            assert tag == ("1" if 5 <= r < 10 and 5 <= c < 10 else "2")
+    assert (count(rows, "1"), count(rows, "2"), count(rows, "D")) == (25, 200, 0)
+
+    sums = emitter_sums(layout, cell, array)
+    assert set(sums) == {"1", "2"}
+    (x1, y1, n1), (x2, y2, n2) = sums["1"], sums["2"]
+    assert (n1, n2) == (25, 200)
+    assert abs(x1 / n1 - x2 / n2) < 1 and abs(y1 / n1 - y2 / n2) < 1
+
+    # one Metal3 lane a row for each net, across the whole grid
+    lanes = db.Region(cell.begin_shapes_rec(pdk.layer(layout, "Metal3")))
+    assert lanes.count() == 15 * 4
+    assert all(polygon.bbox().width() > array.units[(0, 14)].right - array.units[(0, 0)].left
+               for polygon in lanes.each())
+    assert sorted(array.ports) == ["C1", "C2", "E1", "E2", "VSS"]
 
 
 @pytest.mark.parametrize("sizes", [{"units": 1, "ratio": 2}, {"units": 4, "ratio": 8, "diode": False}])
