@@ -6,7 +6,7 @@ CONFIGS = signoff/prims.toml signoff/bandgap.toml signoff/scref.toml
 RINGED = build/gds/guard_ring_*.gds build/gds/mirror_cc_*.gds build/gds/pair_cc_*.gds build/gds/npn_array_*.gds
 ARRAYS = build/gds/mirror_cc_*.gds build/gds/pair_cc_*.gds build/gds/cap_array_*.gds build/gds/npn_array_*.gds
 
-.PHONY: layout check check-guard-ring test signoff clean
+.PHONY: layout check check-guard-ring check-centroid test signoff clean
 
 layout:
 	$(PYTHON) -m sukprim build --out build/gds
@@ -22,6 +22,9 @@ check:
 
 check-guard-ring:
 	$(PYTHON) -m sukprim.checks.guard_ring $(RINGED)
+
+check-centroid:
+	$(PYTHON) -m sukprim.checks.centroid $(ARRAYS)
 
 test:
 	$(PYTHON) -m pytest -q

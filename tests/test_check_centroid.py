@@ -162,7 +162,8 @@ def nearest_centre(rows):
     return min(places, key=lambda place: (2 * place[0] - side + 1) ** 2 + (2 * place[1] - side + 1) ** 2)
 
 
-@pytest.mark.parametrize("units, pick", [(4, corner), (16, corner), (16, nearest_centre)])
+@pytest.mark.parametrize("units, pick", [(4, corner), (16, corner), (16, nearest_centre), (25, corner),
+                                         (25, nearest_centre)])
 def test_lost_unit_of_side_2_fails(units, pick, monkeypatch):
     lost = lose_one(monkeypatch, pick)
     layout = pdk.new_layout()
