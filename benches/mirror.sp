@@ -33,7 +33,14 @@ Xp8 ref_p8 out_p8 vdd vdd mirror_cc_p8
 Ehold_p8 hold_p8 0 ref_p8 0 1
 Vsense_p8 out_p8 hold_p8 0
 
-* ratio_err_pct is printed once for each mirror. A mismatch statistic takes one value a run,
+* mirror_cc_p2x2x2, 1:1:1, 5 uA out of the reference; G tied to REF here makes the reference a diode
+Iref_p2x2x2 ref_p2x2x2 0 5u
+Xp2x2x2 ref_p2x2x2 out1_p2x2x2 out2_p2x2x2 ref_p2x2x2 vdd vdd mirror_cc_p2x2x2
+Ehold_p2x2x2 hold_p2x2x2 0 ref_p2x2x2 0 1
+Vsense1_p2x2x2 out1_p2x2x2 hold_p2x2x2 0
+Vsense2_p2x2x2 out2_p2x2x2 hold_p2x2x2 0
+
+* ratio_err_pct is printed once for each output of each mirror. A mismatch statistic takes one value a run,
 * so the signed ratio_pct is printed for mirror_cc_p8 alone, the arrangement of the block's output mirror.
 .control
 set num_threads=1
@@ -55,5 +62,12 @@ print ratio_err_pct
 let ratio_pct = 100 * (current_ratio_p8 - 1)
 let ratio_err_pct = abs(ratio_pct)
 print ratio_pct ratio_err_pct
+let current_ratio_p2x2x2_out1 = i(Vsense1_p2x2x2) / 5u
+let current_ratio_p2x2x2_out2 = i(Vsense2_p2x2x2) / 5u
+print current_ratio_p2x2x2_out1 current_ratio_p2x2x2_out2
+let ratio_err_pct = abs(100 * (current_ratio_p2x2x2_out1 - 1))
+print ratio_err_pct
+let ratio_err_pct = abs(100 * (current_ratio_p2x2x2_out2 - 1))
+print ratio_err_pct
 .endc
 .end

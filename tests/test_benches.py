@@ -4,9 +4,18 @@ import pytest
 
 import spice
 
-MIRRORS = ["mirror_cc_n4", "mirror_cc_n2x8", "mirror_cc_n2x6", "mirror_cc_p1x2", "mirror_cc_p8"]
-SUFFIXES = [cell.removeprefix("mirror_cc_") for cell in MIRRORS]
-RATIOS = [1, 4, 3, 2, 1]
+# one row for each ratio_err_pct that the bench prints, in the order printed: cell, output port,
+# suffix of its current_ratio figure, drawn ratio
+OUTPUTS = [
+    ("mirror_cc_n4", "OUT", "n4", 1),
+    ("mirror_cc_n2x8", "OUT", "n2x8", 4),
+    ("mirror_cc_n2x6", "OUT", "n2x6", 3),
+    ("mirror_cc_p1x2", "OUT", "p1x2", 2),
+    ("mirror_cc_p8", "OUT", "p8", 1),
+    ("mirror_cc_p2x2x2", "OUT1", "p2x2x2_out1", 1),
+    ("mirror_cc_p2x2x2", "OUT2", "p2x2x2_out2", 1),
+]
+MIRRORS = list(dict.fromkeys(cell for cell, *_ in OUTPUTS))
 
 
 def size(text, key):
@@ -14,27 +23,27 @@ def size(text, key):
     return float(value)
 
 
-def drawn_ratio(cell):
-    """Output W/L over reference W/L, summed over the schematic's devices."""
-    totals = {"REF": 0.0, "OUT": 0.0}
+def drawn_ratio(cell, output):
+    """W/L of the output over W/L of the reference, summed over the schematic's devices by drain."""
+    totals = {"REF": 0.0, output: 0.0}
     for line in (spice.ROOT / "cells" / f"{cell}.spice").read_text().splitlines():
         fields = line.split()
         if fields and fields[0].upper().startswith("X") and fields[1] in totals:
             totals[fields[1]] += size(line, "w") / size(line, "l")
-    return totals["OUT"] / totals["REF"]
+    return totals[output] / totals["REF"]
 
 
 def test_drawn_ratios():
-    assert [drawn_ratio(cell) for cell in MIRRORS] == RATIOS
+    assert [drawn_ratio(cell, output) for cell, output, _, _ in OUTPUTS] == [ratio for *_, ratio in OUTPUTS]
 
 
 def test_mirror_bench_against_drawn_sizes(tmp_path):
     figures = spice.run("benches/mirror.sp", MIRRORS, tmp_path)
-    for cell, suffix in zip(MIRRORS, SUFFIXES):
-        assert figures[f"current_ratio_{suffix}"][0] == pytest.approx(drawn_ratio(cell), rel=0.01)
+    for cell, output, suffix, _ in OUTPUTS:
+        assert figures[f"current_ratio_{suffix}"][0] == pytest.approx(drawn_ratio(cell, output), rel=0.01)
     errors = figures["ratio_err_pct"]
-    assert len(errors) == len(MIRRORS)
-    for error, suffix, ratio in zip(errors, SUFFIXES, RATIOS):
+    assert len(errors) == len(OUTPUTS)
+    for error, (_, _, suffix, ratio) in zip(errors, OUTPUTS):
         assert error == pytest.approx(abs(100 * (figures[f"current_ratio_{suffix}"][0] / ratio - 1)), abs=1e-4)
     assert figures["ratio_pct"] == [pytest.approx(100 * (figures["current_ratio_p8"][0] - 1), abs=1e-4)]
 

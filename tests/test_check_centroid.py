@@ -8,7 +8,9 @@ import shapes
 from sukprim import checks, npnarray, pdk, testcells
 from sukprim.checks import centroid
 
+# the first prefix that a cell's name starts with gives its groups
 EXPECTED = {
+    "mirror_cc_p2x2x2": {"MOS G+REF+S", "MOS G+OUT1+S", "MOS G+OUT2+S"},
     "mirror_cc_": {"MOS REF+S", "MOS OUT+REF+S"},
     "pair_cc_": {"MOS DA+GA+S", "MOS DB+GB+S"},
     "cap_array_": {"MIM A", "MIM B"},

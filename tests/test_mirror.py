@@ -42,6 +42,13 @@ def centroid(rows, tag):
     ({"units": 2, "ratio": 1, "rows": 3}, "rows"),
     ({"device": "nokit_nmos"}, "device"),
     ({"ring_width_um": 0.515}, "width_um"),
+    ({"outputs": 0}, "outputs"),
+    ({"outputs": 1.5}, "outputs"),
+    ({"outputs": True}, "outputs"),
+    ({"outputs": 9}, "outputs"),
+    ({"units": 1, "ratio": 1, "outputs": 2, "rows": 1}, "outputs"),
+    ({"units": 1, "ratio": 2, "outputs": 2, "rows": 2}, "units"),
+    ({"diode": 0}, "diode"),
 ])
 def test_refused(sizes, parameter):
     with pytest.raises(ValueError, match=parameter):
@@ -113,3 +120,89 @@ def test_gate_metal_keeps_its_space(sizes):
     layout, cell = draw(**sizes)
     metal = db.Region(cell.begin_shapes_rec(pdk.layer(layout, "Metal1"))).merged()
     assert metal.space_check(round(pdk.rules()["M1_b"] * 1000)).count() == 0
+
+
+# pattern of every two-group test cell as main drew it before outputs came in; the layouts of these
+# cells follow from the pattern and the column places below
+@pytest.mark.parametrize("ratio, units, rows, expected", [
+    (1, 4, 1, ["BABAABAB"]),
+    (1, 8, 2, ["ABABABAB", "BABABABA"]),
+    (4, 2, 2, ["BBBBA", "ABBBB"]),
+    (3, 2, 2, ["BBBA", "ABBB"]),
+    (2, 1, 1, ["BAB"]),
+])
+def test_two_group_patterns_stay(ratio, units, rows, expected):
+    assert ["".join(row) for row in mirror.pattern(ratio, units, rows)] == expected
+
+
+def test_one_output_spreads_as_interleave():
+    for first in range(9):
+        for second in range(1, 9):
+            assert mirror.spread(first, second, "B") == mirror.interleave(first, second)
+
+
+def test_one_output_columns_stay():
+    for count in range(3, 24):
+        gaps = [100 * k for k in range(count)]
+        assert mirror.columns(gaps, ["OUT"]) == {"REF": gaps[0], "OUT": gaps[-1], "S": gaps[count // 2]}
+
+
+def test_columns_take_distinct_gaps():
+    assert mirror.columns([0, 1, 2, 3], ["OUT1", "OUT2"]) == {"REF": 0, "OUT1": 1, "OUT2": 3, "S": 2}
+    picked = mirror.columns(list(range(9)), ["OUT1", "OUT2", "OUT3"])
+    assert len(set(picked.values())) == 5 and picked["OUT3"] == 8
+
+
+def test_too_few_column_gaps_refused():
+    # no count that check_counts lets through comes short, so the guard is tried on its own
+    with pytest.raises(ValueError, match="outputs"):
+        mirror.columns([0, 1, 2, 3], ["OUT1", "OUT2", "OUT3"])
+
+
+@pytest.mark.parametrize("ratio, units, rows, outputs", [
+    (1, 2, 2, 2), (1, 2, 2, 3), (1, 4, 2, 2), (2, 2, 2, 2), (1, 2, 1, 2), (2, 1, 1, 3), (1, 4, 1, 4), (3, 2, 2, 8),
+])
+def test_output_groups_share_one_centre(ratio, units, rows, outputs):
+    rows_of = mirror.pattern(ratio, units, rows, outputs)
+    flat = [tag for row in rows_of for tag in row]
+    tags = mirror.OUTPUT_TAGS[:outputs]
+    assert "D" not in flat
+    assert flat.count("A") == units
+    for tag in tags:
+        assert flat.count(tag) == ratio * units
+        assert centroid(rows_of, tag) == pytest.approx(centroid(rows_of, "A"))
+    assert len(flat) == units * (1 + ratio * outputs)
+
+
+def test_bandgap_form_ports():
+    layout, cell = draw(device="pmos", w_um=2.0, l_um=1.0, fingers=2, units=2, rows=2, outputs=2, diode=False)
+    assert texts(layout, cell, "Metal2.text") == ["OUT1", "OUT2", "REF", "S"]
+    assert texts(layout, cell, "Metal1.text") == ["G", "VDD"]
+
+
+@pytest.mark.parametrize("sizes", [
+    {"outputs": 8, "units": 2},
+    {"outputs": 2, "units": 1, "ratio": 2},
+    {"outputs": 2, "units": 2, "rows": 2},
+])
+def test_outputs_just_inside_draw(sizes):
+    layout, cell = draw(**sizes)
+    outputs = sizes["outputs"]
+    assert texts(layout, cell, "Metal2.text") == sorted([f"OUT{k + 1}" for k in range(outputs)] + ["REF", "S"])
+
+
+@pytest.mark.parametrize("rows", [1, 2])
+def test_diode_with_more_outputs_draws(rows):
+    layout, cell = draw(units=2, outputs=3, rows=rows)
+    devices = [child for child in cell.each_inst() if child.cell.name.startswith("nmos")]
+    assert len(devices) == 2 * 4 + 2 * rows
+    assert texts(layout, cell, "Metal2.text") == ["OUT1", "OUT2", "OUT3", "REF", "S"]
+    assert texts(layout, cell, "Metal1.text") == ["VSS"]
+
+
+def test_gate_port_only_without_diode():
+    layout, cell = draw(diode=False)
+    assert texts(layout, cell, "Metal1.text") == ["G", "VSS"]
+    assert texts(layout, cell, "Metal2.text") == ["OUT", "REF", "S"]
+    layout, cell = draw(diode=True)
+    assert texts(layout, cell, "Metal1.text") == ["VSS"]

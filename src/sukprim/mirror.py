@@ -1,4 +1,4 @@
-"""Common-centroid current mirror: reference (A) and output (B) units interleaved about one centre,
+"""Common-centroid current mirror: reference (A) and output (B, C, ...) units interleaved about one centre,
 a dummy at each row end, and a guard ring of the kind that the device needs."""
 
 import klayout.db as db
@@ -11,6 +11,9 @@ RAIL_WIDTH = 400
 RAIL_SPACE = 300
 RAIL_OFFSET = 500         # strip end to the centre of the first rail
 RAIL_OVERHANG = 200
+
+# tags of the output groups; "D" marks a dummy
+OUTPUT_TAGS = "BCEFGHIJ"
 
 
 def interleave(first, second):
@@ -32,14 +35,26 @@ def interleave(first, second):
     return out
 
 
-def check_counts(ratio, units, rows):
+def output_nets(outputs):
+    """Drain net of each output tag: OUT for one group, OUT1 to OUTn for more."""
+    if outputs == 1:
+        return {"B": "OUT"}
+    return {tag: f"OUT{k + 1}" for k, tag in enumerate(OUTPUT_TAGS[:outputs])}
+
+
+def check_counts(ratio, units, rows, outputs=1):
     if not isinstance(ratio, int) or isinstance(ratio, bool) or ratio < 1:
         raise ValueError(f"ratio must be an integer of at least 1, got {ratio!r}")
     if not isinstance(units, int) or isinstance(units, bool) or units < 1:
         raise ValueError(f"units must be an integer of at least 1, got {units!r}")
     if rows not in (1, 2):
         raise ValueError(f"rows must be 1 or 2, got {rows!r}")
+    if not isinstance(outputs, int) or isinstance(outputs, bool) or not 1 <= outputs <= len(OUTPUT_TAGS):
+        raise ValueError(f"outputs must be an integer from 1 to {len(OUTPUT_TAGS)}, got {outputs!r}")
     reference, output = units, ratio * units
+    if rows == 1 and outputs > 1 and output % 2:
+        raise ValueError(f"outputs = {outputs} groups of ratio * units = {output} units are all odd, and only one "
+                         "odd group can sit at the centre of one row; use an even ratio * units")
     if rows == 1 and reference % 2 and output % 2:
         raise ValueError(f"units = {units} with ratio = {ratio} gives {reference} and {output} units, "
                          "both odd, which can't share one centre in one row; use an even units or ratio")
@@ -48,30 +63,64 @@ def check_counts(ratio, units, rows):
                          "two rows need an even count in each group")
 
 
-def pattern(ratio, units, rows):
-    """Rows of 'A' (reference) and 'B' (output), dummies excluded, each group centred on the array's centre."""
-    check_counts(ratio, units, rows)
+def spread(reference, output, tags):
+    """interleave of the reference against all output units, the output slots then dealt to the
+    output groups in turn; one output group gives interleave itself."""
+    turns = iter(tags * output)
+    return [tag if tag == "A" else next(turns) for tag in interleave(reference, output * len(tags))]
+
+
+def pattern(ratio, units, rows, outputs=1):
+    """Rows of 'A' (reference) and 'B', 'C', ... (outputs), dummies excluded, each group centred on the
+    array's centre."""
+    check_counts(ratio, units, rows, outputs)
     reference, output = units, ratio * units
+    tags = OUTPUT_TAGS[:outputs]
     if rows == 2:
-        top = interleave(reference // 2, output // 2)
+        top = spread(reference // 2, output // 2, tags)
         return [top, top[::-1]]
-    half = interleave(reference // 2, output // 2)
+    half = spread(reference // 2, output // 2, tags)
     middle = ["A"] if reference % 2 else ["B"] if output % 2 else []
     return [half[::-1] + middle + half]
 
 
-def mirror_cc(cell, device="nmos", w_um=2.0, l_um=1.0, fingers=2, ratio=1, units=4, rows=1, ring_width_um=None):
+def columns(gaps, outputs):
+    """x of each net's Metal3 column among the gaps between units: REF next to the left dummy, S at the
+    centre, and the outputs spread over the gaps left, the last one next to the right dummy."""
+    centre = len(gaps) // 2
+    free = [x for index, x in enumerate(gaps) if index not in (0, centre)]
+    if len(free) < len(outputs):
+        raise ValueError(f"outputs = {len(outputs)} needs {len(outputs) + 2} column gaps in a row, "
+                         f"and the row has {len(gaps)}")
+    picked = {"REF": gaps[0]}
+    for k, net in enumerate(outputs):
+        picked[net] = free[(k + 1) * len(free) // len(outputs) - 1]
+    picked["S"] = gaps[centre]
+    return picked
+
+
+def mirror_cc(cell, device="nmos", w_um=2.0, l_um=1.0, fingers=2, ratio=1, units=4, rows=1, ring_width_um=None,
+              outputs=1, diode=True):
     """Draw the mirror into cell. Each unit is one device of w_um (all fingers) by l_um; the reference
-    has units of them and the output ratio * units. Ports REF (diode), OUT, S and the ring (VSS for
-    nmos, VDD for pmos). Dummies have gate, source and drain on the ring."""
+    has units of them and each of the outputs groups ratio * units. Ports REF, OUT (OUT1 to OUTn for
+    more than one output), S and the ring (VSS for nmos, VDD for pmos). With diode the reference drain
+    is tied to the gates; without it the gates have a port G of their own. Dummies have gate, source
+    and drain on the ring."""
     w = draw.length("w_um", w_um)
     l = draw.length("l_um", l_um)
     mos.check(device, w, l, fingers)
-    rows_of = pattern(ratio, units, rows)
+    rows_of = pattern(ratio, units, rows, outputs)
+    if not isinstance(diode, bool):
+        raise ValueError(f"diode must be True or False, got {diode!r}")
     ring_kind = "p" if device == "nmos" else "n"
     guard_ring.ring_width(ring_kind, ring_width_um)
     finger = w // fingers
-    nets = {"A": "REF", "B": "OUT"}
+    drains = output_nets(outputs)
+    nets = {"A": "REF", **drains}
+    rail_nets = ("S", "REF", *drains.values())
+
+    # a row of n units has n + 1 gaps between its dummies; refused here, before anything is drawn
+    columns(list(range(len(rows_of[0]) + 1)), list(drains.values()))
 
     # units; row 1 is flipped under row 0 so that both gate bars fall on one band
     grid = []
@@ -88,16 +137,20 @@ def mirror_cc(cell, device="nmos", w_um=2.0, l_um=1.0, fingers=2, ratio=1, units
             x = unit.active.right + UNIT_SPACE
         grid.append(placed)
 
+    # column gaps, the same in both rows
+    gaps = [(grid[0][i][1].active.right + grid[0][i + 1][1].active.left) // 2 for i in range(len(grid[0]) - 1)]
+    column_x = columns(gaps, list(drains.values()))
+
     # pSD of the two rows would leave a notch between them (pSD.b), so each column gets one piece
     if rows == 2 and device == "pmos":
         for (_, upper), (_, lower) in zip(*grid):
             joined = upper.implant + lower.implant
             draw.rect(cell, "pSD", joined.left, joined.bottom, joined.right, joined.top)
 
-    # rail heights: above row 0 and below row 1, in the order S, REF, OUT away from the row
+    # rail heights: above row 0 and below row 1, in the order S, REF, outputs away from the row
     strip_top = max(strip.top for _, unit in grid[0] for strip in unit.strips)
     rails = {}
-    for index, net in enumerate(("S", "REF", "OUT")):
+    for index, net in enumerate(rail_nets):
         offset = RAIL_OFFSET + index * (RAIL_WIDTH + RAIL_SPACE)
         rails[(0, net)] = strip_top + offset
         if rows == 2:
@@ -112,14 +165,11 @@ def mirror_cc(cell, device="nmos", w_um=2.0, l_um=1.0, fingers=2, ratio=1, units
     gate_left = actives[0].gate.left
     gate_right = actives[-1].gate.right
 
-    # columns between the rows' rails, in the gaps next to the dummies and at the centre;
-    # the REF column also drops onto the gate band, which makes the reference a diode
-    gaps = [(grid[0][i][1].active.right + grid[0][i + 1][1].active.left) // 2 for i in range(len(grid[0]) - 1)]
-    columns = {"REF": gaps[0], "OUT": gaps[-1], "S": gaps[len(gaps) // 2]}
+    # columns between the rows' rails; with diode the REF column also drops onto the gate band
     column_width = 2 * rule("Mn_a")
-    for net, x in columns.items():
+    for net, x in column_x.items():
         ends = [rails[(row_index, net)] for row_index in range(rows)]
-        if net == "REF":
+        if net == "REF" and diode:
             ends.append(band.center().y)
             draw.via_stack(cell, x, band.center().y, 1, 3)
             gate_left = min(gate_left, x)
@@ -129,7 +179,7 @@ def mirror_cc(cell, device="nmos", w_um=2.0, l_um=1.0, fingers=2, ratio=1, units
             draw.via(cell, "Via2", x, rails[(row_index, net)])
             reach[(row_index, net)].append(x)
         draw.rect(cell, "Metal3", x - column_width // 2, min(ends), x + column_width // 2, max(ends))
-    draw.rect(cell, "Metal1", gate_left, band.bottom, gate_right, band.top)
+    gate = draw.rect(cell, "Metal1", gate_left, band.bottom, gate_right, band.top)
 
     # rails
     half = RAIL_WIDTH // 2
@@ -142,9 +192,12 @@ def mirror_cc(cell, device="nmos", w_um=2.0, l_um=1.0, fingers=2, ratio=1, units
     # dummies tied to the ring
     guard_ring.enclose_rows(cell, grid, rail_boxes.values(), ring_kind, ring_width_um)
 
-    # ports on the rails of row 0
-    for net in ("S", "REF", "OUT"):
+    # ports on the rails of row 0, and G on the gate band
+    for net in rail_nets:
         box = rail_boxes[(0, net)]
         label = db.Box(box.center().x - half, box.bottom, box.center().x + half, box.top)
         draw.port(cell, "Metal2", net, label)
+    if not diode:
+        label = db.Box(gate.center().x - half, gate.bottom, gate.center().x + half, gate.top)
+        draw.port(cell, "Metal1", "G", label)
     return rows_of

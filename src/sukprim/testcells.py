@@ -25,6 +25,9 @@ BUILDERS = {
                                                     rows=2, ring_width_um=0.52),
     "mirror_cc_p1x2": lambda cell: mirror.mirror_cc(cell, "pmos", w_um=0.15, l_um=0.13, fingers=1, ratio=2, units=1,
                                                     rows=1, ring_width_um=0.52),
+    # the bandgap's M1, M2 and M3, gates on G; its 20u/20u unit exceeds the PCell's 10 um L, so 20u/10u here
+    "mirror_cc_p2x2x2": lambda cell: mirror.mirror_cc(cell, "pmos", w_um=20.0, l_um=10.0, fingers=2, ratio=1,
+                                                      units=2, rows=2, outputs=2, diode=False),
     # input pairs of the bandgap op-amp (W/L 10 a device) and a PMOS pair
     "pair_cc_n4": lambda cell: pair.pair_cc(cell, "nmos", w_um=2.5, l_um=1.0, fingers=1, halves=4),
     "pair_cc_p8": lambda cell: pair.pair_cc(cell, "pmos", w_um=2.0, l_um=0.5, fingers=2, halves=8),
