@@ -30,33 +30,51 @@ width_um   ring width                                       0.52 um and up, on t
 Common-centroid mirror
 ----------------------
 
-``mirror.mirror_cc(cell, device, w_um, l_um, fingers, ratio, units, rows)`` places ``units``
-reference devices (A) and ``ratio * units`` output devices (B), each one sg13_lv PCell of
-``w_um`` over all its ``fingers`` by ``l_um``. In one row the order is mirrored about the centre,
-so any group with an odd count must sit in the middle and two odd groups are refused. In two rows
-the second row is the first one reversed (point symmetry), so both groups need even counts. For
-example 1:1 with four units a side gives ``B A B A A B A B`` in one row, and two rows of eight
-give ``A B A B A B A B`` over ``B A B A B A B A``.
+``mirror.mirror_cc(cell, device, w_um, l_um, fingers, ratio, units, rows, ring_width_um, outputs,
+diode)`` places ``units`` reference devices (A) and ``outputs`` groups of ``ratio * units`` output
+devices each (B, then C, E, F and on, since D marks a dummy), each one sg13_lv PCell of ``w_um``
+over all its ``fingers`` by ``l_um``. ``outputs`` defaults to 1 and ``diode`` to True. In one row
+the order is mirrored about the centre, so any group with an odd count must sit in the middle, and
+at most one group may be odd. In two rows the second row is the first one reversed (point
+symmetry), so every group needs an even count. For example 1:1 with four units a side gives
+``B A B A A B A B`` in one row, and two rows of eight give ``A B A B A B A B`` over
+``B A B A B A B A``.
+
+The reference is first spread against all output units as evenly as the counts allow, and the
+output places are then dealt to the output groups in turn. With one output group this is the
+two-group order above. Three groups of two units in two rows give ``B C A`` over ``A C B``, so
+REF and OUT1 are mirror images of each other about the array's vertical axis and OUT2 takes the
+centre column. Where two of the groups must match best, we give them REF and OUT1.
 
 Each row ends in a dummy whose gate, source and drain sit on one Metal1 plate tied to the ring.
-Source and drain strips rise on Metal1 to three Metal2 rails (S, REF, OUT), and the gate bars of
-all active units lie on one Metal1 band, shared by both rows. Metal3 columns join the rails of
-the two rows: REF next to the left dummy, where it also drops onto the gate band and makes the
-reference a diode, S at the centre and OUT next to the right dummy. A guard ring of the kind that
-the device needs encloses the whole.
+Source and drain strips rise on Metal1 to Metal2 rails (S, REF, then OUT or OUT1 to OUTn), and the
+gate bars of all active units lie on one Metal1 band, shared by both rows. Metal3 columns join the
+rails of the two rows. REF sits next to the left dummy, S at the centre and the outputs are spread
+over the gaps left, the last one next to the right dummy. With ``diode = True`` the REF column
+also drops onto the gate band, which makes the reference a diode. With ``diode = False`` the band
+is labelled G and REF is just the drain of the first group, which is the form of the bandgap's M1,
+M2 and M3, whose gates an op-amp drives. A guard ring of the kind that the device needs encloses
+the whole.
 
-=====  ===============================================
-Port   Function
-=====  ===============================================
-REF    reference drain and all gates (diode)
-OUT    output drain
-S      common source
-VSS    ring and substrate (nmos); VDD for pmos, ring and NWell
-=====  ===============================================
+=============  ==================================================================
+Port           Function
+=============  ==================================================================
+REF            reference drain, and all gates with ``diode = True``
+OUT            output drain, with ``outputs = 1``
+OUT1 to OUTn   drains of the output groups, with ``outputs`` of 2 or more
+G              all gates, on the Metal1 gate band, only with ``diode = False``
+S              common source
+VSS            ring and substrate (nmos); VDD for pmos, ring and NWell
+=============  ==================================================================
 
 The generator refuses a W or L under the kit's minimum or above its maximum, sizes off the
 5 nm grid, a finger width under 0.3 um that is no multiple of 10 nm (the PCell then draws no
-contacts), a ratio or unit count under one and counts that cannot share one centre.
+contacts), a ratio or unit count under one, ``outputs`` that is not an integer from 1 to 8, a
+``diode`` that is not True or False, and counts that cannot share one centre. Each
+``ValueError`` names the parameter. A row also needs a gap between units for every column,
+``outputs + 2`` of them, and the generator refuses a row with fewer. Every count that shares one
+centre leaves enough gaps, so this refusal guards the column placement and is tested on its own.
+Three groups of two units in two rows use all four gaps of a row.
 
 Cross-coupled pair
 ------------------
@@ -212,6 +230,7 @@ mirror_cc_n2x8    nmos    1/0.5 um, 1, two against eight         1:4    2
 mirror_cc_p8      pmos    3/2 um, 2, eight units a side          1:1    2
 mirror_cc_n2x6    nmos    0.32/0.13 um, 2, two against six       1:3    2
 mirror_cc_p1x2    pmos    0.15/0.13 um, 1, one against two       1:2    1
+mirror_cc_p2x2x2  pmos    20/10 um, 2, three groups of two       1:1:1  2
 ================  ======  =====================================  =====  ====
 
 ==========  ======  ===================  ==============  ==========  ==========
@@ -251,6 +270,11 @@ are drawn wider than the MIM to land the vias.
 cap_array_2x8 is Ca and Cb of the block, 1 pF each. The schematics of the capacitor arrays are
 typed out by ``cells/cap_array.py``.
 
+mirror_cc_p2x2x2 is the bandgap's M1, M2 and M3 with ``diode = False``, ports REF, OUT1, OUT2, G,
+S and VDD, on 3410 um2 (signoff's area figure, commit 028d690). The bandgap schematic's unit is
+20/20 um, but the kit's PCell tech file caps L at 10 um, so the test cell draws 20/10 um units.
+The gate band's G port lets the bench tie the gates to REF from outside.
+
 mirror_cc_n2x6 and mirror_cc_p1x2 use the kit's minimum length, fingers under 0.3 um and the
 narrowest ring (0.52 um). Under 0.3 um the PCell's source and drain strips overhang Activ, and
 the gate bar is placed to keep Metal1 space from them.
@@ -262,28 +286,39 @@ Mirror figures
 --------------
 
 The mirror bench holds each output drain at its reference drain voltage and prints
-``ratio_err_pct`` for every mirror and the signed ``ratio_pct`` for mirror_cc_p8 alone, because
-a mismatch statistic takes one value a run. The mirrors are extracted with wire resistance
+``ratio_err_pct`` for every output of every mirror and the signed ``ratio_pct`` for mirror_cc_p8
+alone, because a mismatch statistic takes one value a run. mirror_cc_p2x2x2 is fed 5 uA out of
+REF with G tied to REF at the bench, so the reference is a diode from outside, and both outputs
+are held at REF's voltage. The mirrors are extracted with wire resistance
 (``parasitics = "rc"``), so the source rails show.
 
-Figures from ``signoff run signoff/prims.toml`` on the extracted layouts, commit e6e5d36:
+Figures from ``signoff run signoff/prims.toml`` on the extracted layouts, commit 028d690. The first
+five rows read the same as at commit e6e5d36, since their layouts did not change:
 
-==============  ========  =======  ========  =====================  =====================
-Cell            tt        ss_hot   ff_cold   ss_cold_fastpassives   ff_hot_slowpassives
-==============  ========  =======  ========  =====================  =====================
-mirror_cc_n4    0.0086    0.0067   0.0106    0.0102                 0.0070
-mirror_cc_n2x8  0.0011    0.0000   0.0020    0.0025                 0.0007
-mirror_cc_n2x6  0.0011    0.0011   0.0011    0.0008                 0.0015
-mirror_cc_p1x2  0.0007    0.0006   0.0008    0.0008                 0.0006
-mirror_cc_p8    0.0007    0.0003   0.0009    0.0003                 0.0019
-==============  ========  =======  ========  =====================  =====================
+=======================  ========  =======  ========  =====================  =====================
+Cell                     tt        ss_hot   ff_cold   ss_cold_fastpassives   ff_hot_slowpassives
+=======================  ========  =======  ========  =====================  =====================
+mirror_cc_n4             0.0086    0.0067   0.0106    0.0102                 0.0070
+mirror_cc_n2x8           0.0011    0.0000   0.0020    0.0025                 0.0007
+mirror_cc_n2x6           0.0011    0.0011   0.0011    0.0008                 0.0015
+mirror_cc_p1x2           0.0007    0.0006   0.0008    0.0008                 0.0006
+mirror_cc_p8             0.0007    0.0003   0.0009    0.0003                 0.0019
+mirror_cc_p2x2x2 OUT1    0.0021    0.0063   0.0069    0.0147                 0.0446
+mirror_cc_p2x2x2 OUT2    0.0089    0.0006   0.0148    0.0069                 0.0505
+=======================  ========  =======  ========  =====================  =====================
 
 All are ``ratio_err_pct`` in %, against the specification's 0.5%. The mismatch sigma of
-mirror_cc_p8's ratio over 30 samples at tt is 0.55% (stretch row mirror_sigma, no limit). Note
-that the seeds draw for every device in the deck, so this figure moves a little when a mirror is
-added to the bench. The pytest ``test_mirror_bench_against_drawn_sizes`` runs the same bench on
-the schematics at tt and holds each current ratio within 1% of the ratio of the schematic's W/L
-sums (1, 4, 3, 2 and 1).
+mirror_cc_p8's ratio over 30 samples at tt is 0.55% (stretch row mirror_sigma, no limit), at
+commit 028d690 as before. Note that the seeds draw for every device in the deck, so this figure
+can move when a mirror is added to the bench. The pytest ``test_mirror_bench_against_drawn_sizes``
+runs the same bench on the schematics at tt and holds each current ratio within 1% of the ratio of
+the schematic's W/L sums (1, 4, 3, 2 and 1, and 1 for each output of mirror_cc_p2x2x2).
+
+On the schematic at tt both outputs of mirror_cc_p2x2x2 read 0.024% low. Nearly all of it is gate
+current. One ngspice run of the schematic at tt (commit 028d690) with a 0 V source in the G to REF
+tie read 1.22 nA through it from the six gates of 200 um2 each, which is 0.024% of 5 uA, so the
+reference drain carries that much less than the 5 uA fed in. A bandgap whose op-amp
+drives G does not put this current through REF.
 
 Capacitor array figures
 -----------------------
