@@ -11,9 +11,10 @@ Q2_UNITS = 200
 # model's thermal node turns to NaN in some operating-point iterations.
 NPN = "npn13G2 Nx=1 selft=0"
 
-# rppd units of one size, in series. The matched resistor array sets each group's units in point-symmetric
-# pairs, so every count is even: 1 by 4 um units, twice as many as 1 by 8 um would need.
-RESISTOR_UNIT = "w=1u l=4u"
+# rppd units of one size, in series. The matched resistor array places units in point-symmetric pairs, so every
+# count is even. Two 3.865 um units with their heads equal one 8 um unit, which keeps the branch currents of the
+# first sizing.
+RESISTOR_UNIT = "w=1u l=3.865u"
 R1_UNITS = 48
 R2_UNITS = 402
 R3_UNITS = 232

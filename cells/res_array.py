@@ -2,7 +2,8 @@
 
 from pathlib import Path
 
-UNIT = "w=1u l=4u"
+# the bandgap's unit
+UNIT = "w=1u l=3.865u"
 
 # cell: (rows, groups as (name, units, join)); every unit is one rppd, a dummy closes each row end
 CELLS = {

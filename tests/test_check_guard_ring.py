@@ -1,11 +1,11 @@
 import pytest
 
 import shapes
-from sukprim import checks, npnarray, pdk, testcells
+from sukprim import checks, npnarray, pdk, resarray, testcells
 from sukprim.checks import guard_ring
 
 RINGED = ["guard_ring_p", "guard_ring_n", "mirror_cc_n4", "mirror_cc_p8", "mirror_cc_n2x6", "pair_cc_n4", "pair_cc_p8",
-          "npn_array_1x8", "npn_array_4x32", "npn_array_25x200"]
+          "npn_array_1x8", "npn_array_4x32", "npn_array_25x200", "res_array_2x4", "res_array_bandgap"]
 
 
 def run(name, folder, capsys, *options):
@@ -112,3 +112,13 @@ def test_npn_array_without_its_ring_fails(tmp_path, monkeypatch):
     result = guard_ring.check(*checks.load(path))
     assert not result.ok
     assert "no closed ptap ring encloses the 9 device areas" in result.lines[0]
+
+
+def test_resistor_array_without_its_ring_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(resarray.guard_ring, "guard_ring", lambda cell, inner, *rest: inner)
+    layout, cell = testcells.build("res_array_2x4")
+    path = tmp_path / "res_array_2x4.gds"
+    layout.write(str(path))
+    result = guard_ring.check(*checks.load(path))
+    assert not result.ok
+    assert "no closed ptap ring encloses the 10 device areas" in result.lines[0]

@@ -77,10 +77,7 @@ def check_groups(groups, rows):
     if len(set(names)) != len(names):
         raise ValueError(f"groups: names must differ, got {names}")
 
-    total = sum(group.units for group in parsed)
     odd = [group.name for group in parsed if group.units % 2]
-    if total % rows:
-        raise ValueError(f"groups: {total} units do not fill {rows} rows equally")
     if rows == 2 and odd:
         raise ValueError(f"groups: two rows take units in point-symmetric pairs, so every count must be even; "
                          f"{', '.join(odd)} is odd")

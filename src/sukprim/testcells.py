@@ -45,9 +45,9 @@ BUILDERS = {
     "npn_array_4x32": lambda cell: npnarray.npn_array(cell, units=4, ratio=8),
     "npn_array_25x200": lambda cell: npnarray.npn_array(cell, units=25, ratio=8),
     # a matched pair of four-unit chains in one row
-    "res_array_2x4": lambda cell: resarray.res_array(cell, w_um=1.0, l_um=4.0, groups=RES_2X4, rows=1),
+    "res_array_2x4": lambda cell: resarray.res_array(cell, w_um=1.0, l_um=3.865, groups=RES_2X4, rows=1),
     # R1, R2A, R2B and R3 of the bandgap in two rows
-    "res_array_bandgap": lambda cell: resarray.res_array(cell, w_um=1.0, l_um=4.0, groups=RES_BANDGAP, rows=2),
+    "res_array_bandgap": lambda cell: resarray.res_array(cell, w_um=1.0, l_um=3.865, groups=RES_BANDGAP, rows=2),
 }
 
 

@@ -1,5 +1,5 @@
 """Guard ring check: every device of a cell is enclosed by one closed ring of tap of the right kind
-(ptap on the substrate for NMOS and npn, ntap inside NWell for PMOS), contacted along its whole length
+(ptap on the substrate for NMOS, npn and poly resistors, ntap inside NWell for PMOS), contacted along its whole length
 and tied to its supply label."""
 
 import klayout.db as db
@@ -13,16 +13,17 @@ STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4",
 
 
 def devices(layout, cell):
-    """Channels of MOS devices and emitter windows of npn devices."""
-    activ = region(layout, cell, "Activ")
+    """Channels of MOS devices, emitter windows of npn devices and bodies of poly resistors."""
+    activ = region(layout, cell, "Activ", required=False)
     found = (region(layout, cell, "GatPoly", required=False) & activ) + region(layout, cell, "EmWind", required=False)
+    found += region(layout, cell, "PolyRes", required=False)
     if found.is_empty():
-        raise CheckError(f"cell {cell.name} has no MOS channel or npn emitter to enclose")
+        raise CheckError(f"cell {cell.name} has no MOS channel, npn emitter or resistor body to enclose")
     return found.merged()
 
 
 def taps(layout, cell):
-    activ = region(layout, cell, "Activ")
+    activ = region(layout, cell, "Activ", required=False)
     well = region(layout, cell, "NWell", required=False)
     implant = region(layout, cell, "pSD", required=False)
     blocked = region(layout, cell, "nSD.block", required=False)
