@@ -151,10 +151,11 @@ stand open in ``signoff/pending``.
        the npn array (still 1:8, 8:64 by the study's scaling), A1's pair and the mirrors are sized
        for about 0.6% sigma there. The rule is in the block notes.
      - scref rows mismatch_startup_iref and mismatch_iref, open until the block is built. The
-       bandgap's own row sigma_cold is missed on the schematic: 0.607% in 30 samples at
-       6c561ff, 0.501% for the same circuit at 3101e02, whose R3 differs by a quarter unit and
-       so draws other samples. The budget study's groups add to 0.51%. The row stays open on
-       ``signoff/pending`` with three recorded attempts in the bandgap notes. The cross-coupled
+       bandgap's own row sigma_cold read 0.607% in 30 samples at 6c561ff and 0.501% for the
+       same circuit at 3101e02, whose R3 differs by a quarter unit and so draws other samples.
+       With the resistors split into 1 by 3.865 um units (09fccc0) it reads 0.489%, met on the
+       schematic. The budget study's groups add to 0.51%, so the row passes or fails with the
+       draw, and it stays open for its extracted figure. The cross-coupled
        pair's stretch row pair_sigma reads 1.87 mV at tt for pair_cc_n4 (10/1 um a device,
        commit 4a0ecf1). A1's pair, at 12/60 um, measures 0.17 mV alone.
    * - R2-2
@@ -181,7 +182,7 @@ stand open in ``signoff/pending``.
      - The bandgap budget study, one device group at a time at ss_cold_fastpassives. At 16:128
        (143a1b4) A1 gave 0.466% and the npn array 0.431%, 0.662% in all. The study chose 25:200
        with a larger A1 (npn 0.37%, A1 0.28%, groups 0.51%). Measured gain of A1's offset 6.0
-       against 5.9 by hand. sigma_cold stays open, see R2-1.
+       against 5.9 by hand. sigma_cold, see R2-1.
    * - R3-2
      - Vbg windows of 0.594 to 0.606 V typical and 0.591 to 0.609 V at corners let Iref reach
        13.49 uA at ss_hot against 13.44 uA.
@@ -206,15 +207,18 @@ stand open in ``signoff/pending``.
      - low
      - Area recomputed with routing lanes (bandgap 14,000 to 15,000 um2). The stretch row stays
        as the aim and is printed as unmet.
-     - Bandgap stretch row area, not measured until the layout issue. The 25:200 array and the
-       larger A1 add to the estimate.
+     - Bandgap stretch row area, not measured until the layout issue. The primitives drawn at
+       09fccc0 already exceed it alone: npn_array_25x200 12,408 um2 and res_array_bandgap
+       16,966 um2 (signoff's area figures, guard rings included).
    * - R3-5
      - One unit lost from the 128 of the large side passes LVS (0.78% against 1%) and moves Vbg by
-       about 0.17%, which no row sees.
+       about 0.17%, which no row sees. With 25:200 one unit is 0.5%, still inside LVS.
      - low
      - The common-centroid check reads each group's units from connectivity, and a planted fault
        redraws one unit of the large side as a shorted dummy.
-     - The centroid check reads 142 to 423 nm for a lost unit of a 16:128 array in pytest. The
-       bandgap now uses 25:200, where one lost unit is 0.5%, also inside LVS. The fault
-       lost_npn_unit_large_side comes with the bandgap's npn array in the layout issue and stays
-       open on ``signoff/pending``.
+     - Planted fault lost_npn_unit_large_side, one corner unit of side 2 of npn_array_25x200 (the
+       bandgap's 25:200) redrawn as a shorted dummy. One lost unit is 0.5% there and LVS passes
+       it. The fault entry runs ``make check-centroid``, which read 343.65 nm against 5 nm on a
+       patched copy (343.7 nm by hand), and the faults check of ``signoff run
+       signoff/prims.toml`` at 09fccc0 reported it caught. The unit nearest the centre reads
+       107 nm in pytest.

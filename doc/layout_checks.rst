@@ -109,13 +109,16 @@ A unit lost from the large side of an npn array moves that side's centroid by th
 from the centre over the units left. Drawn with one unit of side 2 as a dummy, npn_array_4x32
 read 788 nm (corner unit), npn_array_1x8 1396 nm (corner unit, as in the fault
 ``broken_npn_ratio``), and a 16:128 array 423 nm (corner unit) and 142 nm (the side-2 unit
-nearest the centre), each matching the hand figure in its test. LVS accepts one unit in 128 lost
-(0.78% against its 1%), so the centroid check is what catches it there.
+nearest the centre), and npn_array_25x200 344 nm (corner unit) and 107 nm (nearest the centre),
+each matching the hand figure in its test. LVS accepts one unit in 200 lost (0.5% against its 1%),
+so the centroid check is what catches it there, and the fault ``lost_npn_unit_large_side`` plants
+exactly that corner unit of npn_array_25x200.
 
 Figures
 -------
 
-From ``make check`` on the layouts of commit 21f95dc, every check passing:
+From ``make check`` on the layouts of commit 21f95dc, every check passing (the last four
+rows from the layouts of commit 09fccc0):
 
 ================  =====================  =====================  =======================  ========
 Cell              Ring to contact (um)   N+ to tie (um)         Nearest wide space (um)  Centroid
@@ -134,7 +137,15 @@ cap_array_2x32    n/a                    n/a                    none            
 cap_array_2x4     n/a                    n/a                    none                     0.00 nm
 npn_array_1x8     0.222                  2.100                  0.400 (M2.e, M3.e)       0.00 nm
 npn_array_4x32    0.280                  2.100                  0.400 (M2.e, M3.e)       0.00 nm
+mirror_cc_p2x2x2  0.271                  no N+                  0.300 (M2.e)             0.00 nm
+npn_array_25x200  0.266                  2.100                  0.400 (M2.e, M3.e)       0.00 nm
+res_array_2x4     0.297                  no N+                  0.400 (M2.e)             n/a
+res_array_bandgap 0.288                  no N+                  0.400 (M2.e)             n/a
 ================  =====================  =====================  =======================  ========
+
+The guard ring check takes the PolyRes bodies of the resistor arrays as devices to enclose. The
+centroid check does not run on them, because every unit of a series chain sits between two nets
+of its own and would form a group alone.
 
 The npn arrays' substrate mesh keeps every N+ area within 2.1 um of a tie, and a 16:128 array
 drawn outside CI read the same, where a ring alone would leave the centre about 40 um away.

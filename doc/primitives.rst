@@ -217,6 +217,60 @@ Magic's extraction gives the npn13G2 wiring no resistance. By hand, the longest 
 npn_array_4x32 is about 25 um of 0.5 um Metal3 at 88 mohm/sq to each spine, under 5 ohm, which at
 1 uA moves delta Vbe by under 5 uV (0.01%).
 
+Matched resistor array
+----------------------
+
+``resarray.res_array(cell, w_um, l_um, groups, rows, ring_width_um)`` draws rppd units of one
+size side by side, each one kit PCell of ``w_um`` by ``l_um``. ``groups`` lists the groups as
+``(name, units, join)``, where ``join`` is ``series`` or ``parallel``. The units are placed in
+point-symmetric pairs. In one row a unit pairs with its mirror about the row's middle, and an odd
+group takes the middle itself, so at most one group may be odd. In two rows the upper row is the
+lower one turned by 180 degrees, so every group needs an even count. A dummy closes each row end.
+
+The pairs nearest the centre go to the group with the fewest units, and groups of one size take
+turns pair by pair. Every group thus shares the array's centroid, and a small group stays
+together, which keeps its links short. We first spread R1 of the bandgap evenly over the array,
+and its links alone came to about half a percent of its value. For example two groups of four give
+``B A B A A B A B`` in one row, and the bandgap's array has R1 in the middle of both rows, R3 on
+either side of it and R2A and R2B alternating in the outer parts.
+
+Every row has a zone of Metal2 tracks below its units and one above, one track per group. Each unit
+rises on a Metal1 stub from each head to its group's track on that side, with a via there. A series
+chain links its units in order along the tracks, changing from one side to the other at every
+unit. In two rows the upper row faces the lower one with its upper zone, the chain's first side is
+chosen so that its link between the rows falls in that shared zone, and the link crosses on a short
+Metal3 jog. A parallel group has all lower heads on one track and all upper heads on the other, and
+in two rows Metal3 columns outside the array join the tracks of both rows. The ports sit on Metal4
+straight over the end units' vias, so a block can reach them from above wherever the group lies.
+Dummies have both heads on Metal1 out to a substrate guard ring.
+
+The pitch is the larger of the poly head width plus the GatPoly space and the Metal1 head width plus
+the Metal1 space, read from the PCell and the kit's rules (1.18 um for 1 um wide units).
+
+=============  =============================================  ===============================
+Parameter      Meaning                                        Range
+=============  =============================================  ===============================
+w_um, l_um     unit width and length                          0.5 um and up (the kit's rppd minimum), on the 5 nm grid
+groups         two or more, each ``(name, units, join)``      units 1 and up, names distinct and not a supply
+rows           rows of units                                  1 or 2
+ring_width_um  guard ring width                               as for the guard ring
+=============  =============================================  ===============================
+
+=======  =====================================================================
+Port     Function
+=======  =====================================================================
+NAME_1   first end of group NAME (the start of a series chain), on Metal4
+NAME_2   second end of group NAME, on Metal4
+VSS      guard ring, substrate terminal of every unit and both heads of every dummy
+=======  =====================================================================
+
+The generator refuses a width or length under the kit's minimum or off the grid, fewer than two
+groups, a unit count under one, an unknown join, repeated names, two odd groups in one row and
+any odd group in two rows. Each ``ValueError`` names the parameter.
+
+The own common-centroid check does not judge the resistor arrays. It groups devices by the nets on
+their terminals, and every unit of a series chain sits between two nets of its own.
+
 Test cells
 ----------
 
@@ -250,19 +304,35 @@ cap_array_2x32  5 by 5          38.3          2 of 32, 36 dummies   6903
 cap_array_2x4   1.14 by 6       10.8          2 of 4, 16 dummies    1319
 ==============  ==============  ============  ====================  =========
 
-==============  ==================  ============  ========  ==========
-Cell            Sides (units)       Grid          Dummies   Area (um2)
-==============  ==================  ============  ========  ==========
-npn_array_1x8   1 and 8             3 by 3        0         801
-npn_array_4x32  4 and 32            6 by 6        0         2417
-==============  ==================  ============  ========  ==========
+================  ==================  ============  ========  ==========
+Cell              Sides (units)       Grid          Dummies   Area (um2)
+================  ==================  ============  ========  ==========
+npn_array_1x8     1 and 8             3 by 3        0         801
+npn_array_4x32    4 and 32            6 by 6        0         2417
+npn_array_25x200  25 and 200          15 by 15      0         12408
+================  ==================  ============  ========  ==========
 
-Both npn arrays are diode-connected, as in the bandgap core. npn_array_4x32 is the 4:32 core of
-DR6, and the generator draws the 16:128 and 25:200 cores of the mismatch budget on 12 by 12 and
-15 by 15 grids. A 16:128 array drawn from the generator and checked once with
+The npn arrays are diode-connected, as in the bandgap core. npn_array_4x32 is the 4:32 core of
+DR6, and npn_array_25x200 is Q1 and Q2 of the bandgap schematic, whose 15 by 15 grid holds no
+dummy. A 16:128 array drawn from the generator and checked once with
 ``signoff run --only drc,lvs,pex`` on a probe configuration outside CI (commit d2a069f) passed
 all three at 8220 um2, the guard ring included. The schematics of the npn arrays are typed out by
 ``cells/npn_array.py``.
+
+=================  ===============  ==================================  ====  ==========
+Cell               Unit (um)        Groups (units, join)                Rows  Area (um2)
+=================  ===============  ==================================  ====  ==========
+res_array_2x4      1 by 3.865       A 4 and B 4, series                 1     181
+res_array_bandgap  1 by 3.865       R1 48, R2A 402, R2B 402, R3 232,    2     16966
+                                    series
+=================  ===============  ==================================  ====  ==========
+
+res_array_bandgap holds R1, R2A, R2B and R3 of the bandgap schematic. The bandgap was first sized
+with 1 by 8 um units and R2 of 201 units, which no point-symmetric array can centre beside another
+odd group, so its resistors now use two 1 by 3.865 um units for every 8 um one. With the heads,
+two such units come to the resistance of one 8 um unit (2137.8 against 2137.6 ohm by the model's
+formula), so the branch currents stay where they were. The array is 645.8 by 26.2 um inside its
+ring. The schematics of the resistor arrays are typed out by ``cells/res_array.py``.
 
 cap_array_2x4 uses the kit's narrowest MIM at just over the 10 fF floor, where the top plates
 are drawn wider than the MIM to land the vias.
@@ -391,7 +461,9 @@ delta Vbe against the reference pair's, once per cell, and the signed ``dvbe_sig
 npn_array_4x32 alone, because a mismatch statistic takes one value a run. The reference units are
 one line each, never a multiplier, so that each gets its own draw in the kit's mismatch model.
 
-Figures from ``signoff run signoff/prims.toml`` on the extracted layouts, commit d2a069f:
+Figures from ``signoff run signoff/prims.toml`` on the extracted layouts, commit d2a069f (the
+bench is now typed out by ``benches/npnarray.py`` and covers npn_array_25x200 as well; its figures
+follow below):
 
 =====================  ===================  ===================  =====================
 Corner                 npn_array_1x8 (mV)   npn_array_4x32 (mV)  dvbe_err_pct (worst)
@@ -423,4 +495,48 @@ The fault ``broken_npn_ratio`` draws the corner unit of the grid, one of side 2,
 dummy with the schematics left at 1:8. The faults check of the same run reported it caught by
 lvs (npn_array_1x8: 7 emitters of side 2 in the layout against 8 in the schematic; npn_array_4x32:
 31 against 32).
+
+npn_array_25x200 read 55.049 mV at tt, 74.764 mV at the hot corners and 42.279 mV at the cold
+ones in the run of commit 09fccc0, with ``dvbe_err_pct`` at most 3.7e-6% (cold corners). The
+fault ``lost_npn_unit_large_side`` draws the corner unit of npn_array_25x200, one of side 2, as a
+shorted dummy with the schematic left at 25:200. LVS accepts it, since 199 against 200 units is
+within its 1% size tolerance, and the npnarray bench moves by only about 0.24%. Its fault entry
+therefore runs ``make check-centroid``, which read 343.65 nm against the 5 nm limit on a patched
+copy (68.39 um from the corner to the centre over 199 units gives 343.7 nm by hand). The faults
+check of that run reported all four faults caught.
+
+Resistor array figures
+----------------------
+
+The resarray bench drives the same current into the first port of every group with the second
+port and the substrate at ground (20 uA in res_array_2x4, 1 uA in res_array_bandgap, about the
+bandgap's branch current). It prints ``ratio_err_pct``, the magnitude of the error of each group's
+resistance against the first group's, scaled by the drawn unit counts: B against A, then R1, R2B
+and R3 against R2A. The links and jogs are extracted with their resistance (``parasitics =
+"rc"``), because they add to the groups.
+
+Figures from ``signoff run signoff/prims.toml`` on the extracted layouts, commit 09fccc0, in %:
+
+=====================  ===========  ==========  ===========  ==========
+Corner                 B/A (2x4)    R1/R2A      R2B/R2A      R3/R2A
+=====================  ===========  ==========  ===========  ==========
+tt                     0.0656       0.0009      0.0541       0.0815
+ss_hot                 0.0593       0.0009      0.0489       0.0736
+ff_cold                0.0725       0.0010      0.0599       0.0901
+ss_cold_fastpassives   0.0725       0.0010      0.0599       0.0901
+ff_hot_slowpassives    0.0593       0.0009      0.0489       0.0736
+=====================  ===========  ==========  ===========  ==========
+
+All are against the project's own row ``res_ratio`` of 0.2%. On the schematics every ratio reads
+under 1e-4%, so what is left is wiring. Each extracted unit carries about 21 ohm more than its
+schematic model, head contacts and stubs included (R1 52.03 against 51.02 kohm at tt), and the groups differ by their links. An earlier
+draw with the ports at the array's side put 0.19% to 0.21% on R1, from about 160 ohm of Metal2
+between R1 in the middle and the ports, so the ports now sit over the end units on Metal4 and the
+block reaches them from above.
+
+The pytest ``test_group_resistances_against_the_drawn_squares`` adds up every unit of
+res_array_bandgap from its drawn PolyRes body, as the kit's model writes it (260 ohm/sq over the
+length and the width plus 6 nm, and 35 ohm um over the width at each head), and holds each group
+within 1% of the bench on the schematics at tt. R1 comes to 51.31 kohm by hand, 48 units of
+1068.9 ohm, against 51.02 kohm simulated (0.55% lower). A factor of 2, or R1 and R3 exchanged, is far outside.
 
