@@ -56,6 +56,20 @@ is labelled G and REF is just the drain of the first group, which is the form of
 M2 and M3, whose gates an op-amp drives. A guard ring of the kind that the device needs encloses
 the whole.
 
+=============  ==========================================  ================================
+Parameter      Meaning                                     Range
+=============  ==========================================  ================================
+device         ``nmos`` or ``pmos`` (sg13_lv)
+w_um, l_um     unit width over all fingers, and length     the kit's W and L limits per finger, 5 nm grid
+fingers        fingers of a unit                           1 to the kit's maximum
+ratio          output units per reference unit             1 and up
+units          reference units                             1 and up
+rows           rows of units                               1 or 2
+outputs        equal output groups                         1 to 8
+diode          reference drain tied to the gates           True or False
+ring_width_um  guard ring width                            as for the guard ring
+=============  ==========================================  ================================
+
 =============  ==================================================================
 Port           Function
 =============  ==================================================================

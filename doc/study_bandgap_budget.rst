@@ -148,7 +148,7 @@ rest           0.048%                  0.013%
 RSS of groups  0.509%                  0.600%
 =============  ======================  =================
 
-Every group reads within 0.004% of 3101e02, while the all-on figure moves from 0.500% to 0.607% at ss_cold_fastpassives, past the row. The signoff run of 6c561ff gave the same 0.607% and 0.709%. The design therefore sits near 0.51 to 0.55% at ss_cold_fastpassives, and the row passes or fails with the draw. It stays open on ``signoff/pending``.
+Every group reads within 0.004% of 3101e02, while the all-on figure moves from 0.500% to 0.607% at ss_cold_fastpassives, past the row. The signoff run of 6c561ff gave the same 0.607% and 0.709%. The design therefore sits near 0.51 to 0.55% at ss_cold_fastpassives, and the row passes or fails with the draw. With the resistors later split into 1 by 3.865 um units, the signoff run of 09fccc0 read 0.489%, and the row stays open only for its extracted figure.
 
 A1 split into its parts, in a separate run of the A1-only case at ss_cold_fastpassives on the netlist of 6c561ff (seeds 1 to 30, mismatch on one part at a time): the input pair XMA1 and XMA2 give 0.169 mV of offset, the loads XML1 and XML2 0.169 mV and the self-cascodes 0.075 mV. A1's 0.28 mV is therefore shared evenly between the pair and the loads.
 

@@ -76,6 +76,10 @@ def test_groups_share_the_centre(groups, rows):
 def test_smallest_group_takes_the_middle_and_equal_groups_alternate():
     grid = resarray.pattern((("A", 4, "series"), ("B", 2, "series"), ("C", 4, "series")), 1)
     assert grid == [list("CACABBACAC")]
+    grid = resarray.pattern((("B", 2, "series"), ("A", 4, "series"), ("C", 4, "series")), 1)
+    assert grid == [list("CACABBACAC")]
+    grid = resarray.pattern((("A", 4, "series"), ("C", 4, "series"), ("B", 2, "series")), 1)
+    assert grid == [list("CACABBACAC")]
     assert resarray.pattern(PAIR, 1) == [list("BABAABAB")]
 
 

@@ -1,6 +1,6 @@
 # sukprim
 
-sukprim draws the analog primitives of IHP SG13G2 (guard rings, common-centroid mirrors with dummies, cross-coupled pairs, unit cap_cmim arrays and npn arrays) as klayout.db generators on the kit's own SG13_dev PCells. Each generator takes sizes with units, refuses what it can't draw with a `ValueError` that names the parameter, and labels its ports on metal. The library is proved on a switched-capacitor current reference (scref) for the 1.2 V domain.
+sukprim draws the analog primitives of IHP SG13G2 (guard rings, common-centroid mirrors with dummies, cross-coupled pairs, unit cap_cmim arrays, npn arrays and matched rppd resistor arrays) as klayout.db generators on the kit's own SG13_dev PCells. Each generator takes sizes with units, refuses what it can't draw with a `ValueError` that names the parameter, and labels its ports on metal. The library is proved on a switched-capacitor current reference (scref) for the 1.2 V domain.
 
 ## Set-up
 
@@ -21,8 +21,8 @@ Run the tests:
 | Folder | Contents |
 |---|---|
 | `src/sukprim/` | kit access (`pdk`), shapes and vias (`draw`), one module per primitive, the test cells, the command line (`python -m sukprim build`) and the own layout checks (`checks/`) |
-| `cells/` | schematics of the test cells and of the bandgap, SPICE, written apart from the layout code; `cap_array.py`, `npn_array.py` and `bandgap.py` type out the long ones |
-| `benches/` | ngspice testbenches, fed from `{vdd}`, printing `name = value`; `study/` for the studies reported in `doc/` |
+| `cells/` | schematics of the test cells and of the bandgap, SPICE, written apart from the layout code; `cap_array.py`, `npn_array.py`, `res_array.py` and `bandgap.py` type out the long ones |
+| `benches/` | ngspice testbenches, fed from `{vdd}`, printing `name = value` (`npnarray.py` types out the npn bench); `study/` for the studies reported in `doc/` |
 | `signoff/` | `prims.toml`, `bandgap.toml` and `scref.toml`, the limits they include, and the open list `pending` |
 | `tests/` | pytest; `cases/` for inputs that the project writes, `fixtures/` for files from elsewhere, `faults/` for planted faults |
 | `doc/` | design notes and the design review table, reStructuredText |
@@ -35,6 +35,7 @@ Run the tests:
 | `make test` | runs pytest |
 | `make signoff` | draws the layouts and runs `signoff run` on the three configurations |
 | `make check` | the own layout checks (guard ring, LU.b, wide-metal spacing, common centroid) on the built layouts |
+| `make check-guard-ring`, `make check-centroid` | one of those checks alone, as the planted faults run them |
 
 ## Python
 
