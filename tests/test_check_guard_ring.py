@@ -104,21 +104,12 @@ def test_test_cells_pass(tmp_path, name):
     assert result.ok, result.lines
 
 
-def test_npn_array_without_its_ring_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(npnarray.guard_ring, "guard_ring", lambda cell, inner, *rest: inner)
-    layout, cell = testcells.build("npn_array_1x8")
-    path = tmp_path / "npn_array_1x8.gds"
+@pytest.mark.parametrize("module, name, count", [(npnarray, "npn_array_1x8", 9), (resarray, "res_array_2x4", 10)])
+def test_array_without_its_ring_fails(tmp_path, monkeypatch, module, name, count):
+    monkeypatch.setattr(module.guard_ring, "guard_ring", lambda cell, inner, *rest: inner)
+    layout, cell = testcells.build(name)
+    path = tmp_path / f"{name}.gds"
     layout.write(str(path))
     result = guard_ring.check(*checks.load(path))
     assert not result.ok
-    assert "no closed ptap ring encloses the 9 device areas" in result.lines[0]
-
-
-def test_resistor_array_without_its_ring_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(resarray.guard_ring, "guard_ring", lambda cell, inner, *rest: inner)
-    layout, cell = testcells.build("res_array_2x4")
-    path = tmp_path / "res_array_2x4.gds"
-    layout.write(str(path))
-    result = guard_ring.check(*checks.load(path))
-    assert not result.ok
-    assert "no closed ptap ring encloses the 10 device areas" in result.lines[0]
+    assert f"no closed ptap ring encloses the {count} device areas" in result.lines[0]
