@@ -282,6 +282,10 @@ The generator refuses a width or length under the kit's minimum or off the grid,
 groups, a unit count under one, an unknown join, repeated names, two odd groups in one row and
 any odd group in two rows. Each ``ValueError`` names the parameter.
 
+Both test cells are series chains. The parallel join was checked once with ``signoff run --only
+drc,lvs`` on a probe configuration outside CI (commit c550a49): A 3 in series with B 4 in parallel in one
+row, and A 2 in parallel, B 4 in series and C 6 in parallel in two rows, both passed.
+
 The own common-centroid check does not judge the resistor arrays. It groups devices by the nets on
 their terminals, and every unit of a series chain sits between two nets of its own.
 
