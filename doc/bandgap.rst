@@ -232,6 +232,10 @@ stretch rows sigma_typ (0.586% against 0.4% at 09fccc0) and area are unmet. sigm
 present draw with less than 20% to spare, and the headroom study's self-cascode tops at
 ss_cold_fastpassives stay a listed miss. The studies ran on the netlist with 1 by 8 um units and were not
 run again on the split units. The
-start-up bench ramps only from zero, so a supply dip from a running state has not been run. At -10 mV of
+start-up bench ramps only from zero, so a supply dip from a running state has not been run. The kit's PCell tech file caps a MOS
+at 10 um of length and 10 um a finger, and the generators refuse more. The sources and A1's loads (20 um
+long), A1's pair (60 um), the cascode bias diode (40 um) and the start-up pull-down (50 um) must therefore
+become series stacks of drawable units, and the 20 um wide devices more fingers, before the bandgap is laid
+out. The test cell mirror_cc_p2x2x2 draws M1 to M3 at 20/10 um for now. At -10 mV of
 forced offset (36 sigma) the start-up at ff_cold fires again and again, and a start-up run with mismatch in
 the sense devices at that corner has not been made.
