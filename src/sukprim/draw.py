@@ -12,11 +12,12 @@ CUTS = {
     "Via1": ("Via1", "Metal1", "Metal2", ("V1_a", "V1_b", "V1_c1", "Vn_c1")),
     "Via2": ("Via2", "Metal2", "Metal3", ("Vn_a", "Vn_b", "Vn_c1", "Vn_c1")),
     "Via3": ("Via3", "Metal3", "Metal4", ("Vn_a", "Vn_b", "Vn_c1", "Vn_c1")),
+    "Via4": ("Via4", "Metal4", "Metal5", ("Vn_a", "Vn_b", "Vn_c1", "Vn_c1")),
     "TopVia1": ("TopVia1", "Metal5", "TopMetal1", ("TV1_a", "TV1_b", "TV1_c", "TV1_d")),
     "TopVia2": ("TopVia2", "TopMetal1", "TopMetal2", ("TV2_a", "TV2_b", "TV2_c", "TV2_d")),
 }
 
-MIN_AREA = {"Metal1": "M1_d", "Metal2": "Mn_d", "Metal3": "Mn_d", "Metal4": "Mn_d"}
+MIN_AREA = {"Metal1": "M1_d", "Metal2": "Mn_d", "Metal3": "Mn_d", "Metal4": "Mn_d", "Metal5": "Mn_d"}
 
 
 def nm(value_um):

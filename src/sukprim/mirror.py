@@ -100,7 +100,7 @@ def columns(gaps, outputs):
 
 
 def mirror_cc(cell, device="nmos", w_um=2.0, l_um=1.0, fingers=2, ratio=1, units=4, rows=1, ring_width_um=None,
-              outputs=1, diode=True):
+              outputs=1, diode=True, stack=1):
     """Draw the mirror into cell. Each unit is one device of w_um (all fingers) by l_um; the reference
     has units of them and each of the outputs groups ratio * units. Ports REF, OUT (OUT1 to OUTn for
     more than one output), S and the ring (VSS for nmos, VDD for pmos). With diode the reference drain
@@ -158,7 +158,7 @@ def mirror_cc(cell, device="nmos", w_um=2.0, l_um=1.0, fingers=2, ratio=1, units
             rails[(1, net)] = strip_bottom - offset
 
     # strips up (row 0) or down (row 1) to their rail, with a via
-    reach = mos.strips_to_rails(cell, grid, rails, nets)
+    reach = mos.strips_to_rails(cell, grid, rails, nets, stack)
 
     # gate band across the active units
     actives = [unit for tag, unit in grid[0] if tag != "D"]

@@ -97,7 +97,12 @@ def unit(cell, device, w, l, fingers, x, y, flip=False):
 
 
 
-def strips_to_rails(cell, rows, rails, drains):
+def strip_net(index, stack, source, drain):
+    position = index % (2 * stack)
+    return source if position == 0 else drain if position == stack else None
+
+
+def strips_to_rails(cell, rows, rails, drains, stack=1):
     """Run the source (even) and drain (odd) strips of every active unit in rows of (tag, Unit) on
     Metal1 to the rail of their net at height rails[(row, net)], with a via there; drains maps a
     tag to its drain net. Returns the x of every via, per rail."""
@@ -107,7 +112,9 @@ def strips_to_rails(cell, rows, rails, drains):
             if tag == "D":
                 continue
             for k, strip in enumerate(unit.strips):
-                net = "S" if k % 2 == 0 else drains[tag]
+                net = strip_net(k, stack, "S", drains[tag])
+                if net is None:
+                    continue
                 x, y = strip.center().x, rails[(row_index, net)]
                 draw.rect(cell, "Metal1", strip.left, strip.center().y, strip.right, y)
                 draw.via(cell, "Via1", x, y)
