@@ -42,9 +42,11 @@ SENSE_NETS = {"C1": "CS", "C2": "CS", "B1": "A", "B2": "A", "E1": "VSS", "E2": "
 MIRROR_NETS = {"REF": "DM1", "OUT1": "DM2", "OUT2": "DM3", "G": "PBIAS", "S": "VDD", "VDD": "VDD"}
 PAIR_NETS = {"GA": "B", "GB": "A", "DA": "D1", "DB": "D2", "S": "TAIL", "VSS": "VSS"}
 
-# Metal5 tracks from the resistor array down; A and B side by side, away from the start-up and the supplies
-TRACKS = ("VSS", "VBG", "QB", "B", "A", "DM1", "DM2", "DM3", "PBIAS", "VC", "N1", "D1", "D2", "NB", "TAIL",
-          "CS", "S", "SB", "VDD")
+# Metal5 tracks from the resistor array down; A and B side by side, away from the start-up and the supplies.
+# S is held low by a weak pull-down while the supply ramps, so it sits at the edge beside VSS, away from CS,
+# SB and VDD, which rise with the supply.
+TRACKS = ("S", "VSS", "VBG", "QB", "B", "A", "DM1", "DM2", "DM3", "PBIAS", "VC", "N1", "D1", "D2", "NB", "TAIL",
+          "CS", "SB", "VDD")
 WIDE = {"QB": 1000, "B": 1000}    # in series with R1
 TRACK_SPACE = 400
 BLOCK_SPACE = 3000                # ring to ring
@@ -142,6 +144,8 @@ def bandgap(top):
     router = route.Router(top)
     for net, (track, width) in tracks.items():
         router.trunk(net, track, width)
+    for net, _, region in pins:
+        router.reserve(net, region)
     for net, metal, region in sorted(pins, key=lambda pin: (pin[0], pin[2].bbox().left)):
         router.pin(net, metal, region)
     trunks = router.finish()

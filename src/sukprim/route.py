@@ -16,6 +16,7 @@ SPACE = 300               # to every shape of another net, on every metal and cu
 STEP = 250                # between landing candidates along a pin
 WIDTH = 380               # Metal4 runs and Metal5 trunks, under the kit's wide-metal spacing width
 DOGLEG_PINS = 8
+NARROW = 2000            # pins narrower than this, and twice as tall, are kept clear of other runs
 DOGLEG_STEPS = 80
 
 
@@ -73,6 +74,14 @@ class Router:
         self.trunk_y = {}
         self.widths = {}
         self.landings = {}
+        self.reserved = []
+
+    def reserve(self, net, region):
+        """Keep the Metal4 runs of other nets off a tall, narrow pin such as an npn array's spine, which a
+        run along it would wall in from above."""
+        box = region.bbox()
+        if box.width() < NARROW and box.height() > 2 * NARROW:
+            self.reserved.append((net, box.enlarged(SPACE, 0)))
 
     def trunk(self, net, y, width=WIDTH):
         self.trunk_y[net] = y
@@ -95,6 +104,12 @@ class Router:
         for other, shape in self.drawn[name]:
             if shape.touches(probe) and (other != net or not shape.touches(box)):
                 return True
+        if name == "Metal5":
+            # every other net's track, over its whole possible length
+            for other, y in self.trunk_y.items():
+                half = self.widths[other] // 2
+                if other != net and probe.bottom < y + half and probe.top > y - half:
+                    return True
         return False
 
     def draw_shape(self, name, box, net):
@@ -157,6 +172,8 @@ class Router:
                                                if name != "Metal5"]
         if any(self.blocked(name, box, net, own.get(name)) for name, box in shapes):
             return False
+        if any(other != net and run.overlaps(box) for other, box in self.reserved):
+            return False
         for name, box in shapes:
             self.draw_shape(name, box, net)
         self.landings.setdefault(net, []).append(db.Point(x, target))
@@ -172,7 +189,7 @@ class Router:
             right = max(point.x for point in points) + half
             box = db.Box(left, y - half, right, y + half)
             for name, shapes in self.drawn.items():
-                if name == "Metal5" and any(other != net and shape.touches(box.enlarged(SPACE, SPACE))
+                if name == "Metal5" and any(other != net and shape.touches(box.enlarged(SPACE - 1, SPACE - 1))
                                             for other, shape in shapes):
                     raise RouteError(f"trunk of {net} runs into another trunk")
             self.draw_shape("Metal5", box, net)

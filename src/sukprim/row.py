@@ -8,6 +8,8 @@ import klayout.db as db
 from . import draw, guard_ring, mos, pdk
 from .mirror import RAIL_OFFSET, RAIL_OVERHANG, RAIL_SPACE, RAIL_WIDTH, UNIT_SPACE
 
+RAIL_MIN = 6000
+
 
 @dataclass
 class Device:
@@ -91,13 +93,18 @@ def device_row(cell, kind, devices, ring_width_um=None):
         draw.rect(cell, "Metal1", pad.left, y, pad.right, unit.gate.center().y)
         reach.setdefault(("lower", device.gate), []).append(x)
 
-    # every rail across the whole row, so that the block's wiring can reach it anywhere
+    # rails as short as their taps allow, so that the start-up's nets don't run side by side, yet long
+    # enough for the block's wiring to find a place to land
     half = RAIL_WIDTH // 2
-    left = min(min(xs) for xs in reach.values()) - RAIL_OVERHANG
-    right = max(max(xs) for xs in reach.values()) + RAIL_OVERHANG
+    row_left = min(min(xs) for xs in reach.values()) - RAIL_OVERHANG
+    row_right = max(max(xs) for xs in reach.values()) + RAIL_OVERHANG
     rails = {}
-    for side, net in reach:
+    for (side, net), xs in reach.items():
         y = upper[net] if side == "upper" else lower[net]
+        left, right = min(xs) - RAIL_OVERHANG, max(xs) + RAIL_OVERHANG
+        short = max(0, RAIL_MIN - (right - left))
+        left = max(row_left, draw.snap_down(left - short // 2))
+        right = min(row_right, max(right, left + RAIL_MIN))
         rails.setdefault(net, []).append(draw.rect(cell, "Metal2", left, y - half, right, y + half))
 
     body = db.Box()
