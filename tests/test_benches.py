@@ -24,12 +24,21 @@ def size(text, key):
 
 
 def drawn_ratio(cell, output):
-    """W/L of the output over W/L of the reference, summed over the schematic's devices by drain."""
-    totals = {"REF": 0.0, output: 0.0}
+    """W/L of the output over W/L of the reference, summed over the schematic's devices by drain. A device
+    whose source is no port heads a series chain, which is followed down to S and counts as W over the
+    summed L."""
+    devices = {}
     for line in (spice.ROOT / "cells" / f"{cell}.spice").read_text().splitlines():
         fields = line.split()
-        if fields and fields[0].upper().startswith("X") and fields[1] in totals:
-            totals[fields[1]] += size(line, "w") / size(line, "l")
+        if fields and fields[0].upper().startswith("X"):
+            devices.setdefault(fields[1], []).append((fields[3], size(line, "w"), size(line, "l")))
+    totals = {"REF": 0.0, output: 0.0}
+    for drain in totals:
+        for source, width, length in devices[drain]:
+            while source != "S":
+                (source, _, inner_length), = devices[source]
+                length += inner_length
+            totals[drain] += width / length
     return totals[output] / totals["REF"]
 
 

@@ -63,6 +63,22 @@ def test_mos_groups_by_gate_and_diffusion_nets(tmp_path, capsys):
     assert worst(out).startswith("worst 0.00 nm")
 
 
+def test_series_chain_is_one_device_of_its_group(tmp_path, capsys):
+    status, out = run(capsys, shapes.build("centroid_chain", tmp_path))
+    assert status == checks.PASS
+    assert group_names(out) == {"MOS DA+GA+S", "MOS DB+GB+S"}
+    assert "MOS DA+GA+S: 4 devices, centroid (13.0000, 1.0000)" in out
+    assert worst(out).startswith("worst 0.00 nm")
+
+
+def test_series_chains_apart_fail(tmp_path, capsys):
+    status, out = run(capsys, shapes.build("centroid_chain_abab", tmp_path))
+    assert status == checks.VIOLATION
+    assert group_names(out) == {"MOS DA+GA+S", "MOS DB+GB+S"}
+    assert worst(out) == ("worst 7000.00 nm (limit 5 nm) between MOS DA+GA+S at (9.5000, 1.0000) "
+                          "and MOS DB+GB+S at (16.5000, 1.0000)")
+
+
 def test_dummies_on_supply_are_left_out(tmp_path, capsys):
     status, out = run(capsys, shapes.build("centroid_dummies", tmp_path))
     assert status == checks.PASS

@@ -49,6 +49,11 @@ def centroid(rows, tag):
     ({"units": 1, "ratio": 1, "outputs": 2, "rows": 1}, "outputs"),
     ({"units": 1, "ratio": 2, "outputs": 2, "rows": 2}, "units"),
     ({"diode": 0}, "diode"),
+    ({"fingers": 2, "w_um": 2.0, "stack": 0}, "stack"),
+    ({"fingers": 2, "w_um": 2.0, "stack": 2.0}, "stack"),
+    ({"fingers": 2, "w_um": 2.0, "stack": True}, "stack"),
+    ({"fingers": 2, "w_um": 2.0, "stack": 3}, "stack"),
+    ({"fingers": 4, "w_um": 4.0, "stack": 3}, "stack"),
 ])
 def test_refused(sizes, parameter):
     with pytest.raises(ValueError, match=parameter):
@@ -68,6 +73,9 @@ def test_refused(sizes, parameter):
     {"units": 2, "ratio": 1, "rows": 2},
     {"ring_width_um": 0.52},
     {"device": "pmos", "units": 2, "ratio": 3, "rows": 2},
+    {"fingers": 2, "w_um": 2.0, "stack": 1},
+    {"fingers": 2, "w_um": 2.0, "stack": 2},
+    {"fingers": 6, "w_um": 6.0, "stack": 3},
 ])
 def test_just_inside_draws(sizes):
     layout, cell = draw(**sizes)
@@ -206,3 +214,4 @@ def test_gate_port_only_without_diode():
     assert texts(layout, cell, "Metal2.text") == ["OUT", "REF", "S"]
     layout, cell = draw(diode=True)
     assert texts(layout, cell, "Metal1.text") == ["VSS"]
+

@@ -77,6 +77,11 @@ def units(layout, cell, device):
     ({"w_um": 20.2, "fingers": 101}, "fingers"),
     ({"ring_width_um": 0.515}, "ring_width_um"),
     ({"ring_width_um": 0.6 + 1e-4}, "ring_width_um"),
+    ({"w_um": 2.0, "fingers": 2, "stack": 0}, "stack"),
+    ({"w_um": 2.0, "fingers": 2, "stack": 1.0}, "stack"),
+    ({"w_um": 2.0, "fingers": 2, "stack": True}, "stack"),
+    ({"w_um": 2.0, "fingers": 2, "stack": 4}, "stack"),
+    ({"w_um": 6.0, "fingers": 6, "stack": 4}, "stack"),
 ])
 def test_refused(sizes, parameter):
     with pytest.raises(ValueError, match=parameter):
@@ -95,6 +100,9 @@ def test_refused(sizes, parameter):
     {"l_um": 10.0},
     {"ring_width_um": 0.52},
     {"device": "pmos"},
+    {"w_um": 2.0, "fingers": 2, "stack": 1},
+    {"w_um": 2.0, "fingers": 2, "stack": 2},
+    {"w_um": 6.0, "fingers": 6, "stack": 3},
 ])
 def test_just_inside_draws(sizes):
     layout, cell = draw(**sizes)
@@ -157,6 +165,7 @@ def test_nets_are_apart(halves):
 
 
 @pytest.mark.parametrize("sizes", [
+    {"device": "nmos", "halves": 2, "w_um": 6.0, "l_um": 1.0, "fingers": 6, "stack": 6},
     {"device": "nmos", "halves": 4, "w_um": 2.5, "l_um": 1.0},
     {"device": "pmos", "halves": 8, "w_um": 2.0, "l_um": 0.5, "fingers": 2},
     {"device": "nmos", "halves": 6, "w_um": 0.32, "l_um": 0.13, "fingers": 2},

@@ -100,15 +100,17 @@ def columns(gaps, outputs):
 
 
 def mirror_cc(cell, device="nmos", w_um=2.0, l_um=1.0, fingers=2, ratio=1, units=4, rows=1, ring_width_um=None,
-              outputs=1, diode=True):
+              outputs=1, diode=True, stack=1):
     """Draw the mirror into cell. Each unit is one device of w_um (all fingers) by l_um; the reference
     has units of them and each of the outputs groups ratio * units. Ports REF, OUT (OUT1 to OUTn for
     more than one output), S and the ring (VSS for nmos, VDD for pmos). With diode the reference drain
     is tied to the gates; without it the gates have a port G of their own. Dummies have gate, source
-    and drain on the ring."""
+    and drain on the ring. With stack above 1 a unit's fingers are joined in series chains of stack
+    fingers, so a unit is fingers / stack such chains in parallel."""
     w = draw.length("w_um", w_um)
     l = draw.length("l_um", l_um)
     mos.check(device, w, l, fingers)
+    mos.check_stack(stack, fingers)
     rows_of = pattern(ratio, units, rows, outputs)
     if not isinstance(diode, bool):
         raise ValueError(f"diode must be True or False, got {diode!r}")
@@ -158,7 +160,7 @@ def mirror_cc(cell, device="nmos", w_um=2.0, l_um=1.0, fingers=2, ratio=1, units
             rails[(1, net)] = strip_bottom - offset
 
     # strips up (row 0) or down (row 1) to their rail, with a via
-    reach = mos.strips_to_rails(cell, grid, rails, nets)
+    reach = mos.strips_to_rails(cell, grid, rails, nets, stack)
 
     # gate band across the active units
     actives = [unit for tag, unit in grid[0] if tag != "D"]

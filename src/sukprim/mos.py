@@ -96,18 +96,38 @@ def unit(cell, device, w, l, fingers, x, y, flip=False):
     return Unit(strips=strips, gate=gate, active=active, box=box, implant=implant)
 
 
+def check_stack(stack, fingers):
+    if not isinstance(stack, int) or isinstance(stack, bool) or stack < 1:
+        raise ValueError(f"stack must be an integer of at least 1, got {stack!r}")
+    if fingers % stack:
+        raise ValueError(f"stack must divide fingers into whole chains, got stack = {stack} "
+                         f"for {fingers} fingers")
 
-def strips_to_rails(cell, rows, rails, drains):
-    """Run the source (even) and drain (odd) strips of every active unit in rows of (tag, Unit) on
-    Metal1 to the rail of their net at height rails[(row, net)], with a via there; drains maps a
-    tag to its drain net. Returns the x of every via, per rail."""
+
+def strip_net(index, stack, source, drain):
+    """Net of strip index when a unit's fingers are joined in series chains of stack fingers: source and
+    drain take turns every stack strips, and the strips between them are a chain's inner nodes (None)."""
+    position = index % (2 * stack)
+    if position == 0:
+        return source
+    if position == stack:
+        return drain
+    return None
+
+
+def strips_to_rails(cell, rows, rails, drains, stack=1):
+    """Run the source and drain strips of every active unit in rows of (tag, Unit) on Metal1 to the rail
+    of their net at height rails[(row, net)], with a via there; drains maps a tag to its drain net, and
+    strip_net picks the strips. A chain's inner strips stay unwired. Returns the x of every via, per rail."""
     reach = {key: [] for key in rails}
     for row_index, row in enumerate(rows):
         for tag, unit in row:
             if tag == "D":
                 continue
             for k, strip in enumerate(unit.strips):
-                net = "S" if k % 2 == 0 else drains[tag]
+                net = strip_net(k, stack, "S", drains[tag])
+                if net is None:
+                    continue
                 x, y = strip.center().x, rails[(row_index, net)]
                 draw.rect(cell, "Metal1", strip.left, strip.center().y, strip.right, y)
                 draw.via(cell, "Via1", x, y)

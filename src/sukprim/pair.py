@@ -46,12 +46,15 @@ def place_row(cell, device, w, l, fingers, tags, y, flip):
     return placed
 
 
-def pair_cc(cell, device="nmos", w_um=2.5, l_um=1.0, fingers=1, halves=2, ring_width_um=None):
+def pair_cc(cell, device="nmos", w_um=2.5, l_um=1.0, fingers=1, halves=2, ring_width_um=None, stack=1):
     """Draw the pair into cell. Each unit is one device of w_um (all fingers) by l_um, and A and B have
-    halves units each. Ports GA, GB, DA, DB, S and the ring (VSS for nmos, VDD for pmos)."""
+    halves units each. Ports GA, GB, DA, DB, S and the ring (VSS for nmos, VDD for pmos). With stack
+    above 1 a unit's fingers are joined in series chains of stack fingers, so a unit is fingers / stack
+    such chains in parallel."""
     w = draw.length("w_um", w_um)
     l = draw.length("l_um", l_um)
     mos.check(device, w, l, fingers)
+    mos.check_stack(stack, fingers)
     rows_of = pattern(halves)
     ring_kind = "p" if device == "nmos" else "n"
     try:
@@ -79,7 +82,7 @@ def pair_cc(cell, device="nmos", w_um=2.5, l_um=1.0, fingers=1, halves=2, ring_w
         rails[(1, RAILS[1][index])] = strip_bottom - offset
 
     # strips up (row 0) or down (row 1) to their rail, with a via
-    mos.strips_to_rails(cell, grid, rails, DRAINS)
+    mos.strips_to_rails(cell, grid, rails, DRAINS, stack)
 
     # gate tabs from each bar into the channel, onto the rail of its own net
     for row_index, row in enumerate(grid):

@@ -28,12 +28,15 @@ BUILDERS = {
                                                     rows=2, ring_width_um=0.52),
     "mirror_cc_p1x2": lambda cell: mirror.mirror_cc(cell, "pmos", w_um=0.15, l_um=0.13, fingers=1, ratio=2, units=1,
                                                     rows=1, ring_width_um=0.52),
-    # the bandgap's M1, M2 and M3, gates on G; its 20u/20u unit exceeds the PCell's 10 um L, so 20u/10u here
-    "mirror_cc_p2x2x2": lambda cell: mirror.mirror_cc(cell, "pmos", w_um=20.0, l_um=10.0, fingers=2, ratio=1,
-                                                      units=2, rows=2, outputs=2, diode=False),
+    # the bandgap's M1, M2 and M3, gates on G; each 20/20 um unit is two chains of two 10/10 um fingers,
+    # because the PCell draws no finger longer than 10 um
+    "mirror_cc_p2x2x2": lambda cell: mirror.mirror_cc(cell, "pmos", w_um=40.0, l_um=10.0, fingers=4, ratio=1,
+                                                      units=2, rows=2, outputs=2, diode=False, stack=2),
     # input pairs of the bandgap op-amp (W/L 10 a device) and a PMOS pair
     "pair_cc_n4": lambda cell: pair.pair_cc(cell, "nmos", w_um=2.5, l_um=1.0, fingers=1, halves=4),
     "pair_cc_p8": lambda cell: pair.pair_cc(cell, "pmos", w_um=2.0, l_um=0.5, fingers=2, halves=8),
+    # the bandgap's A1 pair at 12/60 um a device, two units of one chain of six 6/10 um fingers
+    "pair_cc_n2x60": lambda cell: pair.pair_cc(cell, "nmos", w_um=36.0, l_um=10.0, fingers=6, halves=2, stack=6),
     # Ca and Cb of the block, 1 pF each
     "cap_array_2x8": lambda cell: caparray.cap_array(cell, w_um=9.1, l_um=9.1, units=8, groups=2),
     # smaller units, whose top plates are drawn taller than the MIM to land both lanes

@@ -10,3 +10,9 @@ Vshift_a GA GA_inner {shift_a}
 Vshift_b GB GB_inner {shift_b}
 Xpair GA_inner GB_inner DA DB S VDD pair_cc_p8
 .ends
+
+.subckt pair_cc_n2x60_shifted GA GB DA DB S VSS shift_a=0 shift_b=0
+Vshift_a GA GA_inner {shift_a}
+Vshift_b GB GB_inner {shift_b}
+Xpair GA_inner GB_inner DA DB S VSS pair_cc_n2x60
+.ends

@@ -2,7 +2,8 @@
 
 The devices come from their markers and each device's group from the nets on its terminals, traced
 through the conductor stack and named by the port labels, so the check needs nothing from the
-generator that drew the array. The cell under check is taken as one array.
+generator that drew the array. Devices joined by a net without a label form a series chain, which
+is grouped by the labelled nets of the whole chain. The cell under check is taken as one array.
 """
 
 import itertools
@@ -165,8 +166,35 @@ def terminal_nets(kind, device, conductors, nets):
     return found
 
 
+def chains(found):
+    """Devices of one kind that share a net without a label, as lists of indices into found. A PCell
+    whose inner strips are left unwired is a series chain of fingers, and the chain is one device of
+    its group."""
+    parent = list(range(len(found)))
+
+    def root(index):
+        while parent[index] != index:
+            parent[index] = parent[parent[index]]
+            index = parent[index]
+        return index
+
+    # a labelled net's identity is its name, and only the other nets join devices
+    first = {}
+    for index, (kind, names, _) in enumerate(found):
+        for identity in names:
+            if isinstance(identity, str):
+                continue
+            other = first.setdefault((kind, identity), index)
+            parent[root(index)] = root(other)
+    joined = {}
+    for index in range(len(found)):
+        joined.setdefault(root(index), []).append(index)
+    return list(joined.values())
+
+
 def groups_of(layout, cell):
-    """Matched groups sorted by name, with the devices that sit only on supply nets left out."""
+    """Matched groups sorted by name, with the devices that sit only on supply nets left out. A series
+    chain is grouped by the labelled nets at its ends and gate, and an unlabelled device by its own nets."""
     markers = {}
     for kind in KINDS:
         shapes = region(layout, cell, kind.marker[0], required=False)
@@ -180,17 +208,23 @@ def groups_of(layout, cell):
     nets = Nets(layout, cell)
     conductors = {conductor: flat_conductor(layout, cell, conductor, markers)
                   for kind in KINDS for conductor, _ in kind.terminals}
+    found = [(kind.name, terminal_nets(kind, device, conductors, nets), moments(device))
+             for kind in KINDS for device in markers[kind.name].each()]
+
     groups = {}
-    for kind in KINDS:
-        for device in markers[kind.name].each():
-            names = terminal_nets(kind, device, conductors, nets)
-            if all(name.upper() in SUPPLIES for name in names.values()):
-                continue
-            key = (kind.name, frozenset(names))
-            if key not in groups:
-                groups[key] = Group(f"{kind.name} {'+'.join(sorted(names.values()))}")
-            group = groups[key]
-            area2, moment_x, moment_y = moments(device)
+    for chain in chains(found):
+        kind = found[chain[0]][0]
+        names = {identity: name for index in chain for identity, name in found[index][1].items()}
+        labelled = {identity: name for identity, name in names.items() if isinstance(identity, str)}
+        names = labelled or names
+        if all(name.upper() in SUPPLIES for name in names.values()):
+            continue
+        key = (kind, frozenset(names))
+        if key not in groups:
+            groups[key] = Group(f"{kind} {'+'.join(sorted(names.values()))}")
+        group = groups[key]
+        for index in chain:
+            area2, moment_x, moment_y = found[index][2]
             group.devices += 1
             group.area2 += area2
             group.moment_x += moment_x
