@@ -236,6 +236,7 @@ start-up bench ramps only from zero, so a supply dip from a running state has no
 at 10 um of length and 10 um a finger, and the generators refuse more. The sources and A1's loads (20 um
 long), A1's pair (60 um), the cascode bias diode (40 um) and the start-up pull-down (50 um) must therefore
 become series stacks of drawable units, and the 20 um wide devices more fingers, before the bandgap is laid
-out. The test cell mirror_cc_p2x2x2 draws M1 to M3 at 20/10 um for now. At -10 mV of
+out. The test cells mirror_cc_p2x2x2 and pair_cc_n2x60 draw M1 to M3 and A1's pair at their full
+sizes as series chains of 10 um long fingers. At -10 mV of
 forced offset (36 sigma) the start-up at ff_cold fires again and again, and a start-up run with mismatch in
 the sense devices at that corner has not been made.

@@ -96,14 +96,16 @@ gap.
 Common centroid
 ---------------
 
-The devices come from their markers (MOS channels, npn13G2 emitter windows, MIM), and each
-device's group is the set of net names on its terminals: gate and both diffusions for a MOS, the
-Metal1 over the emitter for an npn13G2, the TopMetal1 over the MIM for a capacitor. The nets are
-traced through the whole conductor stack and named by the labels, and an unlabelled net stays
-apart in every instance. Devices whose terminals are all on VSS or VDD are dummies and are left
-out. The centroid of a group is the area-weighted centre of its markers, and the figure is the
-largest distance between the centroids of any two groups, against one 5 nm grid step. The whole
-cell is taken as one array, so the check runs on array cells only.
+The devices come from their markers (MOS channels, npn13G2 emitter windows, MIM), and each device's
+group is the set of net names on its terminals: gate and both diffusions for a MOS, the Metal1 over
+the emitter for an npn13G2, the TopMetal1 over the MIM for a capacitor. The nets are traced through
+the whole conductor stack and named by the labels, and an unlabelled net stays apart in every
+instance. Devices of one kind that share an unlabelled net are one series chain, such as the fingers
+of a PCell whose inner strips are left unwired, and the chain's group is the set of labelled nets on
+all its devices. Devices whose terminals are all on VSS or VDD are dummies and are left out. The
+centroid of a group is the area-weighted centre of its markers, and the figure is the largest
+distance between the centroids of any two groups, against one 5 nm grid step. The whole cell is
+taken as one array, so the check runs on array cells only.
 
 A unit lost from the large side of an npn array moves that side's centroid by the unit's offset
 from the centre over the units left. Drawn with one unit of side 2 as a dummy, npn_array_4x32
@@ -117,35 +119,36 @@ exactly that corner unit of npn_array_25x200.
 Figures
 -------
 
-From ``make check`` on the layouts of commit 21f95dc, every check passing (the last four
-rows from the layouts of commit 09fccc0):
+From ``make check`` on the layouts of commit 21f95dc, every check passing (npn_array_25x200 and
+the resistor arrays from the layouts of commit 09fccc0, and mirror_cc_p2x2x2 and pair_cc_n2x60
+from those of commit 7a61860):
 
-================  =====================  =====================  =======================  ========
-Cell              Ring to contact (um)   N+ to tie (um)         Nearest wide space (um)  Centroid
-================  =====================  =====================  =======================  ========
-guard_ring_p      0.210                  2.090                  none under 0.44          n/a
-guard_ring_n      0.210                  no N+                  none under 0.44          n/a
-mirror_cc_n4      0.295                  2.480                  0.300 (M2.e)             0.00 nm
-mirror_cc_n2x8    0.237                  4.100                  0.300 (M2.e)             0.00 nm
-mirror_cc_p8      0.257                  no N+                  0.300 (M2.e)             0.00 nm
-mirror_cc_n2x6    0.242                  3.380                  0.300 (M2.e)             0.00 nm
-mirror_cc_p1x2    0.283                  no N+                  0.300 (M2.e)             0.00 nm
-pair_cc_n4        0.214                  5.600                  0.300 (M2.e)             0.00 nm
-pair_cc_p8        0.242                  no N+                  0.300 (M2.e)             0.00 nm
-cap_array_2x8     n/a                    n/a                    none                     0.00 nm
-cap_array_2x32    n/a                    n/a                    none                     0.00 nm
-cap_array_2x4     n/a                    n/a                    none                     0.00 nm
-npn_array_1x8     0.222                  2.100                  0.400 (M2.e, M3.e)       0.00 nm
-npn_array_4x32    0.280                  2.100                  0.400 (M2.e, M3.e)       0.00 nm
-mirror_cc_p2x2x2  0.271                  no N+                  0.300 (M2.e)             0.00 nm
-npn_array_25x200  0.266                  2.100                  0.400 (M2.e, M3.e)       0.00 nm
-res_array_2x4     0.297                  no N+                  0.400 (M2.e)             n/a
-res_array_bandgap 0.288                  no N+                  0.400 (M2.e)             n/a
-================  =====================  =====================  =======================  ========
+=================  =====================  =====================  =======================  ========
+Cell               Ring to contact (um)   N+ to tie (um)         Nearest wide space (um)  Centroid
+=================  =====================  =====================  =======================  ========
+guard_ring_p       0.210                  2.090                  none under 0.44          n/a
+guard_ring_n       0.210                  no N+                  none under 0.44          n/a
+mirror_cc_n4       0.295                  2.480                  0.300 (M2.e)             0.00 nm
+mirror_cc_n2x8     0.237                  4.100                  0.300 (M2.e)             0.00 nm
+mirror_cc_p8       0.257                  no N+                  0.300 (M2.e)             0.00 nm
+mirror_cc_n2x6     0.242                  3.380                  0.300 (M2.e)             0.00 nm
+mirror_cc_p1x2     0.283                  no N+                  0.300 (M2.e)             0.00 nm
+pair_cc_n4         0.214                  5.600                  0.300 (M2.e)             0.00 nm
+pair_cc_p8         0.242                  no N+                  0.300 (M2.e)             0.00 nm
+pair_cc_n2x60      0.300                  9.100                  0.300 (M2.e)             0.00 nm
+cap_array_2x8      n/a                    n/a                    none                     0.00 nm
+cap_array_2x32     n/a                    n/a                    none                     0.00 nm
+cap_array_2x4      n/a                    n/a                    none                     0.00 nm
+npn_array_1x8      0.222                  2.100                  0.400 (M2.e, M3.e)       0.00 nm
+npn_array_4x32     0.280                  2.100                  0.400 (M2.e, M3.e)       0.00 nm
+mirror_cc_p2x2x2   0.242                  no N+                  0.300 (M2.e)             0.00 nm
+npn_array_25x200   0.266                  2.100                  0.400 (M2.e, M3.e)       0.00 nm
+res_array_2x4      0.297                  no N+                  0.400 (M2.e)             n/a
+res_array_bandgap  0.288                  no N+                  0.400 (M2.e)             n/a
+=================  =====================  =====================  =======================  ========
 
 The guard ring check takes the PolyRes bodies of the resistor arrays as devices to enclose. The
-centroid check does not run on them, because every unit of a series chain sits between two nets
-of its own and would form a group alone.
+centroid check does not run on them, because it has no resistor among its device kinds.
 
 The npn arrays' substrate mesh keeps every N+ area within 2.1 um of a tie, and a 16:128 array
 drawn outside CI read the same, where a ring alone would leave the centre about 40 um away.
@@ -154,10 +157,11 @@ Tests
 -----
 
 Each check has tests on small layouts that the tests build from the shape lists in
-``tests/cases/checks/``: a case just inside and just past each limit (a ring contact 0.99 and
-1.01 um away, N+ at 19.99 and 20.01 um, 0.219 and 0.221 um beside wide Metal1, 0.239 and
-0.241 um beside wide Metal2, 0.59 and 0.61 um for the 10 um rules, 4.99 and 5.01 um for TM2.bR,
-centroids one and two grid steps apart, a ring with a slit of one grid step), the same worst
-value from unequal cases listed in both orders, a diagonal distance against its hand figure, and
-a missing file, a text file named ``.gds``, a missing layer and an unknown cell, each of which
-must exit non-zero. Every test cell that a check judges passes it in pytest as well.
+``tests/cases/checks/``: a case just inside and just past each limit (a ring contact 0.99 and 1.01
+um away, N+ at 19.99 and 20.01 um, 0.219 and 0.221 um beside wide Metal1, 0.239 and 0.241 um beside
+wide Metal2, 0.59 and 0.61 um for the 10 um rules, 4.99 and 5.01 um for TM2.bR, centroids one and
+two grid steps apart, a ring with a slit of one grid step), series chains of two MOS fingers placed
+A B B A and A B A B, the same worst value from unequal cases listed in both orders, a diagonal
+distance against its hand figure, and a missing file, a text file named ``.gds``, a missing layer
+and an unknown cell, each of which must exit non-zero. Every test cell that a check judges passes it
+in pytest as well.

@@ -31,14 +31,14 @@ Common-centroid mirror
 ----------------------
 
 ``mirror.mirror_cc(cell, device, w_um, l_um, fingers, ratio, units, rows, ring_width_um, outputs,
-diode)`` places ``units`` reference devices (A) and ``outputs`` groups of ``ratio * units`` output
-devices each (B, then C, E, F and on, since D marks a dummy), each one sg13_lv PCell of ``w_um``
-over all its ``fingers`` by ``l_um``. ``outputs`` defaults to 1 and ``diode`` to True. In one row
-the order is mirrored about the centre, so any group with an odd count must sit in the middle, and
-at most one group may be odd. In two rows the second row is the first one reversed (point
-symmetry), so every group needs an even count. For example 1:1 with four units a side gives
-``B A B A A B A B`` in one row, and two rows of eight give ``A B A B A B A B`` over
-``B A B A B A B A``.
+diode, stack)`` places ``units`` reference devices (A) and ``outputs`` groups of ``ratio * units``
+output devices each (B, then C, E, F and on, since D marks a dummy), each one sg13_lv PCell of
+``w_um`` over all its ``fingers`` by ``l_um``. ``outputs`` defaults to 1 and ``diode`` to True. In
+one row the order is mirrored about the centre, so any group with an odd count must sit in the
+middle, and at most one group may be odd. In two rows the second row is the first one reversed
+(point symmetry), so every group needs an even count. For example 1:1 with four units a side gives
+``B A B A A B A B`` in one row, and two rows of eight give ``A B A B A B A B`` over ``B A B A B A B
+A``.
 
 The reference is first spread against all output units as evenly as the counts allow, and the
 output places are then dealt to the output groups in turn. With one output group this is the
@@ -56,6 +56,17 @@ is labelled G and REF is just the drain of the first group, which is the form of
 M2 and M3, whose gates an op-amp drives. A guard ring of the kind that the device needs encloses
 the whole.
 
+The kit's PCell draws no finger longer or wider than 10 um, so a longer unit is drawn as a series
+chain of fingers. With ``stack`` s, strip k of a unit goes to the source rail where k is a multiple
+of 2s, to the drain rail where k is s more than such a multiple, and every other strip is a chain's
+inner node with no wire. A unit is then fingers / s chains in parallel, each of s devices of
+w_um / fingers by l_um in series. For example ``w_um = 40``, ``l_um = 10``, ``fingers = 4`` and
+``stack = 2`` give two chains of two 10/10 um fingers, which act as one 20/20 um device. LVS merges
+parallel devices but never series ones, so the schematic must hold exactly these chains. Dummies
+keep every strip on the ring. The rule is ``mos.strip_net(index, stack, source, drain)``, which
+returns the net of a strip or None, and ``mos.check_stack(stack, fingers)`` makes the refusals
+listed below.
+
 =============  ==========================================  ================================
 Parameter      Meaning                                     Range
 =============  ==========================================  ================================
@@ -67,6 +78,7 @@ units          reference units                             1 and up
 rows           rows of units                               1 or 2
 outputs        equal output groups                         1 to 8
 diode          reference drain tied to the gates           True or False
+stack          fingers in series in each chain             1 and up, dividing fingers; default 1
 ring_width_um  guard ring width                            as for the guard ring
 =============  ==========================================  ================================
 
@@ -84,7 +96,8 @@ VSS            ring and substrate (nmos); VDD for pmos, ring and NWell
 The generator refuses a W or L under the kit's minimum or above its maximum, sizes off the
 5 nm grid, a finger width under 0.3 um that is no multiple of 10 nm (the PCell then draws no
 contacts), a ratio or unit count under one, ``outputs`` that is not an integer from 1 to 8, a
-``diode`` that is not True or False, and counts that cannot share one centre. Each
+``diode`` that is not True or False, a ``stack`` that is not an integer of at least 1 or does not
+divide ``fingers``, and counts that cannot share one centre. Each
 ``ValueError`` names the parameter. A row also needs a gap between units for every column,
 ``outputs + 2`` of them, and the generator refuses a row with fewer. Every count that shares one
 centre leaves enough gaps, so this refusal guards the column placement and is tested on its own.
@@ -93,7 +106,7 @@ Three groups of two units in two rows use all four gaps of a row.
 Cross-coupled pair
 ------------------
 
-``pair.pair_cc(cell, device, w_um, l_um, fingers, halves, ring_width_um)`` draws two matched
+``pair.pair_cc(cell, device, w_um, l_um, fingers, halves, ring_width_um, stack)`` draws two matched
 sg13_lv devices A and B, each split into ``halves`` units of one PCell of ``w_um`` over all its
 ``fingers`` by ``l_um``. The units are placed in two rows. Row 0 is ``A B B A`` repeated and cut
 to ``halves`` units, and row 1 is row 0 with A and B exchanged. For example ``halves = 2`` gives
@@ -111,7 +124,19 @@ away from row 1. A unit of A in row 0 is thus wired exactly like a unit of B in 
 each row holds as many A as B units, both devices get the same length of wire on every layer.
 Every rail spans the whole array. Metal3 columns join the rails of the two rows (DA next to the
 left dummy, S at the centre, DB next to the right dummy), and Metal1 joiners under the DA and DB
-columns join the two GA rails and the two GB rails.
+columns join the two GA rails and the two GB rails. With ``stack`` above 1 each unit is drawn as
+series chains of fingers, wired as in the mirror.
+
+=============  ==========================================  ================================
+Parameter      Meaning                                     Range
+=============  ==========================================  ================================
+device         ``nmos`` or ``pmos`` (sg13_lv)
+w_um, l_um     unit width over all fingers, and length     the kit's W and L limits per finger, 5 nm grid
+fingers        fingers of a unit                           1 to the kit's maximum
+halves         units of each device                        even, 2 and up
+stack          fingers in series in each chain             1 and up, dividing fingers; default 1
+ring_width_um  guard ring width                            as for the guard ring
+=============  ==========================================  ================================
 
 =====  ===============================================
 Port   Function
@@ -126,8 +151,8 @@ VSS    ring and substrate (nmos); VDD for pmos, ring and NWell
 
 The generator refuses an odd ``halves`` or one under 2, a device other than nmos or pmos, W and
 L outside the kit's limits or off the 5 nm grid, a finger width under 0.3 um that is no multiple
-of 10 nm, fingers outside 1 to 100 and a ring narrower than 0.52 um. Each ``ValueError`` names
-the parameter and its range.
+of 10 nm, fingers outside 1 to 100, a ring narrower than 0.52 um and a ``stack`` as for the mirror.
+Each ``ValueError`` names the parameter and its range.
 
 Unit capacitor array
 --------------------
@@ -286,33 +311,36 @@ Both test cells are series chains. The parallel join was checked once with ``sig
 drc,lvs`` on a probe configuration outside CI (commit c550a49): A 3 in series with B 4 in parallel in one
 row, and A 2 in parallel, B 4 in series and C 6 in parallel in two rows, both passed.
 
-The own common-centroid check does not judge the resistor arrays. It groups devices by the nets on
-their terminals, and every unit of a series chain sits between two nets of its own.
+The own common-centroid check does not judge the resistor arrays, because it has no resistor among
+its device kinds.
 
 Test cells
 ----------
 
-================  ======  =====================================  =====  ====
-Cell              Device  Unit (W/L, fingers)                    Ratio  Rows
-================  ======  =====================================  =====  ====
+================  ======  ==========================================  =====  ====
+Cell              Device  Unit (W/L, fingers)                         Ratio  Rows
+================  ======  ==========================================  =====  ====
 guard_ring_p      nmos    1/0.5 um, 1, inside a p ring
 guard_ring_n      pmos    1/0.5 um, 1, inside an n ring
-mirror_cc_n4      nmos    2/1 um, 2, four units a side           1:1    1
-mirror_cc_n2x8    nmos    1/0.5 um, 1, two against eight         1:4    2
-mirror_cc_p8      pmos    3/2 um, 2, eight units a side          1:1    2
-mirror_cc_n2x6    nmos    0.32/0.13 um, 2, two against six       1:3    2
-mirror_cc_p1x2    pmos    0.15/0.13 um, 1, one against two       1:2    1
-mirror_cc_p2x2x2  pmos    20/10 um, 2, three groups of two       1:1:1  2
-================  ======  =====================================  =====  ====
+mirror_cc_n4      nmos    2/1 um, 2, four units a side                1:1    1
+mirror_cc_n2x8    nmos    1/0.5 um, 1, two against eight              1:4    2
+mirror_cc_p8      pmos    3/2 um, 2, eight units a side               1:1    2
+mirror_cc_n2x6    nmos    0.32/0.13 um, 2, two against six            1:3    2
+mirror_cc_p1x2    pmos    0.15/0.13 um, 1, one against two            1:2    1
+mirror_cc_p2x2x2  pmos    40/10 um, 4, stack 2, three groups of two   1:1:1  2
+================  ======  ==========================================  =====  ====
 
-==========  ======  ===================  ==============  ==========  ==========
-Cell        Device  Unit (W/L, fingers)  Units a device  Device W/L  Area (um2)
-==========  ======  ===================  ==============  ==========  ==========
-pair_cc_n4  nmos    2.5/1 um, 1          4               10/1 um     298
-pair_cc_p8  pmos    2/0.5 um, 2          8               16/0.5 um   454
-==========  ======  ===================  ==============  ==========  ==========
+=============  ======  =====================  ==============  ==========  ==========
+Cell           Device  Unit (W/L, fingers)    Units a device  Device W/L  Area (um2)
+=============  ======  =====================  ==============  ==========  ==========
+pair_cc_n4     nmos    2.5/1 um, 1            4               10/1 um     298
+pair_cc_p8     pmos    2/0.5 um, 2            8               16/0.5 um   454
+pair_cc_n2x60  nmos    36/10 um, 6, stack 6   2               12/60 um    6111
+=============  ======  =====================  ==============  ==========  ==========
 
-pair_cc_n4 is sized as the NMOS input pair of the bandgap op-amp (W/L of 10 a device).
+pair_cc_n4 has a W/L of 10 a device. pair_cc_n2x60 is the input pair of the bandgap op-amp A1 at
+its 12/60 um (XMA1 and XMA2 of the bandgap schematic). Each unit is one chain of six 6/10 um
+fingers, a 6/60 um device, and each device has two units, so the pattern is ``A B`` over ``B A``.
 
 ==============  ==============  ============  ====================  =========
 Cell            Unit (um)       Unit (fF)     Groups and units      Area (um2)
@@ -359,9 +387,9 @@ cap_array_2x8 is Ca and Cb of the block, 1 pF each. The schematics of the capaci
 typed out by ``cells/cap_array.py``.
 
 mirror_cc_p2x2x2 is the bandgap's M1, M2 and M3 with ``diode = False``, ports REF, OUT1, OUT2, G,
-S and VDD, on 3410 um2 (signoff's area figure, commit 028d690). The bandgap schematic's unit is
-20/20 um, but the kit's PCell tech file caps L at 10 um, so the test cell draws 20/10 um units.
-The gate band's G port lets the bench tie the gates to REF from outside.
+S and VDD. Each unit is the schematic's 20/20 um source, drawn as two chains of two 10/10 um
+fingers, and the cell takes 6555 um2 (signoff's area figure, commit 7a61860). The gate band's G
+port lets the bench tie the gates to REF from outside.
 
 mirror_cc_n2x6 and mirror_cc_p1x2 use the kit's minimum length, fingers under 0.3 um and the
 narrowest ring (0.52 um). Under 0.3 um the PCell's source and drain strips overhang Activ, and
@@ -380,8 +408,9 @@ REF with G tied to REF at the bench, so the reference is a diode from outside, a
 are held at REF's voltage. The mirrors are extracted with wire resistance
 (``parasitics = "rc"``), so the source rails show.
 
-Figures from ``signoff run signoff/prims.toml`` on the extracted layouts, commit 028d690. The first
-five rows read the same as at commit e6e5d36, since their layouts did not change:
+Figures from ``signoff run signoff/prims.toml -j 3`` on the extracted layouts, commit 7a61860, with
+mirror_cc_p2x2x2 drawn as chains. The first five rows read the same as at commit e6e5d36, since
+their layouts did not change:
 
 =======================  ========  =======  ========  =====================  =====================
 Cell                     tt        ss_hot   ff_cold   ss_cold_fastpassives   ff_hot_slowpassives
@@ -391,22 +420,27 @@ mirror_cc_n2x8           0.0011    0.0000   0.0020    0.0025                 0.0
 mirror_cc_n2x6           0.0011    0.0011   0.0011    0.0008                 0.0015
 mirror_cc_p1x2           0.0007    0.0006   0.0008    0.0008                 0.0006
 mirror_cc_p8             0.0007    0.0003   0.0009    0.0003                 0.0019
-mirror_cc_p2x2x2 OUT1    0.0021    0.0063   0.0069    0.0147                 0.0446
-mirror_cc_p2x2x2 OUT2    0.0089    0.0006   0.0148    0.0069                 0.0505
+mirror_cc_p2x2x2 OUT1    0.0701    0.0273   0.0984    0.0028                 0.2609
+mirror_cc_p2x2x2 OUT2    0.0804    0.0360   0.1102    0.0145                 0.2698
 =======================  ========  =======  ========  =====================  =====================
 
 All are ``ratio_err_pct`` in %, against the specification's 0.5%. The mismatch sigma of
 mirror_cc_p8's ratio over 30 samples at tt is 0.55% (stretch row mirror_sigma, no limit), at
-commit 028d690 as before. Note that the seeds draw for every device in the deck, so this figure
+commit 7a61860 as before. Note that the seeds draw for every device in the deck, so this figure
 can move when a mirror is added to the bench. The pytest ``test_mirror_bench_against_drawn_sizes``
 runs the same bench on the schematics at tt and holds each current ratio within 1% of the ratio of
-the schematic's W/L sums (1, 4, 3, 2 and 1, and 1 for each output of mirror_cc_p2x2x2).
+the schematic's W/L sums (1, 4, 3, 2 and 1, and 1 for each output of mirror_cc_p2x2x2). A series
+chain counts there as its width over the sum of its lengths.
 
-On the schematic at tt both outputs of mirror_cc_p2x2x2 read 0.024% low. Nearly all of it is gate
-current. One ngspice run of the schematic at tt (commit 028d690) with a 0 V source in the G to REF
-tie read 1.22 nA through it from the six gates of 200 um2 each, which is 0.024% of 5 uA, so the
-reference drain carries that much less than the 5 uA fed in. A bandgap whose op-amp
-drives G does not put this current through REF.
+Both outputs of mirror_cc_p2x2x2 read low, and nearly all of it is gate current. On the schematic
+(``signoff sim signoff/prims.toml mirror --schematic``, commit 7a61860) they read 0.103% low at tt
+and 0.293% low at ff_hot_slowpassives. One ngspice run of the schematic at each of these corners
+with a 0 V source in the G to REF tie read 5.16 nA and 14.7 nA through it from the six units of
+400 um2 of gate each. That is 0.103% and 0.294% of 5 uA, so the reference drain carries that much
+less than the 5 uA fed in. At 20/10 um (commit 028d690) the same tie carried 1.22 nA at tt, and
+the extracted outputs read at most 0.051% off. The extracted cell reads less low than its
+schematic (0.070% and 0.080% against 0.103% at tt), and that difference has not been traced. A
+bandgap whose op-amp drives G does not put this current through REF.
 
 Capacitor array figures
 -----------------------
@@ -441,33 +475,37 @@ against 800 um2 in the schematic).
 Pair figures
 ------------
 
-The pair bench feeds each pair from an ideal 10 uA tail into two 50 kohm loads and sweeps
-VGA - VGB from -30 to 30 mV in 0.1 mV steps. The offset is the input where the drains balance,
-interpolated between the steps. pair_cc_n4 is measured at 0.43 V and 0.70 V of common mode, the
-ends of the bandgap op-amp's input range, and pair_cc_p8 at 0.3 V. The signed
+The pair bench feeds pair_cc_n4 and pair_cc_p8 from an ideal 10 uA tail into two 50 kohm loads,
+and pair_cc_n2x60 from 1 uA, about the tail of the bandgap op-amp at tt (1.05 uA in one operating
+point of the bandgap schematic), into two 500 kohm loads. It sweeps VGA - VGB from -30 to 30 mV
+in 0.1 mV steps. The offset is the input where the drains balance, interpolated between the
+steps. pair_cc_n4 and pair_cc_n2x60 are measured at 0.43 V and 0.70 V of common mode, the ends of
+the bandgap op-amp's input range, and pair_cc_p8 at 0.3 V. The signed
 ``offset_signed_mv`` is printed for pair_cc_n4 at 0.70 V alone, because a mismatch statistic
 takes one value a run. The pairs are extracted with wire resistance (``parasitics = "rc"``), so
 that a source rail that favours one device shows.
 
-Figures from ``signoff run signoff/prims.toml`` on the extracted layouts, commit 4a0ecf1, in uV:
+Figures from ``signoff run signoff/prims.toml -j 3`` on the extracted layouts, commit 7a61860, in
+uV, with the cells named without their ``pair_cc_`` prefix. pair_cc_n4 and pair_cc_p8 read as at
+commit 4a0ecf1:
 
-=====================  ======================  ======================  ==================
-Corner                 pair_cc_n4 at 0.43 V    pair_cc_n4 at 0.70 V    pair_cc_p8
-=====================  ======================  ======================  ==================
-tt                     0.036                   0.049                   0.0010
-ss_hot                 0.051                   0.071                   0.0009
-ff_cold                0.027                   0.036                   0.0012
-ss_cold_fastpassives   0.032                   0.044                   0.0012
-ff_hot_slowpassives    0.053                   0.075                   0.0009
-=====================  ======================  ======================  ==================
+=====================  ============  ============  ==========  ===============  ===============
+Corner                 n4, 0.43 V    n4, 0.70 V    p8          n2x60, 0.43 V    n2x60, 0.70 V
+=====================  ============  ============  ==========  ===============  ===============
+tt                     0.036         0.049         0.0010      0.010            0.015
+ss_hot                 0.051         0.071         0.0009      0.016            0.024
+ff_cold                0.027         0.036         0.0012      0.0067           0.0098
+ss_cold_fastpassives   0.032         0.044         0.0012      0.0090           0.014
+ff_hot_slowpassives    0.053         0.075         0.0009      0.016            0.025
+=====================  ============  ============  ==========  ===============  ===============
 
-All are ``offset_mv`` against the specification's 0.5 mV, which is why the bench entry lists it
-in ``as_printed``. The mismatch sigma of pair_cc_n4's offset over 30 samples at tt is 1.87 mV
-(stretch row pair_sigma, no limit). The pytest ``test_planted_offset_is_read`` puts a source in
-series with one gate of each pair on the schematic and holds the reading to +1 mV for gate A and
--1 mV for gate B, and ``test_balanced_schematics_read_zero`` holds the schematic pairs at zero
-within the sweep step. Note that the ss_cold_fastpassives run at 0.43 V puts pair_cc_n4's source
-near 77 mV, which only the ideal tail can hold.
+All are ``offset_mv`` against the specification's 0.5 mV, which is why the bench entry lists it in
+``as_printed``. The mismatch sigma of pair_cc_n4's offset over 30 samples at tt is 1.87 mV (stretch
+row pair_sigma, no limit). The pytest ``test_planted_offset_is_read`` puts a source in series with
+one gate of each pair on the schematic and holds the reading to +1 mV for gate A and -1 mV for gate
+B, with every other pair's reading at zero, and ``test_balanced_schematics_read_zero`` holds the
+schematic pairs at zero within the sweep step. Note that the ss_cold_fastpassives run at 0.43 V puts
+pair_cc_n4's source near 77 mV, which only the ideal tail can hold.
 
 npn array figures
 -----------------
