@@ -28,9 +28,10 @@ def check(devices):
     if not devices or len(set(names)) != len(names):
         raise ValueError(f"devices must be a non-empty list with distinct names, got {names}")
     for device in devices:
-        if not isinstance(device.stack, int) or isinstance(device.stack, bool) or device.stack < 1 \
-                or device.fingers % device.stack:
-            raise ValueError(f"{device.name}: stack must be a whole divisor of fingers, got {device.stack!r}")
+        try:
+            mos.check_stack(device.stack, device.fingers)
+        except ValueError as error:
+            raise ValueError(f"{device.name}: {error}") from None
 
 
 def device_row(cell, kind, devices, ring_width_um=None):
