@@ -42,15 +42,22 @@ Guard ring
 
 The devices of a cell are its MOS channels (GatPoly over Activ) and its npn13G2 emitter windows
 (EmWind). A device outside NWell needs a ring of ptap (Activ under pSD, outside NWell), and a
-device inside NWell a ring of ntap (Activ under neither pSD nor nSD.block, inside NWell). For
-each kind, the check looks for one merged tap polygon with an opening that holds every device of
-that kind, the tightest if there are several. A ring with a slit of one grid step is no longer a
-polygon with an opening, so it fails.
+device inside NWell a ring of ntap (Activ under neither pSD nor nSD.block, inside NWell). A ring
+is a merged tap polygon with exactly one opening. Every device must lie in the opening of a ring
+of its kind, and it belongs to the tightest such ring. A ring with a slit of one grid step is no
+longer a polygon with an opening, so the devices in it fail, and the check names the first of
+them.
 
-Along the ring, every point must lie within 1 um of a contact on it, which holds for a ring
-contacted at the kit's pitch and fails where contacts are missing over about 2 um. The Metal1
-under every one of the ring's contacts must be on the net of the supply label, VSS for a ptap
-ring and VDD for an ntap ring, found through the metal stack from the labels on the text layers.
+Along each ring that holds a device, every point must lie within 1 um of a contact on it, which
+holds for a ring contacted at the kit's pitch and fails where contacts are missing over about
+2 um. The Metal1 under every one of the ring's contacts must be on the net of the supply label,
+VSS for a ptap ring and VDD for an ntap ring, found through the metal stack from the labels on
+the text layers.
+
+A block such as the bandgap places every primitive in its own ring, and the check judges it
+ring by ring. Each ring gets its own lines, which begin with its lower left corner and the
+number of devices it holds. A ring that holds every device of its kind is given by its size
+alone.
 
 The npn arrays have a substrate mesh round every unit as well, but the mesh has one opening per
 unit and so counts as no ring. The planted fault ``missing_guard_ring`` leaves the ring out of

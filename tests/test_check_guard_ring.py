@@ -68,6 +68,60 @@ def test_pmos_needs_an_ntap_ring_on_vdd(tmp_path, capsys):
     assert "ntap in NWell ring" in output and "tied to VDD" in output
 
 
+def ring_blocks(output):
+    """Lines printed for each ring, keyed by the ring's first line."""
+    blocks = {}
+    for line in output.splitlines()[1:]:
+        line = line.strip()
+        if line.startswith("no closed"):
+            continue
+        if " encloses " in line:
+            header = line
+            blocks[header] = []
+        else:
+            blocks[header].append(line)
+    return blocks
+
+
+def test_two_rings_each_holding_its_device_pass(tmp_path, capsys):
+    status, output = run("gr_two_rings", tmp_path, capsys)
+    assert status == checks.PASS, output
+    blocks = ring_blocks(output)
+    assert list(blocks) == [
+        "ptap ring at (1.500, 1.500), 7.000 um by 7.000 um, encloses 1 of the 2 device areas outside NWell",
+        "ptap ring at (11.500, 1.500), 7.000 um by 7.000 um, encloses 1 of the 2 device areas outside NWell",
+    ]
+    assert all(lines[-1] == "ring tied to VSS" for lines in blocks.values())
+
+
+def test_device_outside_both_rings_fails_where_it_lies(tmp_path, capsys):
+    status, output = run("gr_device_outside_both", tmp_path, capsys)
+    assert status == checks.VIOLATION, output
+    assert ("no closed ptap ring encloses 1 of the 3 device areas outside NWell, first at (5.000, 12.000)"
+            in output)
+    assert len(ring_blocks(output)) == 2
+
+
+def test_unlabelled_second_ring_fails_and_is_named(tmp_path, capsys):
+    status, output = run("gr_second_ring_unlabelled", tmp_path, capsys)
+    assert status == checks.VIOLATION, output
+    blocks = ring_blocks(output)
+    left, right = (f"ptap ring at ({x:.3f}, 1.500), 7.000 um by 7.000 um, encloses 1 of the 2 device areas "
+                   f"outside NWell" for x in (1.5, 11.5))
+    assert blocks[left][-1] == "ring tied to VSS"
+    assert blocks[right][-1] == "ring contacts land on an unlabelled net; all must be on VSS"
+
+
+def test_ptap_ring_beside_ntap_ring_passes(tmp_path, capsys):
+    status, output = run("gr_ptap_beside_ntap", tmp_path, capsys)
+    assert status == checks.PASS, output
+    blocks = ring_blocks(output)
+    assert blocks["ntap in NWell ring 7.000 um by 7.000 um encloses all 1 device area inside NWell"][-1] == \
+        "ring tied to VDD"
+    assert blocks["ptap ring 7.000 um by 7.000 um encloses all 1 device area outside NWell"][-1] == \
+        "ring tied to VSS"
+
+
 def test_inputs_that_cannot_be_checked(tmp_path, capsys):
     assert run("gr_no_device", tmp_path, capsys)[0] == checks.CANNOT_RUN
     assert run("gr_pass", tmp_path, capsys, "--cell", "nope")[0] == checks.CANNOT_RUN
