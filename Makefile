@@ -4,7 +4,7 @@ CONFIGS = signoff/prims.toml signoff/bandgap.toml signoff/scref.toml
 
 # test cells that each own layout check judges
 RINGED = build/gds/guard_ring_*.gds build/gds/mirror_cc_*.gds build/gds/pair_cc_*.gds build/gds/npn_array_*.gds \
-         build/gds/res_array_*.gds
+         build/gds/res_array_*.gds build/gds/bandgap.gds
 ARRAYS = build/gds/mirror_cc_*.gds build/gds/pair_cc_*.gds build/gds/cap_array_*.gds build/gds/npn_array_*.gds
 
 .PHONY: layout check check-guard-ring check-centroid test signoff clean

@@ -1,7 +1,7 @@
 import pytest
 
 from sukprim import mos, pdk
-from sukprim.row import Device, device_row
+from sukprim.row import RAIL_MIN, Device, device_row
 
 
 def draw(kind="nmos", devices=None):
@@ -37,18 +37,22 @@ def test_refused(devices, message):
         draw(devices=devices)
 
 
-def test_rails_span_the_row():
+def test_rails_cover_their_taps_and_no_more_than_needed():
     devices = [Device("X1", 2.0, 1.0, 2, drain="A", gate="G", source="VSS"),
-               Device("X2", 4.0, 10.0, 4, drain="B", gate="A", source="VSS", stack=4)]
+               Device("X2", 4.0, 10.0, 4, drain="B", gate="A", source="VSS", stack=4),
+               Device("X3", 1.0, 1.0, 1, drain="C", gate="G", source="VSS")]
     _, _, rails, outer = draw(devices=devices)
-    assert sorted(rails) == ["A", "B", "G", "VSS"]
+    assert sorted(rails) == ["A", "B", "C", "G", "VSS"]
     assert len(rails["A"]) == 2          # drain above, gate below
-    lefts = {box.left for boxes in rails.values() for box in boxes}
-    rights = {box.right for boxes in rails.values() for box in boxes}
-    assert len(lefts) == 1 and len(rights) == 1
-    for boxes in rails.values():
+    row = max(box.right for boxes in rails.values() for box in boxes) - min(
+        box.left for boxes in rails.values() for box in boxes)
+    for net, boxes in rails.items():
         for box in boxes:
+            assert box.width() >= min(row, RAIL_MIN)
             assert outer.contains(box.p1) and outer.contains(box.p2)
+    # VSS has taps on every device, C only on the last one
+    assert rails["VSS"][0].width() == row
+    assert rails["C"][0].width() < row / 2
 
 
 def test_chain_leaves_inner_strips_unwired():

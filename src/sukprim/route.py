@@ -153,7 +153,7 @@ class Router:
                 return point
 
         # a dogleg on Metal5 at the pin, for a pin with another net's pad in its way
-        for point in candidates[:DOGLEG_PINS]:
+        for point in [point for point in candidates if abs(point.y - target) > width + SPACE][:DOGLEG_PINS]:
             for step in sorted(range(-DOGLEG_STEPS, DOGLEG_STEPS + 1), key=abs):
                 x = point.x + step * STEP
                 if abs(x - point.x) < width + WIDTH + SPACE:
@@ -166,13 +166,21 @@ class Router:
         raise RouteError(f"no landing for a pin of {net} on {metal} at {bbox}")
 
     def place(self, net, point, x, shapes, own, width, target):
-        """Draw shapes and the Metal4 run at x from the pin's height to the trunk, if nothing is in the way."""
-        run = db.Box(x - width // 2, min(point.y, target) - width // 2, x + width // 2, max(point.y, target) + width // 2)
-        shapes = shapes + [("Metal4", run)] + [(name, box) for name, box in stack_shapes(x, target, 4, 5)
-                                               if name != "Metal5"]
+        """Draw shapes and the Metal4 run at x from the pin's height to the trunk, if nothing is in the way. A pin
+        under its own trunk rises straight into it."""
+        if abs(point.y - target) <= (width - WIDTH) // 2:
+            if x != point.x:
+                return False
+            shapes = shapes + [(name, box) for name, box in stack_shapes(x, point.y, 4, 5) if name != "Metal5"]
+        else:
+            run = db.Box(x - width // 2, min(point.y, target) - width // 2, x + width // 2,
+                         max(point.y, target) + width // 2)
+            shapes = shapes + [("Metal4", run)] + [(name, box) for name, box in stack_shapes(x, target, 4, 5)
+                                                   if name != "Metal5"]
         if any(self.blocked(name, box, net, own.get(name)) for name, box in shapes):
             return False
-        if any(other != net and run.overlaps(box) for other, box in self.reserved):
+        metal4 = [box for name, box in shapes if name == "Metal4"]
+        if any(other != net and any(piece.overlaps(box) for piece in metal4) for other, box in self.reserved):
             return False
         for name, box in shapes:
             self.draw_shape(name, box, net)

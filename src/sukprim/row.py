@@ -106,6 +106,7 @@ def device_row(cell, kind, devices, ring_width_um=None):
         short = max(0, RAIL_MIN - (right - left))
         left = max(row_left, draw.snap_down(left - short // 2))
         right = min(row_right, max(right, left + RAIL_MIN))
+        left = min(left, max(row_left, right - RAIL_MIN))
         rails.setdefault(net, []).append(draw.rect(cell, "Metal2", left, y - half, right, y + half))
 
     body = db.Box()
