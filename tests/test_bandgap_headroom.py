@@ -54,7 +54,15 @@ def test_devices_on_the_cell_netlist():
     devices = study.devices((ROOT / "cells" / "bandgap.spice").read_text())
     for role, _, _ in study.ROLES:
         assert any(device["role"] == role for device in devices)
-    assert {device["name"] for device in devices if not device["must"]} == {"XMA1", "XMA2"}
+    assert {device["name"] for device in devices if not device["must"]} == {"XMA1_1a", "XMA1_2a", "XMA2_1a", "XMA2_2a"}
+
+
+def test_chains_are_judged_at_their_drain_end():
+    chained = NETLIST.replace("XML1 N1 N1 VDD VDD sg13_lv_pmos w=8u l=20u ng=1",
+                              "XML1_1a N1 N1 ml1_1_1 VDD sg13_lv_pmos w=8u l=10u ng=1\n"
+                              "XML1_1b ml1_1_1 N1 VDD VDD sg13_lv_pmos w=8u l=10u ng=1")
+    loads = [device for device in study.devices(chained) if device["role"] == "load"]
+    assert [(device["name"], device["drain"], device["source"]) for device in loads] == [("XML1_1a", "N1", "ML1_1_1")]
 
 
 @pytest.mark.parametrize("text, message", [

@@ -327,6 +327,15 @@ def test_gates_moved_and_loads_kept():
     assert "load_" not in bare
 
 
+def test_every_finger_of_the_cell_pair_is_moved():
+    text, moved = study.study_netlist(study.kept_lines(study.NETLIST.read_text()))
+    for side, node in (("1", "GB"), ("2", "GA")):
+        assert sorted(moved[side]) == sorted([f"XMA{side}_{c}{finger}" for c in (1, 2) for finger in "abcdef"]
+                                             + [f"XMA{side}C"])
+        gates = {line.split()[2] for line in text.splitlines() if line.split()[:1] and line.split()[0] in moved[side]}
+        assert gates == {node}
+
+
 def test_drop_an_instance():
     lines = study.kept_lines(NETLIST, ["XM1"])
     assert not any(line.startswith("XM1_") for line in lines)

@@ -6,6 +6,7 @@ from fractions import Fraction
 import pytest
 
 from spice import ROOT
+from sukprim import mos
 
 spec = importlib.util.spec_from_file_location("bandgap", ROOT / "cells" / "bandgap.py")
 bandgap = importlib.util.module_from_spec(spec)
@@ -54,6 +55,58 @@ def units_between(lines, first, last):
         ends = [a if b == inner else b for a, b, _ in touching]
         edges = [edge for edge in edges if inner not in edge[:2]]
         edges.append((ends[0], ends[1], touching[0][2] + touching[1][2]))
+
+
+def microns(value):
+    if not value.endswith("u"):
+        raise ValueError(f"expected a size in um, not {value!r}")
+    return Fraction(value[:-1])
+
+
+def sizes(words):
+    """Model, total width and length in um, and fingers of a MOS instance line."""
+    parameters = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+    missing = {"w", "l", "ng"} - set(parameters)
+    if missing:
+        raise ValueError(f"{words[0]}: no {', '.join(sorted(missing))}")
+    return words[5], microns(parameters["w"]), microns(parameters["l"]), int(parameters["ng"])
+
+
+def chain_size(devices, name, drain, source):
+    """Width and length of the device that the chains of name stand for. Fingers in series from drain to source
+    add their lengths, and chains in parallel of equal length add their widths."""
+    fingers = group(devices, rf"{name}_\d+[a-z]")
+    if not fingers:
+        raise ValueError(f"no chain of {name}")
+    chains = {}
+    for finger in sorted(fingers):
+        chains.setdefault(finger[:-1], []).append(fingers[finger])
+
+    widths = []
+    lengths = set()
+    inner = set()
+    for chain in chains.values():
+        if [words[0][-1] for words in chain] != [chr(ord("a") + k) for k in range(len(chain))]:
+            raise ValueError(f"{name}: fingers of a chain are not lettered from a")
+        nodes = [chain[0][1]] + [words[3] for words in chain]
+        if nodes[0] != drain or nodes[-1] != source:
+            raise ValueError(f"{name}: a chain runs from {nodes[0]} to {nodes[-1]}")
+        if any(words[1] != node for words, node in zip(chain[1:], nodes[1:])):
+            raise ValueError(f"{name}: a chain is broken")
+        inner.update(nodes[1:-1])
+        finger_sizes = [sizes(words) for words in chain]
+        if len({(w, ng) for _, w, _, ng in finger_sizes}) != 1:
+            raise ValueError(f"{name}: fingers of a chain differ in width")
+        widths.append(finger_sizes[0][1])
+        lengths.add(sum(l for _, _, l, _ in finger_sizes))
+    if len(lengths) != 1:
+        raise ValueError(f"{name}: chains of different lengths in parallel")
+
+    # inner nodes belong to their chain alone
+    for other, words in devices.items():
+        if other not in fingers and inner & set(words[1:5]):
+            raise ValueError(f"{name}: {other} touches an inner node of its chains")
+    return sum(widths), lengths.pop()
 
 
 @pytest.fixture(scope="module")
@@ -138,3 +191,77 @@ def test_repeated_instance_name_is_refused():
     text = ".subckt bandgap VDD VSS VBG PBIAS\nXR1_1 B r1_1 VSS rppd\nXR1_1 r1_1 QB VSS rppd\n.ends\n"
     with pytest.raises(ValueError):
         instances(text)
+
+
+@pytest.mark.parametrize("name, nodes, model, w, l", [
+    ("XM1_1", ["DM1", "PBIAS", "VDD", "VDD"], "sg13_lv_pmos", 20, 20),
+    ("XM1_2", ["DM1", "PBIAS", "VDD", "VDD"], "sg13_lv_pmos", 20, 20),
+    ("XM2_1", ["DM2", "PBIAS", "VDD", "VDD"], "sg13_lv_pmos", 20, 20),
+    ("XM2_2", ["DM2", "PBIAS", "VDD", "VDD"], "sg13_lv_pmos", 20, 20),
+    ("XM3_1", ["DM3", "PBIAS", "VDD", "VDD"], "sg13_lv_pmos", 20, 20),
+    ("XM3_2", ["DM3", "PBIAS", "VDD", "VDD"], "sg13_lv_pmos", 20, 20),
+    ("XMKB", ["VC", "VC", "VDD", "VDD"], "sg13_lv_pmos", 1, 40),
+    ("XMA1", ["D1", "B", "TAIL", "VSS"], "sg13_lv_nmos", 12, 60),
+    ("XMA2", ["D2", "A", "TAIL", "VSS"], "sg13_lv_nmos", 12, 60),
+    ("XML1", ["N1", "N1", "VDD", "VDD"], "sg13_lv_pmos", 8, 20),
+    ("XML2", ["PBIAS", "N1", "VDD", "VDD"], "sg13_lv_pmos", 8, 20),
+    ("XMS3", ["S", "VDD", "VSS", "VSS"], "sg13_lv_nmos", Fraction("0.15"), 50),
+])
+def test_chains_add_to_the_device(devices, name, nodes, model, w, l):
+    drain, gate, source, body = nodes
+    assert chain_size(devices, name, drain, source) == (w, l)
+    for words in group(devices, rf"{name}_\d+[a-z]").values():
+        assert [words[2], words[4], words[5]] == [gate, body, model]
+    assert name not in devices
+
+
+def test_every_mos_fits_the_pcell(devices):
+    found = 0
+    for words in devices.values():
+        if words[5].startswith("sg13_lv_"):
+            model, w, l, fingers = sizes(words)
+            mos.check(model.removeprefix("sg13_lv_"), int(w * 1000), int(l * 1000), fingers)
+            found += 1
+    assert found > 0
+
+
+@pytest.mark.parametrize("change", [("l=10u", "l=10.01u"), ("w=8u l=10u", "w=10.01u l=10u")])
+def test_a_finger_past_the_pcell_is_refused(change):
+    words = "XML1_1a N1 N1 ml1_1_1 VDD sg13_lv_pmos w=8u l=10u ng=1".replace(*change).split()
+    model, w, l, fingers = sizes(words)
+    with pytest.raises(ValueError):
+        mos.check(model.removeprefix("sg13_lv_"), int(w * 1000), int(l * 1000), fingers)
+
+
+CHAIN = """.subckt bandgap VDD VSS VBG PBIAS
+XMT_1a D G mt_1_1 VSS sg13_lv_nmos w=2u l=10u ng=1
+XMT_1b mt_1_1 G mt_1_2 VSS sg13_lv_nmos w=2u l=10u ng=1
+XMT_1c mt_1_2 G S VSS sg13_lv_nmos w=2u l=10u ng=1
+XMT_2a D G mt_2_1 VSS sg13_lv_nmos w=2u l=10u ng=1
+XMT_2b mt_2_1 G mt_2_2 VSS sg13_lv_nmos w=2u l=10u ng=1
+XMT_2c mt_2_2 G S VSS sg13_lv_nmos w=2u l=10u ng=1
+XMO O G S VSS sg13_lv_nmos w=1u l=1u ng=1
+.ends
+"""
+
+
+def test_chain_size_of_two_chains_of_three():
+    assert chain_size(instances(CHAIN), "XMT", "D", "S") == (4, 30)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("XMT_1b mt_1_1 G mt_1_2", "XMT_1b mt_1_9 G mt_1_2"),
+    ("XMT_1c mt_1_2 G S", "XMT_1c mt_1_2 G D"),
+    ("XMT_2a D G", "XMT_2a S G"),
+    ("XMT_2c mt_2_2 G S VSS sg13_lv_nmos w=2u", "XMT_2c mt_2_2 G S VSS sg13_lv_nmos w=3u"),
+    ("XMT_2c mt_2_2 G S VSS sg13_lv_nmos w=2u l=10u", "XMT_2c mt_2_2 G S VSS sg13_lv_nmos w=2u l=10.01u"),
+    ("XMT_2b", "XMT_2x"),
+    ("XMO O G S", "XMO O G mt_1_1"),
+    ("XMT_1a D G mt_1_1 VSS sg13_lv_nmos w=2u l=10u", "XMT_1a D G mt_1_1 VSS sg13_lv_nmos w=2 l=10u"),
+    ("XMT_1a D G mt_1_1 VSS sg13_lv_nmos w=2u l=10u ng=1", "XMT_1a D G mt_1_1 VSS sg13_lv_nmos w=2u l=10u"),
+    ("XMT_", "XMU_"),
+])
+def test_broken_chains_are_not_read(old, new):
+    assert old in CHAIN
+    with pytest.raises(ValueError):
+        chain_size(instances(CHAIN.replace(old, new)), "XMT", "D", "S")

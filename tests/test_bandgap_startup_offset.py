@@ -36,8 +36,25 @@ def test_force_offset_on_the_cell_netlist():
     after = study.force_offset(text).splitlines()
     assert len(after) == len(before) + 1
     assert [line for line in after if line not in before] == [
-        line.replace(" A ", " AOFF ", 1) for line in before if line.split()[:1] in (["XMA2"], ["XMA2C"])
+        line.replace(" A ", " AOFF ", 1) for line in before if line.split() and study.forced(line.split()[0])
     ] + ["VOS AOFF A {vos}"]
+    assert sum(1 for line in after if line.split()[2:3] == ["AOFF"]) == 13
+
+
+def test_force_offset_rewires_every_finger_of_a_chain():
+    chained = NETLIST.replace("XMA2 D2 A TAIL VSS sg13_lv_nmos w=10u l=20u ng=1",
+                              "XMA2_1a D2 A ma2_1_1 VSS sg13_lv_nmos w=10u l=10u ng=1\n"
+                              "XMA2_1b ma2_1_1 A TAIL VSS sg13_lv_nmos w=10u l=10u ng=1")
+    lines = study.force_offset(chained).splitlines()
+    assert "XMA2_1a D2 AOFF ma2_1_1 VSS sg13_lv_nmos w=10u l=10u ng=1" in lines
+    assert "XMA2_1b ma2_1_1 AOFF TAIL VSS sg13_lv_nmos w=10u l=10u ng=1" in lines
+    assert "XMA2C PBIAS AOFF D2 VSS sg13_lv_nmos w=80u l=1u ng=4" in lines
+
+
+@pytest.mark.parametrize("name, device", [("XMA2", "XMA2"), ("XMA2_2f", "XMA2"), ("XMA2C", "XMA2C"),
+                                          ("XMA2_2", None), ("XMA2Cx", None), ("XMA1_1a", None)])
+def test_forced_names(name, device):
+    assert study.forced(name) == device
 
 
 @pytest.mark.parametrize("text", [

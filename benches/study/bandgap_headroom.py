@@ -23,12 +23,15 @@ VDS_AGREE_V = 1e-3
 
 # Roles in report order: instance name pattern, and whether the device must be saturated.
 # Only the bottom device of a self-cascode may sit in triode; the top one carries the gain.
+# A device drawn as chains of fingers in series (XMA1_1a, XMA1_1b, ...) is judged by the drain-end finger of
+# each chain. The fingers below it sit in triode as the source end of one long channel would, and the top
+# finger's Vds - Vdsat equals the whole chain's in the square law, body effect aside.
 ROLES = (
     ("tail", r"XMT(_\d+)?", True),
-    ("input, bottom", r"XMA[12]", False),
+    ("input, bottom", r"XMA[12](_\d+a)?", False),
     ("input, top", r"XMA[12]C", True),
-    ("load", r"XML[12]", True),
-    ("source", r"XM[123]_\d+", True),
+    ("load", r"XML[12](_\d+a)?", True),
+    ("source", r"XM[123]_\d+(_\d+a)?", True),
     ("cascode", r"XM[123]C", True),
 )
 

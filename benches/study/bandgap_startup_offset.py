@@ -28,7 +28,13 @@ FLOOR_V = 0.5
 SETTLE_LIMIT_US = 20.0
 
 OFFSET_NODE = "AOFF"
-FORCED = ("XMA2", "XMA2C")
+# XMA2 may be drawn as chains of fingers in series, XMA2_1a, XMA2_1b, ...
+FORCED = {"XMA2": r"XMA2(_\d+[a-z])?", "XMA2C": r"XMA2C"}
+
+
+def forced(name):
+    """The device of FORCED that an instance belongs to, or None."""
+    return next((device for device, pattern in FORCED.items() if re.fullmatch(pattern, name, re.IGNORECASE)), None)
 
 
 def force_offset(text):
@@ -51,13 +57,13 @@ def force_offset(text):
             inside = False
         elif inside and keyword == "vos":
             raise RunError("the netlist already holds VOS")
-        elif inside and words[0].upper() in FORCED:
+        elif inside and forced(words[0]):
             # drain, gate, source, bulk
             if len(words) < 6 or words[2].upper() != "A":
                 raise RunError(f"{words[0]} is not gated from A: {line.strip()}")
             words[2] = OFFSET_NODE
             lines[index] = " ".join(words)
-            rewired.add(words[0].upper())
+            rewired.add(forced(words[0]))
     missing = sorted(set(FORCED) - rewired)
     if end is None:
         raise RunError("no bandgap subckt in the netlist")
