@@ -11,7 +11,8 @@ Circuit
 -------
 
 The schematic is ``cells/bandgap.spice``, typed out by ``cells/bandgap.py`` from the sizes at the top of that
-script. Every npn, resistor and mirror unit is its own instance.
+script. Every npn, resistor and mirror unit is its own instance, and so is every finger of a device drawn as a
+chain (section Drawn devices).
 
 **Core.** Q1 is 25 npn13G2 units (Nx = 1) at node A. Q2 is 200 units at node QB, which hangs from node B
 through R1. R2A and R2B tie A and B to VSS. M1, M2 and M3 are two 20/20 um PMOS units each, all gates on
@@ -26,13 +27,12 @@ every group needs an even count. The first sizing used 1 by 8 um units (R1 24, R
 3.865 um units with their heads equal one 8 um unit to 0.01%, so the currents and every ratio are unchanged.
 
 **A1.** The input pair is a 12/60 um NMOS (XMA1 with its gate on B, XMA2 on A), each under an 80/1 um
-self-cascode (four fingers) with the same gate. The load is an 8/20 um PMOS mirror, with its diode on the B
+self-cascode (eight fingers) with the same gate. The load is an 8/20 um PMOS mirror, with its diode on the B
 side, so PBIAS rises with B - A. A 4/4 um NMOS tail takes its current from the diode XMB, which is fed by M4
 (8/10 um, gate PBIAS). A1's current therefore follows the core, and A1 is dead while the core is off.
 
 **Cascode bias.** VC is the gate of a 1/40 um PMOS diode from VDD, sunk by a 1/8 um NMOS from NB. This keeps
-about 0.2 V across M1 to M3, which is 42 mV above their saturation voltage at ss_cold_fastpassives, the least
-of the five corners (headroom study).
+M1 to M3 saturated, by 30 mV at ss_cold_fastpassives, the least of the five corners (headroom study).
 
 **Start-up.** Three npn units (Qs) share Q1's base and emitter, so they carry current only when Q1 does. A
 0.5/2 um PMOS diode takes their collector current and an 8/2 um copy pulls node S up against a 0.15/50 um
@@ -70,7 +70,7 @@ Each step below came from a failing figure on the schematic:
   ss_cold_fastpassives and 1.08 V. PBIAS sits only 0.5 V above VSS there, while the pair's sources sit
   near 0.35 V. With the uncascoded sources, line reached 0.10 to 0.16% at the cold corners. Most of that
   came from M1 and M3 having different drain voltages (A against VBG), not from A1.
-* The cascodes fixed line: it is now 0.021% at worst. The start-up needed the VC kick, because VC rises
+* The cascodes fixed line: it is now 0.022% at worst. The start-up needed the VC kick, because VC rises
   with the supply ramp and would otherwise keep the cascodes off until late.
 * The sense copy and its pull-down were resized against two failures. With a weak pull-down, the PMOS
   copy's leakage holds S high at ff and 125 C during the ramp, so the kick comes late. With a strong
@@ -89,28 +89,58 @@ Self-heating is turned off in every npn instance (``selft=0``). A unit dissipate
 about 1 mK through the model's thermal resistance. With self-heating on, the model's thermal node turned to
 NaN in some operating-point iterations.
 
+Drawn devices
+-------------
+
+The kit's PCell draws a MOS finger at most 10 um wide and 10 um long, and the generators refuse more. A longer
+device is drawn as one PCell whose inner source/drain strips are left unconnected, so its fingers form a chain
+in series from drain to source. A chain of s fingers of w by l stands for a device of w by s l, and p chains
+in parallel make it p w wide. LVS merges parallel devices but never series ones, so the schematic carries
+every finger of a chain as an instance of its own. The wide cascodes are ordinary devices with more fingers.
+
+=========================  ===========  ===========================  =================================
+Device                     Size         Chains                       Fingers
+=========================  ===========  ===========================  =================================
+M1 to M3, two units each   20/20 um     2 a unit                     2 of 10/10 um in series
+M1C, M2C, M3C              20/2 um      none                         2 of 10/2 um (ng = 2)
+MKB, cascode bias diode    1/40 um      1                            4 of 1/10 um in series
+MA1, MA2, input pair       12/60 um     2                            6 of 6/10 um in series
+MA1C, MA2C                 80/1 um      none                         8 of 10/1 um (ng = 8)
+ML1, ML2, loads            8/20 um      1                            2 of 8/10 um in series
+MS3, start-up pull-down    0.15/50 um   1                            5 of 0.15/10 um in series
+=========================  ===========  ===========================  =================================
+
+Chain c of XMA1 is XMA1_ca to XMA1_cf from the drain end, joined by the nodes ma1_c_1 to ma1_c_5, and the
+sources follow the same pattern within each unit (XM1_2_1a is the drain-end finger of chain 1 of XM1_2). The
+kick stack XMS6_1 and XMS6_2 was two instances already and stays so. ``tests/test_bandgap_netlist.py`` adds
+the chains up to the sizes in the table and holds every finger to the PCell's limits.
+
+To the model a chain is not the same device as one long channel. Every finger has its own source and drain
+ends, and the input pair's chains need about 40 mV more gate voltage at ss_hot than one 12/60 um device
+(headroom study, below).
+
 Results on the schematic
 ------------------------
 
-From ``signoff run signoff/bandgap.toml`` at commit 09fccc0, every row on the schematic (the ROW/schematic
-items), with the resistors in 1 by 3.865 um units:
+From ``signoff run signoff/bandgap.toml`` at commit 4ff03db, every row on the schematic (the ROW/schematic
+items), with the devices drawn as chains:
 
 =====================  =====================  ==================================  =======================
 Row                    Limit                  Schematic                           Status
 =====================  =====================  ==================================  =======================
-vbg_typ                0.598 to 0.602 V       0.60022 V (tt)                      met
-vbg_spread             0.595 to 0.607 V       0.59789 (ff_cold) to 0.60625 V      met
+vbg_typ                0.598 to 0.602 V       0.59995 V (tt)                      met
+vbg_spread             0.595 to 0.607 V       0.59761 (ff_cold) to 0.60602 V      met
                                               (ss_hot)
-drift                  at most 0.8%           0.498% (ff_cold)                    met
-line                   at most 0.1%           0.0214% (ff_hot_slowpassives)       met
-supply                 at most 12 uA          11.54 uA (ff_cold)                  met
-startup_time           at most 20 us          18.40 us (ff_cold)                  met
-startup_vbg            0.595 to 0.607 V       0.59789 to 0.60625 V                met
-startup_tail           at most 0.05%          2.9e-5% (ff_cold)                   met
-sigma_cold             at most 0.6%           0.489% (30 samples)                 met, see Mismatch
-mismatch_startup_vbg   0.590 to 0.610 V       0.59311 to 0.60252 V (10 samples)   met
-mismatch_startup_time  at most 20 us          17.47 to 19.35 us (10 samples)      met
-sigma_typ (stretch)    at most 0.4%           0.586% (30 samples)                 missed
+drift                  at most 0.8%           0.582% (ff_cold)                    met
+line                   at most 0.1%           0.0220% (ff_hot_slowpassives)       met
+supply                 at most 12 uA          11.47 uA (ff_cold)                  met
+startup_time           at most 20 us          18.95 us (ss_hot)                   met
+startup_vbg            0.595 to 0.607 V       0.59761 to 0.60602 V                met
+startup_tail           at most 0.05%          1.7e-4% (ff_cold)                   met
+sigma_cold             at most 0.6%           0.477% (30 samples)                 met, see Mismatch
+mismatch_startup_vbg   0.590 to 0.610 V       0.59398 to 0.60329 V (10 samples)   met
+mismatch_startup_time  at most 20 us          16.65 to 18.51 us (10 samples)      met
+sigma_typ (stretch)    at most 0.4%           0.590% (30 samples)                 missed
 area (stretch)         at most 12,000 um2     no layout                           not measured
 =====================  =====================  ==================================  =======================
 
@@ -119,17 +149,44 @@ The same run, corner by corner:
 =====================  =========  ========  ========  =========  ===========  =========
 Corner                 VBG        Supply    Line      Drift      Start-up     Tail
 =====================  =========  ========  ========  =========  ===========  =========
-tt                     0.60022 V  10.14 uA  0.0005%   0.233%     16.67 us     5.2e-6%
-ss_hot                 0.60625 V  9.02 uA   0.0103%   0.490%     18.11 us     2.0e-6%
-ff_cold                0.59789 V  11.54 uA  0.0078%   0.498%     18.40 us     2.9e-5%
-ss_cold_fastpassives   0.59915 V  11.02 uA  0.0129%   0.222%     17.47 us     2.1e-6%
-ff_hot_slowpassives    0.60454 V  9.18 uA   0.0214%   0.473%     16.15 us     1.8e-6%
+tt                     0.59995 V  10.02 uA  0.0028%   0.225%     17.03 us     1.8e-6%
+ss_hot                 0.60602 V  8.89 uA   0.0115%   0.492%     18.95 us     5.7e-7%
+ff_cold                0.59761 V  11.47 uA  0.0025%   0.582%     16.94 us     1.7e-4%
+ss_cold_fastpassives   0.59894 V  10.88 uA  0.0005%   0.234%     16.71 us     1.3e-6%
+ff_hot_slowpassives    0.60377 V  9.06 uA   0.0220%   0.457%     16.75 us     8.1e-6%
 =====================  =========  ========  ========  =========  ===========  =========
 
-The supply row has 3.8% of room, the start-up row 8% and the slowest mismatch sample of the start-up
-3.3% (19.35 us). These are the rows with less than 10% of their window left, and all are set by A1's tail
+The supply row has 4.4% of room, the start-up row 5.3% and the slowest mismatch sample of the start-up 7.5%
+(18.51 us). These are the rows with less than 10% of their window left, and all are set by A1's tail
 current. A larger A1 or larger sources would cut the mismatch, but their gate capacitance slows the loop
 after release, and two load sizes above 8/20 um made the start-up ring or oscillate at ff_cold.
+
+The same rows on the netlist of 09fccc0, with every device in one piece, are given below. To find what moved
+them, we typed netlists with ``cells/bandgap.py`` of 4ff03db and one group of sizes set back to one piece, or
+only one group in chains, and ran the two benches in plain ngspice without mismatch (``benches/bandgap.sp`` at
+tt and ff_cold, ``benches/bandgap_startup.sp`` at ss_hot and ff_cold). On the full netlist these runs give the
+signoff figures to the last printed digit. The chains of M1 to M3 alone lower VBG by 0.26 mV at tt and raise
+drift at ff_cold to 0.598%. With them PBIAS sits about 4 mV higher, and A1's systematic offset (A above B)
+grows from 0.30 to 0.34 mV at tt and from 0.60 to 0.77 mV at 125 C with the ff_cold process and supply. The
+input pair's chains account for most of the slower start-up at ss_hot (18.67 us with that change alone). The
+same two changes shorten the start-up at ff_cold, the slowest corner at 09fccc0, to 16.44 and 16.81 us alone.
+The pull-down's chain adds 0.06 uA of supply at ff_cold. No other change on its own moves drift by more than
+0.02 points or a start-up time by more than 0.15 us.
+
+=====================  =====================  =====================
+Row                    09fccc0                4ff03db (chains)
+=====================  =====================  =====================
+vbg_typ                0.60022 V              0.59995 V
+vbg_spread             0.59789 to 0.60625 V   0.59761 to 0.60602 V
+drift                  0.498% (ff_cold)       0.582% (ff_cold)
+line                   0.0214%                0.0220%
+supply                 11.54 uA               11.47 uA
+startup_time           18.40 us (ff_cold)     18.95 us (ss_hot)
+sigma_cold             0.489%                 0.477%
+mismatch_startup_vbg   0.59311 to 0.60252 V   0.59398 to 0.60329 V
+mismatch_startup_time  up to 19.35 us         up to 18.51 us
+sigma_typ (stretch)    0.586%                 0.590%
+=====================  =====================  =====================
 
 The netlist of 6c561ff, with 1 by 8 um units, read the same to within 0.12 mV at every corner (0.60023 V at
 tt), 18.30 us of start-up and 17.53 us in the slowest mismatch sample. The split units change the instance
@@ -140,15 +197,15 @@ carry 3.3% more resistance with their heads, lowered the currents and read 19.51
 Mismatch
 --------
 
-The row sigma_cold reads 0.489% on the schematic of 09fccc0, in 30 samples at ss_cold_fastpassives. The
-same circuit with 1 by 8 um resistor units gave 0.607% at 6c561ff, and with R3 a quarter unit shorter
-0.501% at 3101e02. The kit draws each instance's mismatch in netlist order, so a change in the instance
-count gives other samples. A sigma from 30 samples carries about 13% of sampling error, and these figures
-sit within that of each other. The bandgap budget study takes the groups one at a time (npn 0.37%, A1
-0.28%, M1:M2 0.16%, M3 0.09%, resistors 0.09%, rest 0.05%). Their root sum of squares is 0.51%, so the
-design sits near 0.5 to 0.55%. That is below the row but not by the 10% that would pass every draw, and
-the present draw passes. The row now stands open only for its extracted figure. The attempts recorded
-while it was missed:
+The row sigma_cold reads 0.477% on the schematic of 4ff03db, in 30 samples at ss_cold_fastpassives, and 0.489%
+before the devices became chains (09fccc0). The same circuit with 1 by 8 um resistor units gave 0.607% at
+6c561ff, and with R3 a quarter unit shorter 0.501% at 3101e02. The kit draws each instance's mismatch in
+netlist order, so a change in the instance count gives other samples. A sigma from 30 samples carries about
+13% of sampling error, and these figures sit within that of each other. The bandgap budget study takes the
+groups one at a time (npn 0.37%, A1 0.28%, M1:M2 0.16%, M3 0.09%, resistors 0.09%, rest 0.05%). Their root sum
+of squares is 0.51%, so the design sits near 0.5 to 0.55%. That is below the row but not by the 10% that would
+pass every draw, and the present draw passes. The row now stands open only for its extracted figure. The
+attempts recorded while it was missed:
 
 ==============================================  ============================================
 Attempt                                         sigma_cold at ss_cold_fastpassives, 30 seeds
@@ -210,7 +267,7 @@ Studies
 -------
 
 Four studies are reported on their own, each with the runs and netlists it used. All were run again at
-commit 4b5f3c7, whose netlist is that of 6c561ff:
+commit 4b5f3c7, whose netlist is that of 6c561ff, and the headroom study also at 4ff03db on the chains:
 
 * The bandgap budget study gives 0.607% with every device on at ss_cold_fastpassives and 0.51% from the
   groups, as in Mismatch above.
@@ -223,19 +280,22 @@ commit 4b5f3c7, whose netlist is that of 6c561ff:
   16 mV. At ss_cold_fastpassives the tops of A1's self-cascodes are 26 mV into triode, because PBIAS and N1
   sit only 0.16 V above the tail there. The study fails on that, and the miss is listed below. The rows
   at that corner are met (line 0.013%, drift 0.23%), and the loop gain there is the highest of the five.
+* On the chains of 4ff03db the headroom study judges each chain at its drain-end finger (run folder
+  ``build/study/bandgap_headroom/20261224-161433``). The tail is now 26 mV into triode at ss_hot, because the
+  input pair's chains pull TAIL down from 184 mV to 142 mV. The 184 mV is the same script on the netlist of
+  09fccc0 (``build/study/bandgap_headroom/20261224-160659``). The self-cascode tops at ss_cold_fastpassives
+  come out 3 and 5 mV into triode, and the sources are saturated by 30 mV there. Every row at both corners is
+  met.
 
 Not done
 --------
 
 There is no layout yet, so drc, lvs and pex are only noted and every row's extracted item stays open. The
-stretch rows sigma_typ (0.586% against 0.4% at 09fccc0) and area are unmet. sigma_cold passes on the
-present draw with less than 20% to spare, and the headroom study's self-cascode tops at
-ss_cold_fastpassives stay a listed miss. The studies ran on the netlist with 1 by 8 um units and were not
-run again on the split units. The
-start-up bench ramps only from zero, so a supply dip from a running state has not been run. The kit's PCell tech file caps a MOS
-at 10 um of length and 10 um a finger, and the generators refuse more. The sources and A1's loads (20 um
-long), A1's pair (60 um), the cascode bias diode (40 um) and the start-up pull-down (50 um) must therefore
-become series stacks of drawable units, and the 20 um wide devices more fingers, before the bandgap is laid
-out. The test cell mirror_cc_p2x2x2 draws M1 to M3 at 20/10 um for now. At -10 mV of
-forced offset (36 sigma) the start-up at ff_cold fires again and again, and a start-up run with mismatch in
-the sense devices at that corner has not been made.
+stretch rows sigma_typ (0.590% against 0.4% at 4ff03db) and area are unmet. sigma_cold passes on the present
+draw with about 20% to spare. The headroom study fails at both judged corners on the chains, with the tail at
+ss_hot and the self-cascode tops at ss_cold_fastpassives in triode, though every row there is met. The budget,
+forced-offset and loop studies ran on the netlist with 1 by 8 um units and were not run again on the split
+units or on the chains. The start-up bench ramps only from zero, so a supply dip from a running state has not
+been run. The test cell mirror_cc_p2x2x2 draws M1 to M3 as 20/10 um units, not as the chains of section Drawn
+devices. At -10 mV of forced offset (36 sigma) the start-up at ff_cold fires again and again, and a start-up
+run with mismatch in the sense devices at that corner has not been made.

@@ -12,14 +12,16 @@ The script ``benches/study/bandgap_headroom.py`` reads ``cells/bandgap.spice`` a
 Role             Instances                                     Must be saturated
 ===============  ============================================  ==================
 tail             XMT, XMT_*                                    yes
-input, bottom    XMA1, XMA2                                    no
+input, bottom    XMA1, XMA2, or XMA1_*a, XMA2_*a               no
 input, top       XMA1C, XMA2C                                  yes
-load             XML1, XML2                                    yes
-source           XM1_*, XM2_*, XM3_*                           yes
+load             XML1, XML2, or XML1_*a, XML2_*a               yes
+source           XM1_*, XM2_*, XM3_*, or XM1_*_*a and so on    yes
 cascode          XM1C, XM2C, XM3C                              yes
 ===============  ============================================  ==================
 
 The bottom device of a self-cascode may run in triode by design. It then works as a degeneration under the top device, which sets the output resistance and must stay saturated. Every other role carries a current that must not depend on its drain voltage.
+
+Where a device is drawn as chains of fingers in series (bandgap design notes, section Drawn devices), the script judges the drain-end finger of each chain, the one whose name ends in a. The fingers below it sit in triode, as the source end of one long channel would, and in the square law the top finger's Vds - Vdsat equals that of the whole chain, body effect aside. The run reported below is on the netlist from before the chains.
 
 For each device the drain-source voltage (source-drain for the PMOS devices) is taken from the node voltages of one operating point. The saturation voltage Vdsat is the PSP model's own ``vdss``, which ngspice reads from the OSDI device (for the tail, ``@n.xbg.xmt_1.nsg13_lv_nmos[vdss]``). So the 4 nVT rule of thumb is not needed. As a check on the node names, the script also reads the model's ``vds`` and refuses a device whose value differs from the node voltages by more than 1 mV.
 
