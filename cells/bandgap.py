@@ -25,9 +25,12 @@ CASCODE_SINK = ("sg13_lv_nmos", "1u", "8u", 1)      # its current, from the A1 b
 BIAS = ("sg13_lv_pmos", "8u", "10u", 1)             # M4, A1's bias current
 INPUT_CASCODE = ("sg13_lv_nmos", "80u", "1u", 8)    # same gate as the pair: a self-cascode
 TAIL = ("sg13_lv_nmos", "4u", "4u", 1)              # A1 tail and its diode
-SENSE_UNITS = 3                                     # Qs, npn13G2 units
+SENSE_UNITS = 9                                     # Qs, npn13G2 units
 SENSE_LOAD = ("sg13_lv_pmos", "0.5u", "2u", 1)      # diode on Qs's collector
 SENSE_COPY = ("sg13_lv_pmos", "8u", "2u", 1)        # its copy into S
+# Gate on CS, the rest on VDD. While the supply ramps, it carries the current that charges the wiring on CS,
+# which the diode would otherwise conduct and its copy multiply into S, holding S up and the kick off.
+SENSE_HOLD = ("sg13_lv_pmos", "10u", "10u", 1)
 INVERTER_P = ("sg13_lv_pmos", "0.5u", "1u", 1)
 INVERTER_N = ("sg13_lv_nmos", "0.5u", "1u", 1)
 KICK = ("sg13_lv_nmos", "0.3u", "5u", 1)            # pulls PBIAS down while SB is high, KICK_STACK in series
@@ -115,7 +118,8 @@ def netlist():
     lines.append("* start-up: S stays low until Qs, a copy of Q1's units, carries current")
     lines += [f"XQS_{k + 1} CS A VSS VSS {NPN}" for k in range(SENSE_UNITS)]
     lines += [mos("XMS1", "CS", "CS", "VDD", "VDD", SENSE_LOAD),
-              mos("XMS2", "S", "CS", "VDD", "VDD", SENSE_COPY)]
+              mos("XMS2", "S", "CS", "VDD", "VDD", SENSE_COPY),
+              mos("XMSC", "VDD", "CS", "VDD", "VDD", SENSE_HOLD)]
     lines += chains("XMS3", "S", "VDD", "VSS", "VSS", PULL_DOWN)
     lines += [mos("XMS4", "SB", "S", "VDD", "VDD", INVERTER_P),
               mos("XMS5", "SB", "S", "VSS", "VSS", INVERTER_N)]

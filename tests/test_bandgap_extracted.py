@@ -1,4 +1,3 @@
-import os
 import re
 import shutil
 import subprocess
@@ -12,8 +11,7 @@ import layout_nets
 from sukprim import bandgap, pdk
 from spice import ROOT
 
-# BANDGAP_SCHEMATIC can point the layout match at another schematic of the same block
-SCHEMATIC = Path(os.environ.get("BANDGAP_SCHEMATIC", ROOT / "cells" / "bandgap.spice")).resolve()
+SCHEMATIC = (ROOT / "cells" / "bandgap.spice").resolve()
 MAGIC_TECH = Path("libs.tech") / "magic" / "ihp-sg13g2-extract.tech"
 STACK = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5")
 METALS = STACK[::2]

@@ -55,7 +55,7 @@ def test_arrays_match_schematic():
     resistors = {name: units for name, units, _ in bandgap.RESISTORS}
     for name, units in resistors.items():
         assert names[f"X{name}"] == units
-    assert names["XQ1"] == 25 and names["XQ2"] == 200 and names["XQS"] == 3
+    assert names["XQ1"] == 25 and names["XQ2"] == 200 and names["XQS"] == 9
 
     # the mirror's six units and A1's four, each drawn as chains of 10 um fingers
     mirror = [words for words in instances() if re.fullmatch(r"XM[123]_\d+_.*", words[0])]

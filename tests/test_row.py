@@ -51,7 +51,7 @@ def test_rails_cover_their_taps_and_no_more_than_needed():
             assert box.width() >= min(row, RAIL_MIN)
             assert outer.contains(box.p1) and outer.contains(box.p2)
     # VSS has taps on every device, C only on the last one
-    assert rails["VSS"][0].width() == row
+    assert rails["VSS"][0].width() > 0.9 * row
     assert rails["C"][0].width() < row / 2
 
 

@@ -21,6 +21,7 @@ CORE_ROW = (
     Device("XMS1", 0.5, 2.0, 1, drain="CS", gate="CS", source="VDD"),
     Device("XMS2", 8.0, 2.0, 1, drain="S", gate="CS", source="VDD"),
     Device("XMS4", 0.5, 1.0, 1, drain="SB", gate="S", source="VDD"),
+    Device("XMSC", 10.0, 10.0, 1, drain="VDD", gate="CS", source="VDD"),
 )
 SINK_ROW = (
     Device("XMKS", 1.0, 8.0, 1, drain="VC", gate="NB", source="VSS"),
@@ -89,7 +90,7 @@ def bandgap(top):
         "mirror": (lambda cell: mirror.mirror_cc(cell, "pmos", w_um=40.0, l_um=10.0, fingers=4, stack=2, ratio=1,
                                                  units=2, rows=2, outputs=2, diode=False), MIRROR_NETS),
         "npn": (lambda cell: npnarray.npn_array(cell, units=25, ratio=8), CORE_NETS),
-        "sense": (lambda cell: npnarray.npn_array(cell, units=1, ratio=2, diode=False), SENSE_NETS),
+        "sense": (lambda cell: npnarray.npn_array(cell, units=1, ratio=8, diode=False), SENSE_NETS),
         "pair": (lambda cell: pair.pair_cc(cell, "nmos", w_um=36.0, l_um=10.0, fingers=6, stack=6, halves=2),
                  PAIR_NETS),
         "rows_n": (lambda cell: device_row(cell, "nmos", SINK_ROW), None),
