@@ -20,7 +20,7 @@ Run the tests:
 
 | Folder | Contents |
 |---|---|
-| `src/sukprim/` | kit access (`pdk`), shapes and vias (`draw`), one module per primitive, the test cells, the command line (`python -m sukprim build`) and the own layout checks (`checks/`) |
+| `src/sukprim/` | kit access (`pdk`), shapes and vias (`draw`), one module per primitive, rows of single devices (`row`), the block wiring (`route`), the bandgap block (`bandgap`), the test cells, the command line (`python -m sukprim build`) and the own layout checks (`checks/`) |
 | `cells/` | schematics of the test cells and of the bandgap, SPICE, written apart from the layout code; `cap_array.py`, `npn_array.py`, `res_array.py` and `bandgap.py` type out the long ones |
 | `benches/` | ngspice testbenches, fed from `{vdd}`, printing `name = value` (`npnarray.py` types out the npn bench); `study/` for the studies reported in `doc/` |
 | `signoff/` | `prims.toml`, `bandgap.toml` and `scref.toml`, the limits they include, and the open list `pending` |
@@ -31,7 +31,7 @@ Run the tests:
 
 | Target | What it does |
 |---|---|
-| `make layout` | draws every test cell into `build/gds/` |
+| `make layout` | draws every test cell and the bandgap block into `build/gds/` |
 | `make test` | runs pytest |
 | `make signoff` | draws the layouts and runs `signoff run` on the three configurations |
 | `make check` | the own layout checks (guard ring, LU.b, wide-metal spacing, common centroid) on the built layouts |
