@@ -34,12 +34,21 @@ side, so PBIAS rises with B - A. A 4/4 um NMOS tail takes its current from the d
 **Cascode bias.** VC is the gate of a 1/40 um PMOS diode from VDD, sunk by a 1/8 um NMOS from NB. This keeps
 M1 to M3 saturated, by 30 mV at ss_cold_fastpassives, the least of the five corners (headroom study).
 
-**Start-up.** Three npn units (Qs) share Q1's base and emitter, so they carry current only when Q1 does. A
+**Start-up.** Nine npn units (Qs) share Q1's base and emitter, so they carry current only when Q1 does. A
 0.5/2 um PMOS diode takes their collector current and an 8/2 um copy pulls node S up against a 0.15/50 um
-NMOS that is always on. While S is low, the inverter output SB is high. This turns on a stack of two
+NMOS that is always on. A 10/10 um PMOS (XMSC) has its gate on the diode's node CS and everything else on
+VDD. While S is low, the inverter output SB is high. This turns on a stack of two
 0.3/5 um NMOS from PBIAS to VSS, and a 0.5/2 um NMOS that pulls VC down. The diodes-off state carries no
 current in Q1 and so can never release the start-up. The kick is long and stacked so that it leaks little
 at 125 C. A 1/1 um kick leaked enough to set 1.2 to 3.7 mV of offset on A1 at 125 C.
+
+Qs had three units and there was no XMSC until the layout was extracted. Two faults showed there that the
+schematic never had. While the supply ramps, CS must follow it, and the current that charges CS's wiring
+(about 55 fF to nets that stay low) flows through the diode. The copy multiplies it by 16 into S, which then
+rose with the supply at ss_hot and ff_hot_slowpassives and kept the kick off until the ramp had ended
+(20.4 us). XMSC now supplies that charge from VDD. At ff_cold, where Qs carries least and the pull-down is
+strongest, S fell whenever VBG swung low after release, so the kick fired again and again and VBG never
+settled. Three times as many Qs units fixed that, in the nine places of the sense array that were dummies.
 
 Ports
 -----
@@ -119,11 +128,118 @@ To the model a chain is not the same device as one long channel. Every finger ha
 ends, and the input pair's chains need about 40 mV more gate voltage at ss_hot than one 12/60 um device
 (headroom study, below).
 
+Layout
+------
+
+.. figure:: figures/bandgap.png
+   :width: 100%
+
+   The cell bandgap as built by ``make layout`` (``doc/figures/layout_png.py``), 645.8 by 139.5 um.
+
+``src/sukprim/bandgap.py`` draws the cell from the primitives, each in its own guard ring. The resistor array
+(R1, R2A, R2B and R3 in two rows) runs across the top. The 25:200 npn array sits in the middle under R1's
+ports, so that the QB and B wires in series with R1 stay short. To its left are the M1:M2:M3 mirror
+(mirror_cc, 20/20 um units as chains, two rows) and a row of single PMOS devices (the cascodes, the cascode
+bias, A1's loads, M4 and the start-up's PMOS). To its right are A1's input pair (pair_cc, 6/60 um chains), a
+row of single NMOS devices and the start-up's 3 by 3 npn array. Every device row has its source and drain
+rails above the devices and its gate rails below, on Metal2.
+
+The blocks use Metal1 to Metal3 (the resistor array also has its port pads on Metal4). The block's wiring
+(``src/sukprim/route.py``) gives every net a Metal5 track in a band over the npn array, and every pin rises on
+a via stack to Metal4 and runs straight up or down to its track. A pin with another net's pad in its way
+takes a short Metal5 dogleg first. The router checks every shape it draws against every shape of another net
+and against notches within its own, and refuses a pin it can't land. A and B have neighbouring tracks. S has
+the top track next to VSS, away from CS, SB and VDD, because it is held low by a weak pull-down while the
+supply ramps. VBG and PBIAS run out to the right-hand edge, where the V-I converter will sit in scref, and the
+four ports are labelled on their Metal5 tracks.
+
+Rails of the device rows are as short as their taps allow. A first draw ran every rail across its whole row,
+which put 84 fF between S and SB and 66 fF between S and CS, and the start-up then missed by up to 7 us at
+ff_hot_slowpassives.
+
+The area is 90,121 um2 (bounding box, signoff's bandgap.area_um2), against the stretch row of 12,000 um2. The
+resistor array alone is 645.8 by 26.3 um and sets the width. The npn array sets the height of the lower blocks.
+
+The cell passes drc, lvs and pex of ``signoff run signoff/bandgap.toml``, and the own checks (guard ring ring
+by ring, latch-up, wide-metal spacing) of ``make check``. LVS matches every device of ``cells/bandgap.spice``;
+the dummies of the arrays are shorted and dropped by the match.
+
+Extraction is with capacitance only (``parasitics = "c"``). The issue that laid the cell out asked for the
+wire resistance too, because wire in series with R1 moves VBG. A full run with "rc" (before this commit's
+schematic change, the same layout) took about 80 s for each bench run against 23 s with "c", which would put
+CI past its hour on two cores, and its line sweep at tt settled in the off state (line 3.97%, drift 88%) after
+gmin and source stepping. At the four other corners VBG with and without the wire resistance agreed within
+0.017% (ss_hot 0.60585 against 0.60582 V, ff_cold 0.59755 against 0.59764 V, ss_cold_fastpassives 0.59882
+against 0.59893 V, ff_hot_slowpassives 0.60384 against 0.60374 V), which is 2% of the vbg_spread window.
+
+``tests/test_bandgap_extracted.py`` extracts the cell with "rc" and compares the wiring capacitance on B and
+QB with a hand estimate from the drawn metal and the kit's Magic coefficients (plate and fringe to substrate
+and sidewall to neighbours within the halo). At commit 28bbb85, B reads 338.1 fF against 298.3 fF (1.13) and
+QB 556.6 fF against 657.5 fF (0.85), and the test holds the ratio between 0.65 and 1.5, so a factor of 2
+either way fails. Plate and fringe to substrate alone give 83.1 fF on B, a quarter of the figure, because B's
+track and runs lie beside A's for their whole length. The junction and gate capacitances of the npn array and
+of A1 are in the device models, not in the extracted netlist.
+
+Results after extraction
+------------------------
+
+From ``signoff run signoff/bandgap.toml`` at commit 28bbb85 (extracted netlist, capacitance only; the spec check
+took 437 s on five cores). The run ends SIGNOFF OPEN: drc, lvs and pex pass, and every row holds but the two
+start-up times at ss_cold_fastpassives, which stand on ``signoff/pending``. Room is the distance to the nearer
+limit as a share of the window (or of the limit, for a row with a maximum only).
+
+=====================  =====================  ==================================  ========  =================
+Row                    Limit                  Extracted, worst                    Room      Status
+=====================  =====================  ==================================  ========  =================
+vbg_typ                0.598 to 0.602 V       0.59992 V (tt)                      48%       met
+vbg_spread             0.595 to 0.607 V       0.60582 V (ss_hot)                  9.8%      met
+drift                  at most 0.8%           0.570% (ff_cold)                    29%       met
+line                   at most 0.1%           0.0213% (ff_hot_slowpassives)       79%       met
+supply                 at most 12 uA          11.69 uA (ff_cold)                  2.6%      met
+startup_time           at most 20 us          20.09 us (ss_cold_fastpassives)     -0.5%     missed, pending
+startup_vbg            0.595 to 0.607 V       0.60582 V (ss_hot)                  9.8%      met
+startup_tail           at most 0.05%          1.0e-6% (ff_cold)                   100%      met
+sigma_cold             at most 0.6%           0.343% (30 samples)                 43%       met
+mismatch_startup_vbg   0.590 to 0.610 V       0.59477 to 0.60303 V (10 samples)   24%       met
+mismatch_startup_time  at most 20 us          20.05 to 20.25 us (10 samples)      -1.3%     missed, pending
+sigma_typ (stretch)    at most 0.4%           0.425% (30 samples)                 -6%       missed
+area (stretch)         at most 12,000 um2     90,121 um2                                    missed
+=====================  =====================  ==================================  ========  =================
+
+Corner by corner:
+
+=====================  =========  ========  ========  =========  ===========  =========
+Corner                 VBG        Supply    Line      Drift      Start-up     Tail
+=====================  =========  ========  ========  =========  ===========  =========
+tt                     0.59992 V  10.28 uA  0.0030%   0.224%     17.45 us     8.5e-7%
+ss_hot                 0.60582 V  9.20 uA   0.0118%   0.466%     18.43 us     7.8e-7%
+ff_cold                0.59764 V  11.69 uA  0.0025%   0.570%     17.93 us     1.0e-6%
+ss_cold_fastpassives   0.59893 V  11.10 uA  0.0004%   0.239%     20.09 us     1.7e-7%
+ff_hot_slowpassives    0.60374 V  9.37 uA   0.0213%   0.455%     16.59 us     2.3e-7%
+=====================  =========  ========  ========  =========  ===========  =========
+
+Rows with less than 10% of their window left are supply (2.6%, ff_cold), vbg_spread and startup_vbg (9.8%,
+ss_hot, 1.2 mV under the upper limit) and startup_time, which misses at ss_cold_fastpassives and has 7.9%
+left at ss_hot. Extraction raised the supply at ff_cold from 11.47 to 11.69 uA, of which Qs's six added units
+and their copy take most. sigma_cold reads 0.343% against 0.477% on the schematic; the kit draws each
+instance's mismatch in netlist order and the extracted netlist has another order, so these are two draws of
+one spread (30 samples carry about 13% of sampling error each, and the budget study puts the design near 0.5%).
+
+The start-up at ss_cold_fastpassives releases late and rings. Qs conducts only once A is near a diode drop, and
+by then M3 already drives VBG to about 0.97 V. A1 then slews PBIAS up with its own current, which follows the
+core, so VBG falls through to about 0.49 V before it settles near 18 to 20 us. The schematic shows the same ring
+and settles 3.4 us sooner. Things tried on the extracted netlist that did not give room at every corner:
+other sizes of XMSC (6/6 to 14/14 um: below 8/8 um the hot corners start after the ramp, above it
+ss_cold_fastpassives slows), a weaker or stronger kick (l of 10 or 2.5 um), a capacitor on PBIAS, VBG, B or VC,
+and a floor current into A1's bias (0.15/10 um from VDD took 19.41 us but cost about 2 uA of supply at ff_cold
+in its 0.3/10 um form). Mending the start-up itself, from the late release and the ring, is the next step,
+together with the slow, cold crossing of the sukprim design review (finding R4-7).
+
 Results on the schematic
 ------------------------
 
-From ``signoff run signoff/bandgap.toml`` at commit 4ff03db, every row on the schematic (the ROW/schematic
-items), with the devices drawn as chains:
+From ``signoff run signoff/bandgap.toml`` at commit 4ff03db, before the layout existed, every row on the
+schematic (the ROW/schematic items), with the devices drawn as chains and three Qs units without XMSC:
 
 =====================  =====================  ==================================  =======================
 Row                    Limit                  Schematic                           Status
@@ -290,12 +406,14 @@ commit 4b5f3c7, whose netlist is that of 6c561ff, and the headroom study also at
 Not done
 --------
 
-There is no layout yet, so drc, lvs and pex are only noted and every row's extracted item stays open. The
-stretch rows sigma_typ (0.590% against 0.4% at 4ff03db) and area are unmet. sigma_cold passes on the present
-draw with about 20% to spare. The headroom study fails at both judged corners on the chains, with the tail at
-ss_hot and the self-cascode tops at ss_cold_fastpassives in triode, though every row there is met. The budget,
-forced-offset and loop studies ran on the netlist with 1 by 8 um units and were not run again on the split
-units or on the chains. The start-up bench ramps only from zero, so a supply dip from a running state has not
-been run. The test cells mirror_cc_p2x2x2 and pair_cc_n2x60 draw M1 to M3 and A1's pair at their full sizes as the
-chains of section Drawn devices. At -10 mV of forced offset (36 sigma) the start-up at ff_cold fires again and again, and a start-up
-run with mismatch in the sense devices at that corner has not been made.
+The start-up rows startup_time and mismatch_startup_time miss at ss_cold_fastpassives after extraction
+(20.09 us, and 20.05 to 20.25 us in the samples) and stand on ``signoff/pending``, so the bandgap is not
+signed off. Extraction is with capacitance only, not with the wire resistance that was asked for, for the
+reasons in section Layout; the "rc" run at tt that settled in the off state is a weakness of the bandgap
+bench's line sweep on a large netlist and has not been mended. The stretch rows sigma_typ (0.425% after
+extraction) and area (90,121 um2) are unmet. The headroom study fails at both judged corners on the chains,
+with the tail at ss_hot and the self-cascode tops at ss_cold_fastpassives in triode, though every row there
+is met. The budget, forced-offset and loop studies were not run again on the chains, on nine Qs units or on
+the extracted netlist. The start-up bench ramps only from zero, so a supply dip from a running state has not
+been run. At -10 mV of forced offset (36 sigma) the start-up at ff_cold fires again and again on the
+schematic of 4ff03db, and that study has not been run with nine Qs units.

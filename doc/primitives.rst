@@ -314,6 +314,25 @@ row, and A 2 in parallel, B 4 in series and C 6 in parallel in two rows, both pa
 The own common-centroid check does not judge the resistor arrays, because it has no resistor among
 its device kinds.
 
+Device rows and block wiring
+----------------------------
+
+``row.device_row(cell, kind, devices, ring_width_um=None)`` places single devices of one kind (``nmos`` or
+``pmos``) side by side in one guard ring, for the parts of a block that need no matching. Each ``row.Device``
+gives a name, ``w_um`` (all fingers), ``l_um`` (a finger), ``fingers``, its drain, gate and source nets, and
+``stack`` as in the mirror. Source and drain strips rise on Metal1 to Metal2 rails above the row and gate tabs
+fall to Metal2 rails below it. A rail spans its own taps, at least 6 um, so that nets of one row don't run
+side by side for its whole length. It returns the rails by net and the ring's outer box. A device list that
+is empty, a repeated name, a stack that does not divide the fingers or a size the PCell refuses fails with a
+``ValueError``.
+
+``route.Router`` wires a block whose primitives are placed as instances. Each net gets a Metal5 trunk at a
+height the block chooses; every pin (a labelled piece of metal of a primitive, or a rail) rises on a via stack
+to Metal4 and runs straight to its trunk, or takes a Metal5 dogleg first. Landings are searched along the
+pin's metal, nearest the trunk first, and each is kept 0.3 um from every shape of another net, free of
+notches within its own net, and off any tall, narrow pin of another net (an npn array's spine). A pin with no
+such landing raises ``RouteError``. The bandgap is the only block wired this way so far.
+
 Test cells
 ----------
 
