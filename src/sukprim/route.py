@@ -15,9 +15,9 @@ VIAS = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"), "Via3": ("Me
 SPACE = 300               # to every shape of another net, on every metal and cut layer
 STEP = 250                # between landing candidates along a pin
 WIDTH = 380               # Metal4 runs and Metal5 trunks, under the kit's wide-metal spacing width
-DOGLEG_PINS = 8
-NARROW = 2000            # pins narrower than this, and twice as tall, are kept clear of other runs
-DOGLEG_STEPS = 80
+DOGLEG_PINS = 8           # nearest candidates of a pin that may take a dogleg
+DOGLEG_STEPS = 80         # STEPs either side
+NARROW = 2000             # pins narrower than this, and twice as tall, are kept clear of other runs
 
 
 class RouteError(ValueError):
@@ -53,8 +53,8 @@ class Router:
                       for name in METALS + tuple(VIAS)}
         self.drawn = {name: [] for name in METALS + tuple(VIAS)}
 
-        # connectivity of what is drawn, so that a pin's own net may be touched on every layer
-        # on a flat copy, so that every net and its shapes sit in one frame
+        # connectivity of what is drawn, on a flat copy so that every net sits in the top frame; a landing
+        # may touch its pin's own net on any layer
         names = METALS[:4] + ("Via1", "Via2", "Via3")
         self.flat = db.Layout()
         flat_cell = self.flat.create_cell("flat")
