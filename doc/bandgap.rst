@@ -229,8 +229,9 @@ The start-up at ss_cold_fastpassives releases late and rings. Qs conducts only o
 by then M3 already drives VBG to about 0.97 V. A1 then slews PBIAS up with its own current, which follows the
 core, so VBG falls through to about 0.49 V before it settles near 18 to 20 us. The schematic shows the same ring
 and settles 3.4 us sooner. Things tried on the extracted netlist that did not give room at every corner:
-other sizes of XMSC (6/6 to 14/14 um: below 8/8 um the hot corners start after the ramp, above it
-ss_cold_fastpassives slows), a weaker or stronger kick (l of 10 or 2.5 um), a capacitor on PBIAS, VBG, B or VC,
+other sizes of XMSC (6/6 to 14/14 um: at 7/7 um and below the hot corners start after the ramp, and above
+it ss_cold_fastpassives slows; 8/8 um gave 19.87 us there, 0.13 us of room against the 0.16 us by which the
+samples spread at 10/10 um), a weaker or stronger kick (l of 10 or 2.5 um), a capacitor on PBIAS, VBG, B or VC,
 and a floor current into A1's bias (0.15/10 um from VDD took 19.41 us, and 0.3/10 um raised the supply at ff_cold
 from 11.69 to 15.47 uA). Mending the start-up itself, from the late release and the ring, is the next step,
 together with the slow, cold crossing of the sukprim design review (finding R4-7).
