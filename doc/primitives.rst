@@ -59,7 +59,8 @@ the whole.
 The kit's PCell draws no finger longer or wider than 10 um, so a longer unit is drawn as a series
 chain of fingers. With ``stack`` s, strip k of a unit goes to the source rail where k is a multiple
 of 2s, to the drain rail where k is s more than such a multiple, and every other strip is a chain's
-inner node with no wire. A unit is then fingers / s chains in parallel, each of s devices of
+inner node with no wire; a short finger's inner strip is lengthened on Metal1 to the kit's minimum
+area (``mos.pad_inner_strip``, shared with the device rows). A unit is then fingers / s chains in parallel, each of s devices of
 w_um / fingers by l_um in series. For example ``w_um = 40``, ``l_um = 10``, ``fingers = 4`` and
 ``stack = 2`` give two chains of two 10/10 um fingers, which act as one 20/20 um device. LVS merges
 parallel devices but never series ones, so the schematic must hold exactly these chains. Dummies

@@ -1,6 +1,7 @@
+import klayout.db as db
 import pytest
 
-from sukprim import mos, pdk
+from sukprim import mirror, mos, pair, pdk, row
 
 
 @pytest.mark.parametrize("stack, expected", [
@@ -38,3 +39,17 @@ def test_only_chain_ends_reach_the_rails(fingers, stack, sources, drains):
     assert reach[(0, "S")] == strips[0::2 * stack]
     assert reach[(0, "OUT")] == strips[stack::2 * stack]
     assert (len(reach[(0, "S")]), len(reach[(0, "OUT")])) == (sources, drains)
+
+
+@pytest.mark.parametrize("draw_cell", [
+    lambda cell: mirror.mirror_cc(cell, "nmos", w_um=0.3, l_um=0.13, fingers=2, stack=2, ratio=1, units=2),
+    lambda cell: pair.pair_cc(cell, "pmos", w_um=0.45, l_um=0.13, fingers=3, stack=3, halves=2),
+    lambda cell: row.device_row(cell, "nmos", [row.Device("X1", 0.6, 10.0, 4, "D", "G", "S", stack=4)]),
+], ids=["mirror", "pair", "row"])
+def test_inner_strips_of_short_fingers_reach_the_metal1_minimum_area(draw_cell):
+    layout = pdk.new_layout()
+    cell = layout.create_cell("dut")
+    draw_cell(cell)
+    metal = db.Region(cell.begin_shapes_rec(pdk.layer(layout, "Metal1"))).merged()
+    minimum = round(float(pdk.rules()["M1_d"]) * 1e6)
+    assert min(polygon.area() for polygon in metal.each()) >= minimum

@@ -115,6 +115,13 @@ def strip_net(index, stack, source, drain):
     return None
 
 
+def pad_inner_strip(cell, strip):
+    """Lengthen a chain's inner strip on Metal1 to the minimum area; a short finger's strip is under it."""
+    height = -(-round(float(pdk.rules()["M1_d"]) * 1e6) // strip.width())
+    if strip.height() < height:
+        draw.rect(cell, "Metal1", strip.left, strip.bottom, strip.right, strip.bottom + draw.snap_up(height))
+
+
 def strips_to_rails(cell, rows, rails, drains, stack=1):
     """Run the source and drain strips of every active unit in rows of (tag, Unit) on Metal1 to the rail
     of their net at height rails[(row, net)], with a via there; drains maps a tag to its drain net, and
@@ -127,6 +134,7 @@ def strips_to_rails(cell, rows, rails, drains, stack=1):
             for k, strip in enumerate(unit.strips):
                 net = strip_net(k, stack, "S", drains[tag])
                 if net is None:
+                    pad_inner_strip(cell, strip)
                     continue
                 x, y = strip.center().x, rails[(row_index, net)]
                 draw.rect(cell, "Metal1", strip.left, strip.center().y, strip.right, y)

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from . import draw, guard_ring, mos, pdk
+from . import draw, guard_ring, mos
 from .mirror import RAIL_OFFSET, RAIL_OVERHANG, RAIL_SPACE, RAIL_WIDTH, UNIT_SPACE
 
 RAIL_MIN = 6000
@@ -79,10 +79,7 @@ def device_row(cell, kind, devices, ring_width_um=None):
         for index, strip in enumerate(unit.strips):
             net = mos.strip_net(index, device.stack, device.source, device.drain)
             if net is None:
-                # a short finger's inner strip alone is under the Metal1 minimum area
-                height = -(-draw.nm(float(pdk.rules()["M1_d"]) * 1000) // strip.width())
-                if strip.height() < height:
-                    draw.rect(cell, "Metal1", strip.left, strip.bottom, strip.right, strip.bottom + draw.snap_up(height))
+                mos.pad_inner_strip(cell, strip)
                 continue
             y = upper[net]
             draw.rect(cell, "Metal1", strip.left, strip.center().y, strip.right, y)
