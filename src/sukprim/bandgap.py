@@ -76,12 +76,6 @@ def harvest(cell):
     return pins
 
 
-def block(layout, name, draw_into):
-    cell = layout.create_cell(name)
-    draw_into(cell)
-    return cell, harvest(cell)
-
-
 def bandgap(top):
     layout = top.layout()
 

@@ -116,7 +116,7 @@ class Router:
         draw.rect_box(self.cell, name, box)
         self.drawn[name].append((net, box))
 
-    def pin(self, net, metal, region, prefer_x=None):
+    def pin(self, net, metal, region):
         """Land one pin of net, whose metal (layer name) is the merged region; returns the landing point."""
         if net not in self.trunk_y:
             raise RouteError(f"net {net} has no trunk")
@@ -124,7 +124,7 @@ class Router:
         width = self.widths[net]
         low = level(metal)
         bbox = region.bbox()
-        prefer_x = bbox.center().x if prefer_x is None else prefer_x
+        prefer_x = bbox.center().x
         inside = next(region.each()).decompose_trapezoids()[0].bbox().center()
         probe = self.netlist.probe_net(self.layers[metal], inside)
         if probe is None:
