@@ -147,10 +147,12 @@ class Router:
             candidates += [polygon.bbox().center() for polygon in cuts.each()]
         candidates.sort(key=lambda point: (abs(point.y - target), abs(point.x - prefer_x)))
 
-        for point in candidates:
-            shapes = stack_shapes(point.x, point.y, low, 4) if low < 4 else []
-            if self.place(net, point, point.x, shapes, own, width, target):
-                return point
+        # a wide net's run narrows to WIDTH where the wide one does not fit, such as between npn spines
+        for run_width in dict.fromkeys((width, WIDTH)):
+            for point in candidates:
+                shapes = stack_shapes(point.x, point.y, low, 4) if low < 4 else []
+                if self.place(net, point, point.x, shapes, own, width, target, run_width):
+                    return point
 
         # a dogleg on Metal5 at the pin, for a pin with another net's pad in its way
         for point in [point for point in candidates if abs(point.y - target) > width + SPACE][:DOGLEG_PINS]:
@@ -165,16 +167,17 @@ class Router:
                     return point
         raise RouteError(f"no landing for a pin of {net} on {metal} at {bbox}")
 
-    def place(self, net, point, x, shapes, own, width, target):
+    def place(self, net, point, x, shapes, own, width, target, run_width=None):
         """Draw shapes and the Metal4 run at x from the pin's height to the trunk, if nothing is in the way. A pin
-        under its own trunk rises straight into it."""
+        under its own trunk rises straight into it. The run is as wide as the trunk unless run_width is given."""
+        run_width = run_width or width
         if abs(point.y - target) <= (width - WIDTH) // 2:
             if x != point.x:
                 return False
             shapes = shapes + [(name, box) for name, box in stack_shapes(x, point.y, 4, 5) if name != "Metal5"]
         else:
-            run = db.Box(x - width // 2, min(point.y, target) - width // 2, x + width // 2,
-                         max(point.y, target) + width // 2)
+            run = db.Box(x - run_width // 2, min(point.y, target) - run_width // 2, x + run_width // 2,
+                         max(point.y, target) + run_width // 2)
             shapes = shapes + [("Metal4", run)] + [(name, box) for name, box in stack_shapes(x, target, 4, 5)
                                                    if name != "Metal5"]
         if any(self.blocked(name, box, net, own.get(name)) for name, box in shapes):
