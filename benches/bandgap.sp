@@ -4,8 +4,10 @@ Vdd vdd 0 {vdd}
 Xbg vdd 0 vbg pbias bandgap
 
 * The core also has a state with both diodes off, and Newton from all-zero sometimes fails at the cascode nodes.
-* A nodeset on the two ports starts it near the working point; the start-up bench has none.
-.nodeset v(vbg)=0.6 v(pbias)={vdd-0.5}
+* A nodeset on the two ports and on the start-up's S and SB starts it near the working point, with the kick,
+* the clamp and the load tie off; the start-up bench has none. PBIAS starts 0.55 V under the supply: from
+* 0.5 V one mismatch sample of the extracted netlist at ss_cold_fastpassives found no operating point.
+.nodeset v(vbg)=0.6 v(pbias)={vdd-0.55} v(xbg.s)={vdd} v(xbg.sb)=0
 
 .control
 set num_threads=1

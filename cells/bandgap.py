@@ -33,15 +33,14 @@ SENSE_COPY = ("sg13_lv_pmos", "8u", "2u", 1)        # its copy into S
 SENSE_HOLD = ("sg13_lv_pmos", "10u", "10u", 1)
 INVERTER_P = ("sg13_lv_pmos", "0.5u", "1u", 1)
 INVERTER_N = ("sg13_lv_nmos", "0.5u", "1u", 1)
-KICK = ("sg13_lv_nmos", "1u", "2u", 1)              # switch, KICK_STACK in series, from PBIAS to RK
-KICK_STACK = 2                                      # stacked, so that it leaks little when hot
-# The kick's current is set by RK, an rppd chain like the core's resistors, so that it follows the branch
-# currents over the corners; an NMOS alone gave about twice as much current cold as hot.
-KICK_UNITS = 50
-# While SB is high, CLAMP is diode-connected onto PBIAS and takes part of the kick's current, so that PBIAS
-# stops near the sources' working bias instead of running past it while the supply still rises.
-CLAMP = ("sg13_lv_pmos", "10u", "5u", 1)
+KICK = ("sg13_lv_nmos", "0.3u", "5u", 1)            # pulls PBIAS down while SB is high, KICK_STACK in series
+KICK_STACK = 2                                      # stacked and long, so that it leaks little when hot
+# While SB is high, the diode CLAMP hangs on PBIAS and takes part of the kick's current, so that PBIAS stops
+# near the sources' working bias instead of running past it while the supply still rises. Once SB falls the
+# switch opens and the reset ties CL to VDD, so the diode's gate neither leaks into PBIAS nor floats.
+CLAMP = ("sg13_lv_pmos", "10u", "4u", 1)
 CLAMP_SWITCH = ("sg13_lv_nmos", "0.5u", "1u", 1)
+CLAMP_RESET = ("sg13_lv_pmos", "0.5u", "1u", 1)
 # Ties A1's load gate N1 to PBIAS while SB is high, so that A1's mirror starts balanced at the release
 # instead of slewing down from near VDD.
 EQUALIZER = ("sg13_lv_nmos", "0.5u", "1u", 1)
@@ -133,13 +132,13 @@ def netlist():
     lines += chains("XMS3", "S", "VDD", "VSS", "VSS", PULL_DOWN)
     lines += [mos("XMS4", "SB", "S", "VDD", "VDD", INVERTER_P),
               mos("XMS5", "SB", "S", "VSS", "VSS", INVERTER_N)]
-    kick = ["PBIAS"] + [f"kick_{k}" for k in range(1, KICK_STACK)] + ["KR"]
+    kick = ["PBIAS"] + [f"kick_{k}" for k in range(1, KICK_STACK)] + ["VSS"]
     lines += [mos(f"XMS6_{k + 1}", kick[k], "SB", kick[k + 1], "VSS", KICK) for k in range(KICK_STACK)]
-    lines += resistor("RK", "KR", "VSS", KICK_UNITS)
     lines.append(mos("XMS7", "VC", "SB", "VSS", "VSS", CASCODE_KICK))
-    lines += [mos("XMS8", "CL", "PBIAS", "VDD", "VDD", CLAMP),
+    lines += [mos("XMS8", "CL", "CL", "VDD", "VDD", CLAMP),
               mos("XMS9", "CL", "SB", "PBIAS", "VSS", CLAMP_SWITCH),
-              mos("XMS10", "N1", "SB", "PBIAS", "VSS", EQUALIZER)]
+              mos("XMS10", "N1", "SB", "PBIAS", "VSS", EQUALIZER),
+              mos("XMS11", "CL", "SB", "VDD", "VDD", CLAMP_RESET)]
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 

@@ -81,3 +81,18 @@ def test_cut_may_only_sit_exactly_on_a_cut():
     router = route.Router(cell)
     assert not router.blocked("Via2", cut, "A", None)
     assert router.blocked("Via2", cut.moved(db.Vector(100, 0)), "A", None)
+
+
+@pytest.mark.parametrize("pitch, run_width", [(3000, 1000), (900, route.WIDTH)])
+def test_wide_net_runs_narrow_between_spines(pitch, run_width):
+    # spines of other nets on either side of A's, as in an npn array; A's trunk is 1000 wide
+    spines = {"A": db.Box(0, 0, 500, 20000), "B": db.Box(-pitch, 0, 500 - pitch, 20000),
+              "C": db.Box(pitch, 0, 500 + pitch, 20000)}
+    layout, cell = layout_with([("Metal2", box) for box in spines.values()])
+    router = route.Router(cell)
+    for net, box in spines.items():
+        router.trunk(net, 30000 + 3000 * "ABC".index(net), 1000 if net == "A" else route.WIDTH)
+        router.reserve(net, db.Region(box))
+    router.pin("A", "Metal2", db.Region(spines["A"]))
+    runs = [box for net, box in router.drawn["Metal4"] if net == "A" and box.height() > 5000]
+    assert [box.width() for box in runs] == [run_width]

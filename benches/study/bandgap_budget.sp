@@ -1,7 +1,7 @@
 bandgap mismatch budget: VBG, Vbe1 and A1's input offset at the operating point
 Vdd vdd 0 {vdd}
 Xbg vdd 0 vbg pbias bandgap
-.nodeset v(vbg)=0.6 v(pbias)={vdd-0.5}
+.nodeset v(vbg)=0.6 v(pbias)={vdd-0.55} v(xbg.s)={vdd} v(xbg.sb)=0
 
 .control
 set num_threads=1

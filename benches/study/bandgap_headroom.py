@@ -40,7 +40,7 @@ PORTS = {"VDD": "vdd", "VSS": "0", "VBG": "vbg", "PBIAS": "pbias"}
 BENCH = """bandgap headroom: operating point of A1 and the sources at the corner
 Vdd vdd 0 {vdd}
 Xbg vdd 0 vbg pbias bandgap
-.nodeset v(vbg)=0.6 v(pbias)={vdd-0.5}
+.nodeset v(vbg)=0.6 v(pbias)={vdd-0.55} v(xbg.s)={vdd} v(xbg.sb)=0
 """
 
 

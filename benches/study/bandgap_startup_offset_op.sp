@@ -4,7 +4,7 @@ Xbg vdd 0 vbg pbias bandgap
 
 * Nodeset and options as in benches/bandgap.sp. Without them the op fails to converge at ss_cold_fastpassives
 * with no offset and at ff_cold with 10 mV. They put this op about 0.4 mV above a transient without them.
-.nodeset v(vbg)=0.6 v(pbias)={vdd-0.5}
+.nodeset v(vbg)=0.6 v(pbias)={vdd-0.55} v(xbg.s)={vdd} v(xbg.sb)=0
 
 .control
 set num_threads=1

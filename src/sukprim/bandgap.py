@@ -7,8 +7,7 @@ import klayout.db as db
 from . import draw, mirror, npnarray, pair, pdk, resarray, route
 from .row import Device, device_row
 
-RESISTORS = (("R1", 48, "series"), ("R2A", 402, "series"), ("R2B", 402, "series"), ("R3", 232, "series"),
-             ("RK", 50, "series"))
+RESISTORS = (("R1", 48, "series"), ("R2A", 402, "series"), ("R2B", 402, "series"), ("R3", 232, "series"))
 
 # sizes of cells/bandgap.spice; a stack is a chain of fingers in series, drawn as one unit
 CORE_ROW = (
@@ -23,7 +22,8 @@ CORE_ROW = (
     Device("XMS2", 8.0, 2.0, 1, drain="S", gate="CS", source="VDD"),
     Device("XMS4", 0.5, 1.0, 1, drain="SB", gate="S", source="VDD"),
     Device("XMSC", 10.0, 10.0, 1, drain="VDD", gate="CS", source="VDD"),
-    Device("XMS8", 10.0, 5.0, 1, drain="CL", gate="PBIAS", source="VDD"),
+    Device("XMS8", 10.0, 4.0, 1, drain="CL", gate="CL", source="VDD"),
+    Device("XMS11", 0.5, 1.0, 1, drain="CL", gate="SB", source="VDD"),
 )
 SINK_ROW = (
     Device("XMKS", 1.0, 8.0, 1, drain="VC", gate="NB", source="VSS"),
@@ -33,7 +33,7 @@ SINK_ROW = (
     Device("XMB", 4.0, 4.0, 1, drain="NB", gate="NB", source="VSS"),
     Device("XMS3", 0.75, 10.0, 5, drain="S", gate="VDD", source="VSS", stack=5),
     Device("XMS5", 0.5, 1.0, 1, drain="SB", gate="S", source="VSS"),
-    Device("XMS6", 2.0, 2.0, 2, drain="PBIAS", gate="SB", source="KR", stack=2),
+    Device("XMS6", 0.6, 5.0, 2, drain="PBIAS", gate="SB", source="VSS", stack=2),
     Device("XMS7", 0.5, 2.0, 1, drain="VC", gate="SB", source="VSS"),
     Device("XMS9", 0.5, 1.0, 1, drain="CL", gate="SB", source="PBIAS"),
     Device("XMS10", 0.5, 1.0, 1, drain="N1", gate="SB", source="PBIAS"),
@@ -41,7 +41,7 @@ SINK_ROW = (
 
 # block ports onto bandgap nets
 RES_NETS = {"R1_1": "B", "R1_2": "QB", "R2A_1": "A", "R2A_2": "VSS", "R2B_1": "B", "R2B_2": "VSS",
-            "R3_1": "VBG", "R3_2": "VSS", "RK_1": "KR", "RK_2": "VSS", "VSS": "VSS"}
+            "R3_1": "VBG", "R3_2": "VSS", "VSS": "VSS"}
 CORE_NETS = {"C1": "A", "E1": "VSS", "C2": "QB", "E2": "VSS", "VSS": "VSS"}
 SENSE_NETS = {"C1": "CS", "C2": "CS", "B1": "A", "B2": "A", "E1": "VSS", "E2": "VSS", "VSS": "VSS"}
 MIRROR_NETS = {"REF": "DM1", "OUT1": "DM2", "OUT2": "DM3", "G": "PBIAS", "S": "VDD", "VDD": "VDD"}
@@ -51,7 +51,7 @@ PAIR_NETS = {"GA": "B", "GB": "A", "DA": "D1", "DB": "D2", "S": "TAIL", "VSS": "
 # S is held low by a weak pull-down while the supply ramps, so it sits at the edge beside VSS, away from CS,
 # SB and VDD, which rise with the supply.
 TRACKS = ("S", "VSS", "VBG", "QB", "B", "A", "DM1", "DM2", "DM3", "PBIAS", "VC", "N1", "D1", "D2", "NB", "TAIL",
-          "CS", "SB", "KR", "CL", "VDD")
+          "CS", "SB", "CL", "VDD")
 WIDE = {"QB": 1000, "B": 1000}    # in series with R1
 TRACK_SPACE = 400
 BLOCK_SPACE = 3000                # ring to ring

@@ -1,7 +1,7 @@
 bandgap temperature sweep: VBG at 27 C and every VBG value of the sweep as its own figure
 Vdd vdd 0 {vdd}
 Xbg vdd 0 vbg pbias bandgap
-.nodeset v(vbg)=0.6 v(pbias)={vdd-0.5}
+.nodeset v(vbg)=0.6 v(pbias)={vdd-0.55} v(xbg.s)={vdd} v(xbg.sb)=0
 
 .control
 set num_threads=1

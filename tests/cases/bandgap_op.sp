@@ -1,7 +1,7 @@
 bandgap operating point: VBG and Vbe1 (node A) for the hand figure
 Vdd vdd 0 {vdd}
 Xbg vdd 0 vbg pbias bandgap
-.nodeset v(vbg)=0.6 v(pbias)={vdd-0.5}
+.nodeset v(vbg)=0.6 v(pbias)={vdd-0.55} v(xbg.s)={vdd} v(xbg.sb)=0
 
 .control
 set num_threads=1
