@@ -1,4 +1,5 @@
 import importlib.util
+import subprocess
 import time
 
 import pytest
@@ -51,3 +52,53 @@ def test_another_exception_stops_the_run():
 
     with pytest.raises(ZeroDivisionError):
         runner.run_parallel(function, [1], 1)
+
+
+def test_sixth_corner_header():
+    lines = runner.header("ss_cold_slowpassives")
+    assert lines[0].endswith("cornerMOSlv.lib mos_ss") and lines[2].endswith("cornerRES.lib res_wcs")
+    assert lines[5].endswith("cornerDIO.lib dio_ss") and lines[6:] == [".temp -40", ".param vdd=1.08"]
+
+
+def test_a_named_corner_and_its_conditions_give_one_header():
+    for corner, conditions in runner.CORNERS.items():
+        assert runner.header(corner, seed=7) == runner.model_header(*conditions, seed=7)
+
+
+@pytest.mark.parametrize("process, passives", [("st", "typ"), ("ss", "slow")])
+def test_an_unknown_process_or_passives_fails(process, passives):
+    with pytest.raises(runner.RunError, match="unknown"):
+        runner.model_header(process, 1.08, -40, passives)
+
+
+def test_a_netlist_without_the_bandgap_subckt_fails(tmp_path):
+    path = tmp_path / "other.spice"
+    path.write_text(".subckt bandgap_copy A B\n.ends\n")
+    with pytest.raises(runner.RunError, match="no bandgap subckt"):
+        runner.read_netlist(path)
+    with pytest.raises(runner.RunError, match="missing"):
+        runner.read_netlist(tmp_path / "none.spice")
+
+
+def test_a_commit_outside_a_checkout(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt bandgap VDD VSS VBG PBIAS\n.ends\n")
+    assert runner.checkout_commit(path).startswith("none")
+
+
+def test_a_changed_netlist_is_dirty(tmp_path):
+    def git(*words):
+        subprocess.run(["git", "-c", "user.name=test", "-c", "user.email=test@example.com", *words], cwd=tmp_path,
+                       check=True, capture_output=True)
+
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt bandgap VDD VSS VBG PBIAS\n.ends\n")
+    (tmp_path / "other.txt").write_text("a\n")
+    git("init", "-q")
+    git("add", ".")
+    git("commit", "-q", "-m", "netlist")
+    assert not runner.checkout_commit(path).endswith("-dirty")
+    (tmp_path / "other.txt").write_text("b\n")
+    assert not runner.checkout_commit(path).endswith("-dirty")
+    path.write_text(".subckt bandgap VDD VSS VBG PBIAS\n* changed\n.ends\n")
+    assert runner.checkout_commit(path).endswith("-dirty")

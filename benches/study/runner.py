@@ -16,16 +16,27 @@ sys.path.insert(0, str(ROOT / "src"))
 from sukprim import pdk  # noqa: E402
 
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+# A .meas report line carries its window after the value (from= to=, at=, targ= trig=), and a deck may print
+# the measured vector again under the same name.
+MEASURE_WINDOW = re.compile(r"\s+(from|at|targ|trig)=.*$")
 TIMEOUT_S = 300
 
-# The five corners of the bandgap and scref specifications: process, vdd, temperature, passives
+# The corners of the bandgap specification: process, vdd, temperature, passives. scref has the first five.
 CORNERS = {
     "tt": ("tt", 1.2, 27, "typ"),
     "ss_hot": ("ss", 1.08, 125, "wcs"),
     "ff_cold": ("ff", 1.32, -40, "bcs"),
     "ss_cold_fastpassives": ("ss", 1.08, -40, "bcs"),
     "ff_hot_slowpassives": ("ff", 1.08, 125, "wcs"),
+    "ss_cold_slowpassives": ("ss", 1.08, -40, "wcs"),
 }
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES = ("typ", "bcs", "wcs")
+
+# cornerDIO.lib has no fs or sf section, so the typical diodes stand in. The bandgap has no diode device,
+# so the choice does not change its figures.
+DIODE_PROCESS = {"fs": "tt", "sf": "tt"}
 
 
 class RunError(RuntimeError):
@@ -44,10 +55,18 @@ def kit_models():
 
 
 def header(corner, seed=None):
-    """Model, temperature and supply lines for a corner; a seed selects the mismatch sections."""
+    """Model, temperature and supply lines for a named corner; a seed selects the mismatch sections."""
     if corner not in CORNERS:
         raise RunError(f"unknown corner {corner!r}")
-    process, vdd, temp, passives = CORNERS[corner]
+    return model_header(*CORNERS[corner], seed=seed)
+
+
+def model_header(process, vdd, temp, passives, seed=None):
+    """As header, for any process, supply, temperature and passives."""
+    if process not in PROCESSES:
+        raise RunError(f"unknown process {process!r}")
+    if passives not in PASSIVES:
+        raise RunError(f"unknown passives {passives!r}")
     models = kit_models() / "models"
     suffix = "" if seed is None else "_mismatch"
     lines = [
@@ -56,13 +75,37 @@ def header(corner, seed=None):
         f".lib {models}/cornerRES.lib res_{passives}{suffix}",
         f".lib {models}/cornerCAP.lib cap_{passives}{suffix}",
         f".lib {models}/cornerHBT.lib hbt_{passives}{suffix}",
-        f".lib {models}/cornerDIO.lib dio_{process}",
+        f".lib {models}/cornerDIO.lib dio_{DIODE_PROCESS.get(process, process)}",
         f".temp {temp}",
         f".param vdd={vdd}",
     ]
     if seed is not None:
         lines.append(f".option seed={seed}")
     return lines
+
+
+def read_netlist(path):
+    """The text of a netlist that defines the bandgap subckt."""
+    path = Path(path)
+    if not path.is_file():
+        raise RunError(f"{path} is missing")
+    text = path.read_text()
+    if not re.search(r"^\s*\.subckt\s+bandgap\s", text, re.IGNORECASE | re.MULTILINE):
+        raise RunError(f"{path} defines no bandgap subckt")
+    return text
+
+
+def checkout_commit(path):
+    """Short commit of the checkout that holds path, with -dirty if git status lists path itself."""
+    path = Path(path).resolve()
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=path.parent,
+                              capture_output=True, text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--", path.name], cwd=path.parent,
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "none (not in a git checkout)"
+    return f"{head}-dirty" if changed else head
 
 
 def write_deck(path, deck_text, header_lines, includes=()):
@@ -83,10 +126,11 @@ def parse(text, names, where):
         name, _, value = (part.strip() for part in line.partition("="))
         if name not in names:
             continue
+        value = MEASURE_WINDOW.sub("", value)
         if not NUMBER.match(value):
             raise RunError(f"{where}: cannot read {line.strip()!r}")
-        if name in values:
-            raise RunError(f"{where}: {name} printed twice")
+        if name in values and values[name] != float(value):
+            raise RunError(f"{where}: {name} printed twice with different values")
         values[name] = float(value)
     missing = [name for name in names if name not in values]
     if missing:
