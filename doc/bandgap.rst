@@ -4,8 +4,8 @@ Bandgap
 The bandgap of scref is a Banba current-summing reference that gives 0.600 V at VBG from a 1.08 to 1.32 V
 supply, with about 10 uA. Two diode-connected npn13G2 groups at a 1:8 emitter ratio sit under cascoded PMOS
 sources, op-amp A1 holds their tops equal, and a third source copies the branch current into R3. It is
-signed off alone in ``signoff/bandgap.toml`` against the project's own rows, so far on its schematic. The
-layout comes with a later issue.
+signed off alone in ``signoff/bandgap.toml`` against the project's own rows, on its extracted netlist, at six
+corners.
 
 Circuit
 -------
@@ -37,10 +37,24 @@ M1 to M3 saturated, by 30 mV at ss_cold_fastpassives, the least of the five corn
 **Start-up.** Nine npn units (Qs) share Q1's base and emitter, so they carry current only when Q1 does. A
 0.5/2 um PMOS diode takes their collector current and an 8/2 um copy pulls node S up against a 0.15/50 um
 NMOS that is always on. A 10/10 um PMOS (XMSC) has its gate on the diode's node CS and everything else on
-VDD. While S is low, the inverter output SB is high. This turns on a stack of two
-0.3/5 um NMOS from PBIAS to VSS, and a 0.5/2 um NMOS that pulls VC down. The diodes-off state carries no
-current in Q1 and so can never release the start-up. The kick is long and stacked so that it leaks little
-at 125 C. A 1/1 um kick leaked enough to set 1.2 to 3.7 mV of offset on A1 at 125 C.
+VDD. While S is low, the inverter output SB is high, and SB drives four things:
+
+* the kick, a stack of two 0.3/5 um NMOS from PBIAS to VSS;
+* a 0.5/2 um NMOS that pulls VC down, so that the cascodes conduct early;
+* the clamp switch XMS9 (0.5/1 um NMOS), which hangs the 10/4 um PMOS diode XMS8 from VDD onto PBIAS;
+* the load tie XMS10 (0.5/1 um NMOS), which joins A1's load gate N1 to PBIAS.
+
+When SB falls, a 0.5/1 um PMOS (XMS11) ties the clamp's node CL to VDD, so that the clamp neither floats nor
+leaks into PBIAS. The diodes-off state carries no current in Q1 and so can never release the start-up. The
+kick is long and stacked so that it leaks little at 125 C. A 1/1 um kick leaked enough to set 1.2 to 3.7 mV of
+offset on A1 at 125 C.
+
+The clamp and the load tie came with the sixth corner (section Start-up at the sixth corner). The kick alone
+pulled PBIAS down until Qs conducted, which at -40 C happens only once A is near a diode drop, so PBIAS ran
+past its working bias while the supply still rose and VBG overshot to about 0.97 V. While the clamp is on,
+the kick's current is met by the diode, and PBIAS stops where the diode carries it. Each source then carries
+about as much, since XMS8 (10/4 um, W/L 2.5) is close to a source (40/20 um, W/L 2). While the load tie is on, N1 follows
+PBIAS, so that A1's mirror is balanced at the release instead of slewing down from near VDD.
 
 Qs had three units and there was no XMSC until the layout was extracted. Two faults showed there that the
 schematic never had. While the supply ramps, CS must follow it, and the current that charges CS's wiring
@@ -147,7 +161,9 @@ rails above the devices and its gate rails below, on Metal2.
 The blocks use Metal1 to Metal3 (the resistor array also has its port pads on Metal4). The block's wiring
 (``src/sukprim/route.py``) gives every net a Metal5 track in a band over the npn array, and every pin rises on
 a via stack to Metal4 and runs straight up or down to its track. A pin with another net's pad in its way
-takes a short Metal5 dogleg first. The router checks every shape it draws against every shape of another net
+takes a short Metal5 dogleg first. B and QB have 1 um tracks, and their runs are as wide where they fit; over
+the npn array's spines a run narrows to the usual 0.38 um, because the taller rows of the start-up mend moved
+the band so that QB's track no longer crosses its own spine. The router checks every shape it draws against every shape of another net
 and against notches within its own, and refuses a pin it can't land. A and B have neighbouring tracks. S has
 the top track next to VSS, away from CS, SB and VDD, because it is held low by a weak pull-down while the
 supply ramps. VBG and PBIAS run out to the right-hand edge, where the V-I converter will sit in scref, and the
@@ -183,10 +199,9 @@ of A1 are in the device models, not in the extracted netlist.
 Results after extraction
 ------------------------
 
-From ``signoff run signoff/bandgap.toml`` at commit 28bbb85 (extracted netlist, capacitance only; the spec check
-took 437 s on five cores). The run ends SIGNOFF OPEN: drc, lvs and pex pass, and every row holds but the two
-start-up times at ss_cold_fastpassives, which stand on ``signoff/pending``. Room is the distance to the nearer
-limit as a share of the window (or of the limit, for a row with a maximum only).
+From ``signoff run signoff/bandgap.toml`` at commit 463d9bc (extracted netlist, capacitance only, six corners;
+the spec check took 387 s on six cores). The run ends SIGNOFF PASS: drc, lvs, pex and every row hold. Room is
+the distance to the nearer limit as a share of the window (or of the limit, for a row with a maximum only).
 
 =====================  =====================  ==================================  ========  =================
 Row                    Limit                  Extracted, worst                    Room      Status
@@ -194,15 +209,16 @@ Row                    Limit                  Extracted, worst                  
 vbg_typ                0.598 to 0.602 V       0.59992 V (tt)                      48%       met
 vbg_spread             0.595 to 0.607 V       0.60582 V (ss_hot)                  9.8%      met
 drift                  at most 0.8%           0.570% (ff_cold)                    29%       met
-line                   at most 0.1%           0.0213% (ff_hot_slowpassives)       79%       met
+line                   at most 0.1%           0.0217% (ff_hot_slowpassives)       78%       met
 supply                 at most 12 uA          11.69 uA (ff_cold)                  2.6%      met
-startup_time           at most 20 us          20.09 us (ss_cold_fastpassives)     -0.5%     missed, pending
+startup_time           at most 20 us          17.95 us (ss_hot and                10%       met
+                                              ff_hot_slowpassives)
 startup_vbg            0.595 to 0.607 V       0.60582 V (ss_hot)                  9.8%      met
-startup_tail           at most 0.05%          1.0e-6% (ff_cold)                   100%      met
-sigma_cold             at most 0.6%           0.343% (30 samples)                 43%       met
-mismatch_startup_vbg   0.590 to 0.610 V       0.59477 to 0.60303 V (10 samples)   24%       met
-mismatch_startup_time  at most 20 us          20.05 to 20.25 us (10 samples)      -1.3%     missed, pending
-sigma_typ (stretch)    at most 0.4%           0.425% (30 samples)                 -6%       missed
+startup_tail           at most 0.05%          1.1e-6% (tt)                        100%      met
+sigma_cold             at most 0.6%           0.595% (30 samples)                 0.9%      met, see Mismatch
+mismatch_startup_vbg   0.590 to 0.610 V       0.59180 to 0.60395 V (10 samples)   9.0%      met
+mismatch_startup_time  at most 20 us          16.67 to 16.83 us (10 samples)      16%       met
+sigma_typ (stretch)    at most 0.4%           0.708% (30 samples)                 -77%      missed
 area (stretch)         at most 12,000 um2     90,121 um2                                    missed
 =====================  =====================  ==================================  ========  =================
 
@@ -211,30 +227,99 @@ Corner by corner:
 =====================  =========  ========  ========  =========  ===========  =========
 Corner                 VBG        Supply    Line      Drift      Start-up     Tail
 =====================  =========  ========  ========  =========  ===========  =========
-tt                     0.59992 V  10.28 uA  0.0030%   0.224%     17.45 us     8.5e-7%
-ss_hot                 0.60582 V  9.20 uA   0.0118%   0.466%     18.43 us     7.8e-7%
-ff_cold                0.59764 V  11.69 uA  0.0025%   0.570%     17.93 us     1.0e-6%
-ss_cold_fastpassives   0.59893 V  11.10 uA  0.0004%   0.239%     20.09 us     1.7e-7%
-ff_hot_slowpassives    0.60374 V  9.37 uA   0.0213%   0.455%     16.59 us     2.3e-7%
+tt                     0.59992 V  10.28 uA  0.0029%   0.224%     17.01 us     1.1e-6%
+ss_hot                 0.60582 V  9.20 uA   0.0118%   0.466%     17.95 us     7.7e-7%
+ff_cold                0.59764 V  11.69 uA  0.0026%   0.570%     14.13 us     5.4e-7%
+ss_cold_fastpassives   0.59893 V  11.10 uA  0.0004%   0.239%     16.75 us     1.0e-6%
+ff_hot_slowpassives    0.60374 V  9.37 uA   0.0217%   0.455%     17.95 us     4.8e-7%
+ss_cold_slowpassives   0.60300 V  9.36 uA   0.0024%   0.466%     17.20 us     8.3e-7%
 =====================  =========  ========  ========  =========  ===========  =========
 
-Rows with less than 10% of their window left are supply (2.6%, ff_cold), vbg_spread and startup_vbg (9.8%,
-ss_hot, 1.2 mV under the upper limit) and startup_time, which misses at ss_cold_fastpassives and has 7.9%
-left at ss_hot. Extraction raised the supply at ff_cold from 11.47 to 11.69 uA, of which Qs's six added units
-and their copy take most. sigma_cold reads 0.343% against 0.477% on the schematic; the kit draws each
-instance's mismatch in netlist order and the extracted netlist has another order, so these are two draws of
-one spread (30 samples carry about 13% of sampling error each, and the budget study puts the design near 0.5%).
+ss_cold_slowpassives is the sixth corner: ss transistors and slow (wcs) resistors, capacitors and npn at 1.08 V
+and -40 C, which the bandgap's limits gained for the sukprim design review's finding R4-7. Its drift equals
+ss_hot's, because the temperature sweep runs at the same process, supply and passives.
 
-The start-up at ss_cold_fastpassives releases late and rings. Qs conducts only once A is near a diode drop, and
-by then M3 already drives VBG to about 0.97 V. A1 then slews PBIAS up with its own current, which follows the
-core, so VBG falls through to about 0.49 V before it settles near 18 to 20 us. The schematic shows the same ring
-and settles 3.4 us sooner. Things tried on the extracted netlist that did not give room at every corner:
-other sizes of XMSC (6/6 to 14/14 um: at 7/7 um and below the hot corners start after the ramp, and above
-it ss_cold_fastpassives slows; 8/8 um gave 19.87 us there, 0.13 us of room against the 0.16 us by which the
-samples spread at 10/10 um), a weaker or stronger kick (l of 10 or 2.5 um), a capacitor on PBIAS, VBG, B or VC,
-and a floor current into A1's bias (0.15/10 um from VDD took 19.41 us, and 0.3/10 um raised the supply at ff_cold
-from 11.69 to 15.47 uA). Mending the start-up itself, from the late release and the ring, is the next step,
-together with the slow, cold crossing of the sukprim design review (finding R4-7).
+Rows with less than 10% of their window left are supply (2.6%, ff_cold), vbg_spread and startup_vbg (9.8%,
+ss_hot, 1.2 mV under the upper limit), mismatch_startup_vbg (9.0%, 1.8 mV over its lower limit in sample 10)
+and sigma_cold (0.9%). The two mismatch rows had 24% and 43% at commit 28bbb85. The circuit change of this
+commit does not move them: on the schematic, where the four new devices come last and so leave every other
+instance's draw alone, VBG at tt agrees in every one of the first eight seeds to five digits before and after
+(plain ngspice runs of ``benches/bandgap.sp``). The extracted netlist, however, lists its devices in another
+order once the device rows changed, and the kit draws each instance's mismatch in netlist order, so signoff's
+30 samples are a new draw of the same spread. The spread itself is measured on 200 samples in section Mismatch.
+Every other row keeps the room it had at 28bbb85, and startup_time and mismatch_startup_time, which missed
+there, now have 10% and 16%.
+
+Start-up at the sixth corner
+----------------------------
+
+Before the mend, the extracted netlist of 3d1eb60 took 21.83 us at ss_cold_slowpassives and 20.09 us at
+ss_cold_fastpassives (``signoff run`` with the six-corner limits). The kick pulled PBIAS down until Qs conducted,
+which at -40 C needs A near a diode drop. By then VBG stood at about 0.97 V. A1 then slewed PBIAS up with its
+own tail current, at about 25 mV/us, which is about 0.5 uA into the 20 pF of the source gates, and its load gate N1 had to come down
+from near VDD first, so VBG fell through to about 0.47 V and rang out after 20 us. At the hot corners the loop
+crosses unity near 41 kHz (loop study), so whatever error is left at the release decays with about 4 us.
+
+Each change below was run in plain ngspice with signoff's corner models on the bgstart bench: on the schematic
+of 3d1eb60 with the change typed in, and on the extracted netlist of 3d1eb60 with the new devices added to it
+(without their own wiring). The figure is the slowest of the six corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 32
+
+   * - Change
+     - Schematic
+     - Extracted
+     - Outcome
+   * - none
+     - 20.69 us
+     - 21.83 us
+     - misses at ss_cold_slowpassives, and after extraction at both cold corners
+   * - a 2/10 um PMOS copy of PBIAS into S, to release early
+     - 19.77 us (ss_hot)
+     - not run
+     - releases too early when hot
+   * - A1's tail three times its bias (12/4 um tail, 4/10 um M4)
+     - no settled run
+     - not run
+     - both cold corners settle at VBG 1.03 V, ff_cold oscillates
+   * - load tie alone
+     - 19.13 us
+     - 20.37 us
+     - too slow at ss_cold_slowpassives
+   * - load tie and an 8/10 um clamp with its gate on PBIAS
+     - 16.75 us
+     - 17.79 us
+     - the clamp's gate leaks into PBIAS: drift 0.643% at ff_cold
+   * - load tie, clamp and a kick set by 50 rppd units through two 1/2 um switches (commit e583140)
+     - 15.51 us
+     - 16.85 us
+     - its switches leak at 125 C (below)
+   * - load tie and a 10/5 um diode clamp with its reset
+     - 16.65 us
+     - 18.33 us
+     - kept, at 10/4 um
+   * - the same with a 10/4 um clamp (463d9bc)
+     - 16.66 us
+     - 17.87 us
+     - signoff after extraction: 17.95 us
+
+With the kick set by a resistor, the clamp level follows the resistor corner like the branch currents do,
+which was the fastest start-up of the table. Its switches had to be short to stay small against the 50 units,
+and at 125 C they leaked from PBIAS into the resistor. ``signoff run`` at e583140 read drift 1.09% at ff_cold
+and 1.46% at ff_hot_slowpassives and a settled VBG of 0.6103 V at ff_hot_slowpassives (0.6037 V without it),
+so the long, stacked kick of 0.3/5 um came back. A clamp whose gate stays on PBIAS after the release draws gate
+current from PBIAS when hot, which moved VBG at ff_hot_slowpassives by 0.5 mV and drift at ff_cold from 0.590%
+to 0.643%. The clamp is therefore a diode on its own node CL, joined to PBIAS only while SB is high, and reset
+to VDD after. With the reset, the bandgap bench reads the same VBG and supply to five digits as without the new devices
+at all six corners, and line and drift within 0.0003 points (schematic, plain ngspice).
+
+The clamp's length sets how much current the sources carry at the release. At 10/3, 10/4, 10/5, 10/7 and 10/10
+um the extracted netlist of 3d1eb60 with the devices added took 17.89, 17.87, 18.33, 19.58 and 19.81 us at its
+slowest corner. The spread at ss_hot (14.25 us at 10/4 um against 18.33 us at 10/5 um) comes from where the
+slow tail of the loop meets the 1% band, and the drawn cell reads 17.95 us there. Taken away one at a time on
+the schematic with the resistor kick, the load tie is worth 2.1 us and the clamp 4.2 us at the slowest corner.
 
 Results on the schematic
 ------------------------
@@ -321,8 +406,7 @@ netlist order, so a change in the instance count gives other samples. A sigma fr
 13% of sampling error, and these figures sit within that of each other. The bandgap budget study takes the
 groups one at a time (npn 0.37%, A1 0.28%, M1:M2 0.16%, M3 0.09%, resistors 0.09%, rest 0.05%). Their root sum
 of squares is 0.51%, so the design sits near 0.5 to 0.55%. That is below the row but not by the 10% that would
-pass every draw, and the present draw passes. The row now stands open only for its extracted figure. The
-attempts recorded while it was missed:
+pass every draw, and the present draw passes. The attempts recorded while the row was missed on the schematic:
 
 ==============================================  ============================================
 Attempt                                         sigma_cold at ss_cold_fastpassives, 30 seeds
@@ -339,6 +423,13 @@ A1's offset (0.25 mV, split evenly between the pair and the loads) and M1:M2. Bo
 and that area has to come with a faster loop, for example a larger A1 tail current, which the supply row
 has no room for.
 
+After extraction the row read 0.343% at commit 28bbb85 and 0.595% at 463d9bc, two draws of one spread (section
+Results after extraction). Over 200 seeds apart from signoff's (10001 to 10200) the bandgap crossings study
+reads 0.549% on the schematic (90% interval 0.507 to 0.598%) and 0.538% on 199 samples of the extracted
+netlist. The schematic's figure is over the 0.54% that would leave the row 10% of room, a listed miss in
+``tests/misses.txt``. Signoff's fixed draw passes, but at 0.54 to 0.55% a fresh draw of 30 samples reads over 0.6%
+about one time in five (chi-square with 29 degrees of freedom).
+
 Benches
 -------
 
@@ -354,7 +445,10 @@ prints vbg_final_v (the mean over 50 to 60 us), tail_pct (peak to peak over that
 last time VBG is more than 1% from vbg_final_v).
 
 The operating points of this netlist converge poorly from scratch. The bandgap bench therefore starts
-from ``.nodeset`` values on VBG and PBIAS and uses a 100 Tohm shunt on every node. Without the shunt the
+from ``.nodeset`` values on VBG and PBIAS (0.55 V under the supply) and on the start-up's S and SB (released),
+and uses a 100 Tohm shunt on every node. With PBIAS 0.5 V under the supply, sample 11 of the extracted
+netlist at 463d9bc at ss_cold_fastpassives found no operating point, and from 0.55 V one seed in 200 of the
+crossings study's draw still found none. Without the shunt the
 ff_cold operating point failed. The start-up bench uses neither. Each option was compared on one run
 (6c561ff, tt, ff_cold and ff_hot_slowpassives):
 
@@ -376,20 +470,26 @@ Hand checks
 -----------
 
 ``tests/test_bandgap_hand.py`` holds VBG at tt within 0.5% of R3 (nf VT ln(8) / R1 + Vbe1 / R2), using the
-simulated Vbe1. It reads 0.016% high, because two errors of about 0.6% cancel: the npn's reverse Early
-voltage raises delta Vbe, and A1's systematic offset (B 0.3 mV below A) lowers the drop across R1. The
-same file works drift_pct out again from every printed VBG of the sweep and matches the bench to 1e-4.
+simulated Vbe1. On the netlist of 463d9bc it reads 0.096% under the formula (0.59989 against 0.60047 V).
+On the first netlist it read 0.016% over, because two errors of about 0.6% cancel: the npn's reverse Early
+voltage raises delta Vbe, and A1's systematic offset (B below A) lowers the drop across R1. Those two have
+not been split again on the present netlist. The same file works drift_pct out again from every printed VBG
+of the sweep and matches the bench to 1e-4.
 
 Studies
 -------
 
-Four studies are reported on their own, each with the runs and netlists it used. All were run again at
-commit 4b5f3c7, whose netlist is that of 6c561ff, and the headroom study also at 4ff03db on the chains:
+The studies are reported on their own, each with the runs and netlists it used. The first four were run
+again at commit 4b5f3c7, whose netlist is that of 6c561ff, and the headroom study also at 4ff03db on the
+chains. The forced-offset study ran once more at 463d9bc, after the start-up mend:
 
 * The bandgap budget study gives 0.607% with every device on at ss_cold_fastpassives and 0.51% from the
   groups, as in Mismatch above.
 * The forced-offset start-up study runs A1's offset at plus and minus 4 sigma (1.12 mV) at both -40 C
-  corners. Every run reaches the working point, within 18.43 us.
+  corners. Every run reaches the working point, within 18.43 us at 4b5f3c7 and within 16.27 us at 463d9bc
+  (run folder ``build/study/bandgap_startup_offset/20261224-221833``).
+* The bandgap crossings study runs both benches at the crossings of R4-7 and at the six corners, and the
+  200-sample sigma of section Mismatch.
 * The loop study breaks A1's loop at its input gates. It finds phase margins of 53.0 degrees (ff_cold) to
   67.1 degrees (ss_hot), and the negative loop through B is 2.75 times the positive one through A at
   every corner.
@@ -407,14 +507,15 @@ commit 4b5f3c7, whose netlist is that of 6c561ff, and the headroom study also at
 Not done
 --------
 
-The start-up rows startup_time and mismatch_startup_time miss at ss_cold_fastpassives after extraction
-(20.09 us, and 20.05 to 20.25 us in the samples) and stand on ``signoff/pending``, so the bandgap is not
-signed off. Extraction is with capacitance only, not with the wire resistance that was asked for, for the
+Extraction is with capacitance only, not with the wire resistance that the layout issue asked for, for the
 reasons in section Layout; the "rc" run at tt that settled in the off state is a weakness of the bandgap
-bench's line sweep on a large netlist and has not been mended. The stretch rows sigma_typ (0.425% after
+bench's line sweep on a large netlist and has not been mended. sigma_cold keeps less than 10% of room: 0.549%
+over 200 samples of the schematic, a listed miss. The bandgap bench's operating point still fails for about
+one mismatch draw in 200 of the extracted netlist from its nodeset. The stretch rows sigma_typ (0.708% after
 extraction) and area (90,121 um2) are unmet. The headroom study fails at both judged corners on the chains,
 with the tail at ss_hot and the self-cascode tops at ss_cold_fastpassives in triode, though every row there
-is met. The budget, forced-offset and loop studies were not run again on the chains, on nine Qs units or on
-the extracted netlist. The start-up bench ramps only from zero, so a supply dip from a running state has not
-been run. At -10 mV of forced offset (36 sigma) the start-up at ff_cold fires again and again on the
-schematic of 4ff03db, and that study has not been run with nine Qs units.
+is met. The budget and loop studies were not run again on the chains, and none of the budget, headroom and
+loop studies with nine Qs units, with the start-up mend or on the extracted netlist; the new start-up devices are off at the working point and leave
+the bandgap bench's figures unchanged on the schematic. The start-up bench ramps only from zero, so a supply
+dip from a running state has not been run. At -10 mV of forced offset (36 sigma) the start-up at ff_cold
+fired again and again on the schematic of 4ff03db, and that case has not been run since.

@@ -5,7 +5,8 @@ The sukprim design review lists eleven faults of the architecture (DR1 to DR11),
 reading and hand calculation before any design work, and the architecture was changed for all
 of them with no limit eased. A second reading of the architecture and the specification added
 two cases (R2-1 and R2-2), and a reading of the bandgap part after it was changed for R2-1 added
-five more (R3-1 to R3-5). This table keeps each finding with its failing case, the fix, and
+five more (R3-1 to R3-5). A run of the bandgap at the crossings of the corner ranges added R4-7; the other
+findings of that round (R4-1 to R4-6) belong to the V-I converter and join this table with it. This table keeps each finding with its failing case, the fix, and
 the test or run that covers it. Where the covering part is not built yet, the last column names
 the step of the architecture's order of work that brings it, and the rows that it will meet
 stand open in ``signoff/pending``.
@@ -222,3 +223,17 @@ stand open in ``signoff/pending``.
        patched copy (343.7 nm by hand), and the faults check of ``signoff run
        signoff/prims.toml`` at 09fccc0 reported it caught. The unit nearest the centre reads
        107 nm in pytest.
+   * - R4-7
+     - The bandgap's start-up at the slow, cold crossings. With the transistors at ss or fs, 1.08 V and
+       -40 C, and typical or slow passives, the start-up bench read 20.25 to 21.05 us against the 20 us
+       row, while the five corners showed at most 18.40 us. 200 samples at ss_cold_fastpassives gave
+       0.524% sigma of VBG, so a fresh 30-sample draw reads over 0.6% about one time in eight.
+     - medium
+     - The bandgap's limits gain the sixth corner ss_cold_slowpassives. The start-up gains a diode clamp
+       on PBIAS and a tie from A1's load gate to PBIAS while the kick is on, so that PBIAS stops near
+       its working bias and A1 starts balanced at the release. sigma_cold keeps its limit.
+     - Bandgap rows startup_time and mismatch_startup_time, met at all six corners after extraction at
+       463d9bc (17.95 us at worst, 16.67 to 16.83 us in the samples); the bandgap crossings study.
+       sigma_cold reads 0.595% in signoff's 30 samples at 463d9bc, and 200 samples on the schematic
+       give 0.549% (90% interval 0.507 to 0.598%), over the 0.54% that would leave 10% of room: a
+       listed miss.

@@ -331,7 +331,8 @@ is empty, a repeated name, a stack that does not divide the fingers or a size th
 height the block chooses; every pin (a labelled piece of metal of a primitive, or a rail) rises on a via stack
 to Metal4 and runs straight to its trunk, or takes a Metal5 dogleg first. Landings are searched along the
 pin's metal, nearest the trunk first, and each is kept 0.3 um from every shape of another net, free of
-notches within its own net, and off any tall, narrow pin of another net (an npn array's spine). A pin with no
+notches within its own net, and off any tall, narrow pin of another net (an npn array's spine). A run is as
+wide as its trunk, and a wide trunk's run narrows to 0.38 um only where no wide one fits. A pin with no
 such landing raises ``RouteError``. The bandgap is the only block wired this way so far.
 
 Test cells

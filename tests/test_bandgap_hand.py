@@ -52,10 +52,10 @@ def test_sweep_deck_runs_the_bench_sweep():
     assert setup_lines(SWEEP, "dc temp", "option temp") == setup_lines(BENCH, "dc temp", "option temp")
 
 
-# The simulated VBG sits 0.016% above the hand figure at tt. Two errors of about 0.6% in the PTAT term
-# nearly cancel. The npn's reverse Early voltage puts Delta-Vbe 0.63% above nf VT ln 8, and A1's
-# systematic offset (B 0.30 mV below A) takes 0.54% off the drop across R1. We allow 0.5%, which still
-# catches a factor of 2 or a swapped sign by far.
+# The simulated VBG sits 0.096% under the hand figure at tt on the netlist of 463d9bc (0.016% over on the
+# first netlist). Two errors of about 0.6% in the PTAT term nearly cancel there: the npn's reverse Early
+# voltage puts Delta-Vbe above nf VT ln 8, and A1's systematic offset (B below A) takes off the drop across
+# R1. We allow 0.5%, which still catches a factor of 2 or a swapped sign by far.
 def test_vbg_against_banba_formula(tmp_path):
     figures = spice.run(OPERATING_POINT, ["bandgap"], tmp_path)
     (vbg,), (vbe1,) = figures["vbg_v"], figures["vbe1_v"]

@@ -90,3 +90,29 @@ def test_a_garbled_print_fails(printed):
 def test_a_clean_print_is_read():
     assert runner.parse("vbg_v = 5.98e-01\nvbe1_v = 0.7\noffset_v = -1e-4", study.FIGURES, "seed10001.sp") == {
         "vbg_v": 0.598, "vbe1_v": 0.7, "offset_v": -1e-4}
+
+
+def recorded(name):
+    """VBG of every seed in a committed study record."""
+    lines = [line for line in (ROOT / "tests" / "cases" / name).read_text().splitlines()
+             if line and not line.startswith("#")]
+    header, *rows = [line.split(",") for line in lines]
+    column = header.index("vbg_v")
+    return [float(row[column]) for row in rows]
+
+
+# The 200-sample figures of the bandgap after the start-up mend, against the bound that leaves sigma_cold
+# 10% of room.
+def test_recorded_extracted_sigma_within_bound():
+    values = recorded("bandgap_sigma_extracted.csv")
+    assert len(values) == 199
+    _, figure = study.sigma_over_mean(values)
+    assert not study.above(figure, study.BOUND_PCT)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: 0.549% on the schematic, over the 0.54% bound")
+def test_recorded_schematic_sigma_within_bound():
+    values = recorded("bandgap_sigma_schematic.csv")
+    assert len(values) == 200
+    _, figure = study.sigma_over_mean(values)
+    assert not study.above(figure, study.BOUND_PCT)
