@@ -102,3 +102,15 @@ def test_a_changed_netlist_is_dirty(tmp_path):
     assert not runner.checkout_commit(path).endswith("-dirty")
     path.write_text(".subckt bandgap VDD VSS VBG PBIAS\n* changed\n.ends\n")
     assert runner.checkout_commit(path).endswith("-dirty")
+
+
+def test_table_columns_as_wide_as_their_widest_cell():
+    text = runner.table(["Corner", "VBG"], [["tt", "0.59992 V"], ["ss_cold_slowpassives", "0.6 V"]])
+    assert text.splitlines() == [
+        "====================  =========",
+        "Corner                VBG",
+        "====================  =========",
+        "tt                    0.59992 V",
+        "ss_cold_slowpassives  0.6 V",
+        "====================  =========",
+    ]

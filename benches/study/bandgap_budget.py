@@ -148,15 +148,6 @@ def netlist_commit():
     return f"{head} with local changes" if changed else head
 
 
-def table(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(f"{cell:{width}}" for cell, width in zip(header, widths)), rule]
-    lines += ["  ".join(f"{cell:{width}}" for cell, width in zip(row, widths)) for row in rows]
-    lines.append(rule)
-    return "\n".join(line.rstrip() for line in lines)
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="ss_cold_fastpassives", choices=sorted(runner.CORNERS))
@@ -233,12 +224,12 @@ def main():
     print(f"run folder {folder.relative_to(runner.ROOT)}, corner {args.corner}, seeds 1 to {args.seeds}, "
           f"cells/bandgap.spice at {netlist_commit()}")
     print()
-    print(table(["Mismatch on", "Instances", "VBG mean", "VBG sigma", "Sigma over mean", "Vbe1 sigma", "Offset sigma"], rows))
+    print(runner.table(["Mismatch on", "Instances", "VBG mean", "VBG sigma", "Sigma over mean", "Vbe1 sigma", "Offset sigma"], rows))
     print()
     print(f"hand npn figure: nf {NF} VT at {temp_c} C, gains {GAIN_Q1} (Q1) and {GAIN_Q2} (Q2), "
           f"{100 * UNIT_IS_SIGMA:g}% Is sigma a unit")
     print()
-    print(table(["Figure", "Hand", "Measured"], hand_rows))
+    print(runner.table(["Figure", "Hand", "Measured"], hand_rows))
     return 0
 
 

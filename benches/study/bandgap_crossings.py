@@ -59,15 +59,6 @@ def row(name, results):
     return values
 
 
-def table(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(f"{cell:{width}}" for cell, width in zip(header, widths)), rule]
-    lines += ["  ".join(f"{cell:{width}}" for cell, width in zip(line, widths)) for line in rows]
-    lines.append(rule)
-    return "\n".join(line.rstrip() for line in lines)
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--netlist", type=Path, default=NETLIST,
@@ -116,7 +107,7 @@ def main():
     print(f"run folder {folder}")
     print(f"netlist {args.netlist.resolve()} at {commit}")
     print()
-    print(table(["Point", "MOS", "Passives", "Supply", "Temp", "Settle", "Settled VBG", "Tail", "VBG", "Supply current",
+    print(runner.table(["Point", "MOS", "Passives", "Supply", "Temp", "Settle", "Settled VBG", "Tail", "VBG", "Supply current",
                  "Line", "Drift"], rows))
     print()
     print(f"wall time {time.monotonic() - start:.0f} s")
