@@ -106,3 +106,12 @@ def test_the_benches_leave_supply_and_temperature_to_the_header(bench):
     text = study.BENCHES[bench][0].read_text().lower()
     assert not re.search(r"^\s*\.param\s+vdd\b", text, re.MULTILINE)
     assert not re.search(r"^\s*\.temp\b", text, re.MULTILINE)
+
+
+@pytest.mark.parametrize("printed", [
+    "settle_us = 12\nsettle_us = 12\n",
+    "settle_us = 12 from= 0 to= 1\nsettle_us = 12 from= 0 to= 1\n",
+], ids=["two prints", "two reports"])
+def test_a_name_printed_twice_the_same_way_fails(printed):
+    with pytest.raises(runner.RunError, match="twice"):
+        runner.parse("vbg_final_v = 0.6\ntail_pct = 0\n" + printed, study.BENCHES["bgstart"][1], "tt_bgstart.sp")

@@ -6,7 +6,6 @@ import csv
 import math
 import re
 import statistics
-import subprocess
 import sys
 from pathlib import Path
 
@@ -137,17 +136,6 @@ def count_units(text, pattern):
     return sum(1 for name, _ in instances(text.splitlines()) if re.match(pattern, name, re.IGNORECASE))
 
 
-def netlist_commit():
-    try:
-        head = subprocess.run(["git", "log", "-1", "--format=%h", "--", str(NETLIST)], cwd=runner.ROOT,
-                              capture_output=True, text=True, check=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "--", str(NETLIST)], cwd=runner.ROOT,
-                                 capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown (not a git checkout)"
-    return f"{head} with local changes" if changed else head
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="ss_cold_fastpassives", choices=sorted(runner.CORNERS))
@@ -222,7 +210,7 @@ def main():
     ]
 
     print(f"run folder {folder.relative_to(runner.ROOT)}, corner {args.corner}, seeds 1 to {args.seeds}, "
-          f"cells/bandgap.spice at {netlist_commit()}")
+          f"cells/bandgap.spice at {runner.checkout_commit(NETLIST)}")
     print()
     print(runner.table(["Mismatch on", "Instances", "VBG mean", "VBG sigma", "Sigma over mean", "Vbe1 sigma", "Offset sigma"], rows))
     print()

@@ -10,7 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import runner  # noqa: E402
-from bandgap_loop import instance, is_mos, logical_lines, netlist_commit, table  # noqa: E402
+from bandgap_loop import instance, is_mos, logical_lines, table  # noqa: E402
 from runner import RunError  # noqa: E402
 
 NETLIST = runner.ROOT / "cells" / "bandgap.spice"
@@ -205,7 +205,7 @@ def main(argv=None):
     results = runner.run_parallel(lambda corner: run_corner(folder, corner, arguments.netlist, found),
                                   arguments.corners, WORKERS)
 
-    print(f"{arguments.netlist} at {netlist_commit(arguments.netlist)}, run folder {folder}")
+    print(f"{arguments.netlist} at {runner.checkout_commit(arguments.netlist)}, run folder {folder}")
     print(f"must be saturated: {', '.join(row['name'] for row in found if row['must'])}")
     summary = [["Corner", "Judged", "VBG", "Least margin", "Triode"]]
     failed = False

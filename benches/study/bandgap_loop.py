@@ -5,7 +5,6 @@ import argparse
 import cmath
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -427,18 +426,6 @@ def op_rows(printed, devices):
     return rows
 
 
-def netlist_commit(path):
-    """Last commit of the netlist, marked when the file differs from it."""
-    def git(*arguments):
-        done = subprocess.run(["git", *arguments], cwd=runner.ROOT, stdout=subprocess.PIPE,
-                              stderr=subprocess.DEVNULL, text=True)
-        return done.stdout.strip() if done.returncode == 0 else ""
-    commit = git("log", "-1", "--format=%h", "--", str(path))
-    if not commit:
-        return "not in git"
-    return commit + (" with local changes" if git("status", "--porcelain", "--", str(path)) else "")
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--netlist", type=Path, default=NETLIST)
@@ -464,7 +451,7 @@ def main(argv=None):
 
     results = runner.run_parallel(run, arguments.corners, WORKERS)
 
-    print(f"{arguments.netlist} at {netlist_commit(arguments.netlist)}, "
+    print(f"{arguments.netlist} at {runner.checkout_commit(arguments.netlist)}, "
           f"A1 broken at {', '.join(moved['1'] + moved['2'])}"
           + (f", without {', '.join(arguments.drop)}" if arguments.drop else "")
           + (", no gate-load copies" if arguments.no_gate_load else ""))

@@ -10,7 +10,6 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import runner  # noqa: E402
-from bandgap_budget import netlist_commit, table  # noqa: E402
 from runner import RunError  # noqa: E402
 
 NETLIST = runner.ROOT / "cells" / "bandgap.spice"
@@ -137,9 +136,9 @@ def main():
         ])
 
     print(f"run folder {folder.relative_to(runner.ROOT)}, A1 offset sigma {args.sigma_mv} mV, typical models without "
-          f"mismatch, cells/bandgap.spice at {netlist_commit()}")
+          f"mismatch, cells/bandgap.spice at {runner.checkout_commit(NETLIST)}")
     print()
-    print(table(["Corner", "Sigma", "VOS", "B - A at op", "op VBG", "Settled VBG", "Difference", "Settle", "Verdict"],
+    print(runner.table(["Corner", "Sigma", "VOS", "B - A at op", "op VBG", "Settled VBG", "Difference", "Settle", "Verdict"],
                 rows))
     if failures:
         print()

@@ -117,7 +117,9 @@ def write_deck(path, deck_text, header_lines, includes=()):
 
 
 def parse(text, names, where):
+    """Every name once; a .meas report and one plain print of the same value may both stand."""
     values = {}
+    kinds = {}
     for line in text.splitlines():
         if re.search(r"\berror\b", line, re.IGNORECASE):
             raise RunError(f"{where}: ngspice reported: {line.strip()}")
@@ -126,11 +128,14 @@ def parse(text, names, where):
         name, _, value = (part.strip() for part in line.partition("="))
         if name not in names:
             continue
+        kind = "measure" if MEASURE_WINDOW.search(value) else "print"
         value = MEASURE_WINDOW.sub("", value)
         if not NUMBER.match(value):
             raise RunError(f"{where}: cannot read {line.strip()!r}")
-        if name in values and values[name] != float(value):
-            raise RunError(f"{where}: {name} printed twice with different values")
+        if name in values:
+            if kind in kinds[name] or values[name] != float(value):
+                raise RunError(f"{where}: {name} printed twice")
+        kinds.setdefault(name, set()).add(kind)
         values[name] = float(value)
     missing = [name for name in names if name not in values]
     if missing:
