@@ -428,7 +428,9 @@ Results after extraction). Over 200 seeds apart from signoff's (10001 to 10200) 
 reads 0.549% on the schematic (90% interval 0.507 to 0.598%) and 0.538% on 199 samples of the extracted
 netlist. The schematic's figure is over the 0.54% that would leave the row 10% of room, a listed miss in
 ``tests/misses.txt``. Signoff's fixed draw passes, but at 0.54 to 0.55% a fresh draw of 30 samples reads over 0.6%
-about one time in five (chi-square with 29 degrees of freedom).
+about one time in five (chi-square with 29 degrees of freedom). A probe with A1's loads at 16/40 um, four
+times their area, slowed the start-up on the schematic of 463d9bc to 30 to 44 us at the six corners, so it
+was not kept.
 
 Benches
 -------
@@ -481,7 +483,8 @@ Studies
 
 The studies are reported on their own, each with the runs and netlists it used. The first four were run
 again at commit 4b5f3c7, whose netlist is that of 6c561ff, and the headroom study also at 4ff03db on the
-chains. The forced-offset study ran once more at 463d9bc, after the start-up mend:
+chains. After the start-up mend all of them ran once more on the schematic, the forced-offset study at 463d9bc
+and the others at f5bd775 (the same netlist), with the six corners of ``benches/study/runner.py``:
 
 * The bandgap budget study gives 0.607% with every device on at ss_cold_fastpassives and 0.51% from the
   groups, as in Mismatch above.
@@ -490,6 +493,14 @@ chains. The forced-offset study ran once more at 463d9bc, after the start-up men
   (run folder ``build/study/bandgap_startup_offset/20261224-221833``).
 * The bandgap crossings study runs both benches at the crossings of R4-7 and at the six corners, and the
   200-sample sigma of section Mismatch.
+* At f5bd775 the budget study reads 0.477% with every device on (seeds 1 to 30) and 0.502% from the groups
+  (npn 0.370%, A1 0.285%, M1:M2 0.140%, M3 0.085%, resistors 0.088%, rest 0.012%; run folder
+  ``build/study/bandgap_budget/20261224-223201``). The loop study finds phase margins of 51.1 degrees
+  (ss_cold_slowpassives) to 68.2 degrees (ss_hot) and a negative loop 2.75 to 2.77 times the positive one
+  (``build/study/bandgap_loop/20261224-223201``). The headroom study reads as at 4ff03db at the two judged
+  corners (tail 26 mV into triode at ss_hot, self-cascode tops 3 and 5 mV into triode at
+  ss_cold_fastpassives) and puts XMA2C at the edge at ss_cold_slowpassives, which it does not judge
+  (``build/study/bandgap_headroom/20261224-223253``).
 * The loop study breaks A1's loop at its input gates. It finds phase margins of 53.0 degrees (ff_cold) to
   67.1 degrees (ss_hot), and the negative loop through B is 2.75 times the positive one through A at
   every corner.
@@ -514,8 +525,6 @@ over 200 samples of the schematic, a listed miss. The bandgap bench's operating 
 one mismatch draw in 200 of the extracted netlist from its nodeset. The stretch rows sigma_typ (0.708% after
 extraction) and area (90,121 um2) are unmet. The headroom study fails at both judged corners on the chains,
 with the tail at ss_hot and the self-cascode tops at ss_cold_fastpassives in triode, though every row there
-is met. The budget and loop studies were not run again on the chains, and none of the budget, headroom and
-loop studies with nine Qs units, with the start-up mend or on the extracted netlist; the new start-up devices are off at the working point and leave
-the bandgap bench's figures unchanged on the schematic. The start-up bench ramps only from zero, so a supply
-dip from a running state has not been run. At -10 mV of forced offset (36 sigma) the start-up at ff_cold
+is met. The budget, loop and headroom studies run on the schematic only, not on the extracted netlist. The
+start-up bench ramps only from zero, so a supply dip from a running state has not been run. At -10 mV of forced offset (36 sigma) the start-up at ff_cold
 fired again and again on the schematic of 4ff03db, and that case has not been run since.
