@@ -56,8 +56,9 @@ RESULTS = {
 }
 
 
-def test_a_full_row_is_read():
-    assert study.row("tt", RESULTS) == {**RESULTS[("tt", "bgstart")], **RESULTS[("tt", "bandgap")]}
+def test_both_benches_are_read():
+    for bench in study.BENCHES:
+        assert study.bench_figures("tt", bench, RESULTS) == RESULTS[("tt", bench)]
 
 
 @pytest.mark.parametrize("bench, figure", [("bgstart", "settle_us"), ("bandgap", "drift_pct")])
@@ -65,18 +66,24 @@ def test_a_missing_figure_fails(bench, figure):
     results = {key: dict(values) for key, values in RESULTS.items()}
     del results[("tt", bench)][figure]
     with pytest.raises(runner.RunError, match=figure):
-        study.row("tt", results)
+        study.bench_figures("tt", bench, results)
+
+
+def test_a_figure_that_is_not_a_number_fails():
+    results = {("tt", "bgstart"): {**RESULTS[("tt", "bgstart")], "settle_us": float("nan")}}
+    with pytest.raises(runner.RunError, match="settle_us"):
+        study.bench_figures("tt", "bgstart", results)
 
 
 def test_a_missing_run_fails():
     with pytest.raises(runner.RunError, match="no bandgap run"):
-        study.row("tt", {("tt", "bgstart"): RESULTS[("tt", "bgstart")]})
+        study.bench_figures("tt", "bandgap", {("tt", "bgstart"): RESULTS[("tt", "bgstart")]})
 
 
 def test_a_failed_run_fails():
     results = {**RESULTS, ("tt", "bandgap"): runner.RunError("bandgap.sp: ngspice exited with 1")}
     with pytest.raises(runner.RunError, match="exited"):
-        study.row("tt", results)
+        study.bench_figures("tt", "bandgap", results)
 
 
 def test_a_start_up_print_without_settle_time_fails():

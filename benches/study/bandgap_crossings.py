@@ -42,20 +42,19 @@ def points():
     return found
 
 
-def row(name, results):
-    """Every figure of both benches at one point, failing on a missing or unreadable one."""
+def bench_figures(name, bench, results):
+    """The figures of one bench at one point, failing on a missing run or a missing or unreadable figure."""
+    result = results.get((name, bench))
+    if result is None:
+        raise RunError(f"{name}: no {bench} run")
+    if isinstance(result, RunError):
+        raise RunError(f"{name}, {bench}: {result}")
     values = {}
-    for bench in BENCHES:
-        result = results.get((name, bench))
-        if result is None:
-            raise RunError(f"{name}: no {bench} run")
-        if isinstance(result, RunError):
-            raise RunError(f"{name}, {bench}: {result}")
-        for figure in BENCHES[bench][1]:
-            value = result.get(figure)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise RunError(f"{name}, {bench}: no value for {figure}")
-            values[figure] = value
+    for figure in BENCHES[bench][1]:
+        value = result.get(figure)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise RunError(f"{name}, {bench}: no value for {figure}")
+        values[figure] = value
     return values
 
 
@@ -80,30 +79,30 @@ def main():
                                                      runner.model_header(*conditions), [netlist])
 
     results = runner.run_parallel(lambda key: runner.run_one(decks[key], BENCHES[key[1]][1]), decks, args.jobs)
-    values = {}
+    values = {name: {} for name in where}
     failures = []
     for name in where:
-        try:
-            values[name] = row(name, results)
-        except RunError as error:
-            failures.append(str(error))
+        for bench in BENCHES:
+            try:
+                values[name].update(bench_figures(name, bench, results))
+            except RunError as error:
+                failures.append(str(error))
 
     with open(folder / "results.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["point", "process", "vdd", "temp", "passives", *FIGURES])
         for name, figures in values.items():
-            writer.writerow([name, *where[name], *(f"{figures[figure]:.7e}" for figure in FIGURES)])
+            writer.writerow([name, *where[name], *(f"{figures[figure]:.7e}" if figure in figures else ""
+                                                   for figure in FIGURES)])
 
+    formats = {"settle_us": "{:.2f} us", "vbg_final_v": "{:.5f} V", "tail_pct": "{:.4f}%", "vbg_v": "{:.5f} V",
+               "isupply_ua": "{:.2f} uA", "line_pct": "{:.4f}%", "drift_pct": "{:.3f}%"}
     rows = []
     for name, (process, vdd, temp, passives) in where.items():
-        conditions = [name, process, passives, f"{vdd:g} V", f"{temp:g} C"]
-        if name not in values:
-            rows.append([*conditions, "failed", "", "", "", "", "", ""])
-            continue
         figures = values[name]
-        rows.append([*conditions, f"{figures['settle_us']:.2f} us", f"{figures['vbg_final_v']:.5f} V",
-                     f"{figures['tail_pct']:.4f}%", f"{figures['vbg_v']:.5f} V", f"{figures['isupply_ua']:.2f} uA",
-                     f"{figures['line_pct']:.4f}%", f"{figures['drift_pct']:.3f}%"])
+        rows.append([name, process, passives, f"{vdd:g} V", f"{temp:g} C",
+                     *(formats[figure].format(figures[figure]) if figure in figures else "failed"
+                       for figure in formats)])
     print(f"run folder {folder}")
     print(f"netlist {args.netlist.resolve()} at {commit}")
     print()
