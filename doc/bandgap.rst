@@ -32,7 +32,8 @@ side, so PBIAS rises with B - A. A 4/4 um NMOS tail takes its current from the d
 (8/10 um, gate PBIAS). A1's current therefore follows the core, and A1 is dead while the core is off.
 
 **Cascode bias.** VC is the gate of a 1/40 um PMOS diode from VDD, sunk by a 1/8 um NMOS from NB. This keeps
-M1 to M3 saturated, by 30 mV at ss_cold_fastpassives, the least of the five corners (headroom study).
+M1 to M3 saturated, by 30 mV at ss_cold_fastpassives, the least of the five corners of the headroom study
+at 4ff03db.
 
 **Start-up.** Nine npn units (Qs) share Q1's base and emitter, so they carry current only when Q1 does. A
 0.5/2 um PMOS diode takes their collector current and an 8/2 um copy pulls node S up against a 0.15/50 um
@@ -466,7 +467,7 @@ Default reltol (1e-3)            drift_pct 0.512% against 0.507% at ff_cold, fro
 ===============================  ==========================================================
 
 The spec check of ``signoff run signoff/bandgap.toml`` (5 corners, 2 x 30 and 10 samples) took 112 s on six
-cores at 6c561ff.
+cores at 6c561ff on the schematic, and 387 s on six cores at 463d9bc after extraction with six corners.
 
 Hand checks
 -----------
