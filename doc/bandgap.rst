@@ -38,7 +38,7 @@ at 4ff03db.
 **Start-up.** Nine npn units (Qs) share Q1's base and emitter, so they carry current only when Q1 does. A
 0.5/2 um PMOS diode takes their collector current and an 8/2 um copy pulls node S up against a 0.15/50 um
 NMOS that is always on. A 10/10 um PMOS (XMSC) has its gate on the diode's node CS and everything else on
-VDD. While S is low, the inverter output SB is high, and SB drives four things:
+VDD. While S is low, the inverter output SB is high and turns on four things:
 
 * the kick, a stack of two 0.3/5 um NMOS from PBIAS to VSS;
 * a 0.5/2 um NMOS that pulls VC down, so that the cascodes conduct early;
