@@ -382,11 +382,8 @@ def si(value, unit):
 
 
 def table(rows):
-    """reST simple table; the first row is the heading."""
-    widths = [max(len(row[k]) for row in rows) for k in range(len(rows[0]))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
-    return "\n".join([rule, lines[0], rule, *lines[1:], rule])
+    """reST simple table of runner.table; the first row is the heading."""
+    return runner.table(rows[0], rows[1:])
 
 
 def result_rows(results):
