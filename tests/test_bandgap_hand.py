@@ -40,8 +40,10 @@ def setup_lines(path, *starts):
     return [line for line in text.splitlines() if line.startswith(starts)]
 
 
-# The case decks must start Newton where the bench does, or they may settle elsewhere.
-@pytest.mark.parametrize("case", [OPERATING_POINT, SWEEP])
+# The case decks and the study decks that run the bandgap's operating point must start Newton where the
+# bench does, or they may settle elsewhere.
+@pytest.mark.parametrize("case", [OPERATING_POINT, SWEEP, spice.ROOT / "benches" / "study" / "bandgap_budget.sp",
+                                  spice.ROOT / "benches" / "study" / "bandgap_startup_offset_op.sp"])
 def test_case_decks_share_the_bench_setup(case):
     starts = (".nodeset", "option klu", "set num_threads")
     assert setup_lines(case, *starts) == setup_lines(BENCH, *starts)

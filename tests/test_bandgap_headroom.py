@@ -79,7 +79,9 @@ def test_devices_refuses_an_unexpected_netlist(text, message):
 def test_deck_reads_every_node_and_both_voltages_of_every_device():
     text = study.deck(found())
     assert "set num_threads=1" in text
-    assert ".nodeset v(vbg)=0.6 v(pbias)={vdd-0.55}" in text
+    nodeset = [line for line in (ROOT / "benches" / "bandgap.sp").read_text().splitlines()
+               if line.startswith(".nodeset")]
+    assert len(nodeset) == 1 and nodeset[0] in text.splitlines()
     assert "let v_dm1 = v(xbg.dm1)" in text
     assert "let v_vdd = v(vdd)" in text
     assert "v_vss" not in text
