@@ -1,5 +1,7 @@
+import klayout.db as db
 import pytest
 
+import layout_nets
 import spice
 from sukprim import pdk, resarray, testcells
 
@@ -115,3 +117,30 @@ def test_group_resistances_against_the_drawn_squares(tmp_path):
     for name, value in simulated.items():
         assert value == pytest.approx(drawn[name], rel=0.01), name
     assert drawn["R1"] == pytest.approx(48 * unit_ohm(1000, 3865))
+
+
+STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4"]
+# two rows, where a series chain crosses between the rows past a parallel group's port (issue 16)
+CROSSING = [(("A", 2, "series"), ("B", 2, "parallel")), (("A", 2, "series"), ("B", 4, "parallel")),
+            (("A", 2, "parallel"), ("B", 4, "series"), ("C", 4, "series"))]
+
+
+@pytest.mark.parametrize("groups", CROSSING, ids=["A2s_B2p", "A2s_B4p", "A2p_B4s_C4s"])
+@pytest.mark.parametrize("w_um", [0.5, 0.55, 0.6, 0.75, 0.9, 0.95, 1.0])
+def test_two_rows_keep_groups_apart(w_um, groups):
+    """Every port on a net of its own through Metal1 to Metal4, as many nets as the groups have nodes (a series
+    group of n units n + 1, a parallel group 2, and VSS), and the Metal3 of the jogs and ports at least the
+    kit's Metal3 space apart, over the unit widths that once shorted or crowded a jog against a port."""
+    layout, cell, array = draw(w_um=w_um, l_um=2.0, groups=groups, rows=2)
+    l2n, layers = layout_nets.extract(layout, cell, STACK, ["Metal4"])
+    nets = {name: layout_nets.net_at(l2n, layers["Metal4"], box.center(), layout.dbu)
+            for name, box in array.ports.items() if name != "VSS"}
+    assert sorted(nets) == sorted(nets.values())
+    nodes = sum(units + 1 if join == "series" else 2 for _, units, join in groups) + 1
+    assert len(list(l2n.netlist().circuit_by_name(cell.name).each_net())) == nodes
+    metal3 = db.Region(cell.begin_shapes_rec(pdk.layer(layout, "Metal3"))).merged()
+    assert metal3.space_check(draw_rule("Mn_b")).is_empty()
+
+
+def draw_rule(key):
+    return int(round(float(pdk.rules()[key]) * 1000))

@@ -17,6 +17,10 @@ CUTS = {
     "TopVia2": ("TopVia2", "TopMetal1", "TopMetal2", ("TV2_a", "TV2_b", "TV2_c", "TV2_d")),
 }
 
+# large-array space and the count of rows and of columns beyond which it holds
+LARGE_ARRAY = {"Cont": ("Cnt_b1", "Cnt_b1_nr"), "Via1": ("V1_b1", "V1_b1_nr"), "Via2": ("Vn_b1", "Vn_b1_nr"),
+               "Via3": ("Vn_b1", "Vn_b1_nr"), "Via4": ("Vn_b1", "Vn_b1_nr")}
+
 MIN_AREA = {"Metal1": "M1_d", "Metal2": "Mn_d", "Metal3": "Mn_d", "Metal4": "Mn_d", "Metal5": "Mn_d"}
 
 
@@ -58,25 +62,44 @@ def rect_box(cell, layer_name, box):
     return rect(cell, layer_name, box.left, box.bottom, box.right, box.top)
 
 
+def fit(low, high, margin, size, space):
+    """Cuts of size at space that fit between low and high less margin at each end, centred: (count, start)."""
+    room = high - low - 2 * margin
+    count = max(0, (room + space) // (size + space))
+    used = count * size + (count - 1) * space
+    return count, snap_down(low + margin + (room - used) // 2)
+
+
 def cut_array(cell, cut, box, margin_x=0, margin_y=0):
-    """Fill box (db.Box) with as many cuts as fit at minimum pitch, centred; returns the cut count."""
+    """Fill box (db.Box) with as many cuts as fit at minimum pitch, centred; returns the cut count.
+
+    An array of more rows and more columns than the kit's large-array count (Cnt.b1, V1.b1, Vn.b1) takes
+    the large-array space in one direction, the one that keeps more cuts; the rule asks for it in one
+    direction only.
+    """
     layer_name, _, _, keys = CUTS[cut]
     size = rule(keys[0])
     space = rule(keys[1])
-    counts = []
-    starts = []
-    for low, high, margin in ((box.left, box.right, margin_x), (box.bottom, box.top, margin_y)):
-        room = high - low - 2 * margin
-        count = max(0, (room + space) // (size + space))
-        counts.append(count)
-        used = count * size + (count - 1) * space
-        starts.append(snap_down(low + margin + (room - used) // 2))
-    for i in range(counts[0]):
-        for j in range(counts[1]):
-            x = starts[0] + i * (size + space)
-            y = starts[1] + j * (size + space)
+    options = [(space, space)]
+    large = LARGE_ARRAY.get(cut)
+    if large is not None:
+        nr = int(float(pdk.rules()[large[1]]))
+        counts = [fit(box.left, box.right, margin_x, size, space)[0], fit(box.bottom, box.top, margin_y, size, space)[0]]
+        if min(counts) > nr:
+            options = [(rule(large[0]), space), (space, rule(large[0]))]
+    best = None
+    for space_x, space_y in options:
+        columns, left = fit(box.left, box.right, margin_x, size, space_x)
+        rows, bottom = fit(box.bottom, box.top, margin_y, size, space_y)
+        if best is None or columns * rows > best[0] * best[1]:
+            best = (columns, rows, left, bottom, space_x, space_y)
+    columns, rows, left, bottom, space_x, space_y = best
+    for i in range(columns):
+        for j in range(rows):
+            x = left + i * (size + space_x)
+            y = bottom + j * (size + space_y)
             rect(cell, layer_name, x, y, x + size, y + size)
-    return counts[0] * counts[1]
+    return columns * rows
 
 
 def via(cell, cut, x, y):

@@ -63,7 +63,9 @@ def guard_ring(cell, inner, kind="p", width_um=None, net=None):
                   db.Box(inner.right, inner.bottom, outer.right, inner.top)):
         draw.cut_array(cell, "Cont", strip, margin_x=rule("Cnt_c"), margin_y=space)
 
-    label = db.Box(inner.center().x - width // 2, outer.bottom, inner.center().x - width // 2 + width, inner.bottom)
+    # a square pin mid-way along the lower side, its edges on the kit's 5 nm grid whatever the width
+    left = draw.snap_down(inner.center().x - width // 2)
+    label = db.Box(left, outer.bottom, left + width, inner.bottom)
     draw.port(cell, "Metal1", net, label)
     return outer
 

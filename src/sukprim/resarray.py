@@ -26,7 +26,7 @@ TRACK_WIDTH = 400
 TRACK_SPACE = 400
 ZONE_OFFSET = 600         # head edge to the centre of the nearest track
 EDGE = 1500               # dummy to the end of the terminal tracks
-JOG_WIDTH = 300           # clears a port's Metal3 pad half a pitch away
+JOG_WIDTH = 300           # Metal3 column of a series link between the rows
 JOIN_PITCH = 1000         # Metal3 columns that join the parallel tracks of two rows
 
 
@@ -193,7 +193,8 @@ def res_array(cell, w_um=1.0, l_um=4.0, groups=(("A", 4, "series"), ("B", 4, "se
     # links along the tracks: (row, side, group) -> [(x_from, x_to)]
     runs = {}
     ports = {}
-    jogs = set()
+    joins = []            # (group, side, x) of every Metal3 column between the rows
+    crossings = []        # (group, side, (row, column) at each end) of every series link between the rows
 
     def run(row, side, group, start, end):
         runs.setdefault((row, side, group), []).append((min(start, end), max(start, end)))
@@ -208,8 +209,7 @@ def res_array(cell, w_um=1.0, l_um=4.0, groups=(("A", 4, "series"), ("B", 4, "se
                 run(row, 0, name, left_edge - reach if rows == 2 else min(xs), max(xs))
                 run(row, 1, name, min(xs), right_edge + reach if rows == 2 else max(xs))
             if rows == 2:
-                join_rows(cell, frames, track_y, name, 0, left_edge - reach)
-                join_rows(cell, frames, track_y, name, 1, right_edge + reach)
+                joins += [(name, 0, left_edge - reach), (name, 1, right_edge + reach)]
             ends = ((0, 0, places[0][0]), (0, 1, places[0][-1]))
         else:
             chain = [(0, column) for column in places[0]]
@@ -223,15 +223,8 @@ def res_array(cell, w_um=1.0, l_um=4.0, groups=(("A", 4, "series"), ("B", 4, "se
                 (row_a, column_a), (row_b, column_b) = chain[k], chain[k + 1]
                 if row_a == row_b:
                     run(row_a, side, name, x_of(column_a), x_of(column_b))
-                    continue
-                # right of the group's last unit in both rows, so clear of its other links
-                x = x_of(max(column_a, column_b)) + pitch // 2
-                while x in jogs:
-                    x += pitch
-                jogs.add(x)
-                run(row_a, side, name, x_of(column_a), x)
-                run(row_b, side, name, x_of(column_b), x)
-                join_rows(cell, frames, track_y, name, side, x)
+                else:
+                    crossings.append((name, side, chain[k], chain[k + 1]))
             start_side = 1 - first_side
             end_side = first_side if (len(chain) - 1) % 2 == 0 else start_side
             (start_row, start_column), (end_row, end_column) = chain[0], chain[-1]
@@ -239,8 +232,27 @@ def res_array(cell, w_um=1.0, l_um=4.0, groups=(("A", 4, "series"), ("B", 4, "se
         for number, (row, side, column) in enumerate(ends, start=1):
             ports[f"{name}_{number}"] = frames[row] * db.Point(x_of(column), track_y(side, name))
 
+    # a series chain crosses between the rows on a Metal3 jog right of the group's last unit in both rows,
+    # so clear of its other links, and moved on by whole pitches until it clears the ports' Metal3 pads and
+    # the other jogs by the Metal3 space; between the rows it passes the facing tracks of every group
+    pad = max(via_pad("Via2", "Metal3"), via_pad("Via3", "Metal3"))
+    blocked = db.Region([db.Box(point.x - pad // 2, point.y - pad // 2, point.x - pad // 2 + pad,
+                                point.y - pad // 2 + pad) for point in ports.values()])
+    for name, side, x in joins:
+        blocked += jog_footprint(frames, track_y, name, side, x, pad)
+    for name, side, (row_a, column_a), (row_b, column_b) in crossings:
+        x = x_of(max(column_a, column_b)) + pitch // 2
+        while not (jog_footprint(frames, track_y, name, side, x, pad).sized(rule("Mn_b")) & blocked).is_empty():
+            x += pitch
+        blocked += jog_footprint(frames, track_y, name, side, x, pad)
+        run(row_a, side, name, x_of(column_a), x)
+        run(row_b, side, name, x_of(column_b), x)
+        joins.append((name, side, x))
+    for name, side, x in joins:
+        join_rows(cell, frames, track_y, name, side, x)
+
     half = TRACK_WIDTH // 2
-    pad = via_pad("Via1")
+    pad = via_pad("Via1", "Metal2")
     for (row, side, name), spans in runs.items():
         y = track_y(side, name)
         for start, end in spans:
@@ -275,12 +287,22 @@ def join_rows(cell, frames, track_y, name, side, x):
                                          max(p.y for p in ends)))
 
 
-def via_pad(cut):
-    """Side of the upper landing pad that draw.via gives cut."""
+def jog_footprint(frames, track_y, name, side, x, pad):
+    """Metal3 that join_rows draws at x for group name on side: the column and a square pad of side pad at
+    each end."""
+    ends = [frames[row] * db.Point(x, track_y(side, name)) for row in range(2)]
+    region = db.Region(db.Box(x - JOG_WIDTH // 2, min(p.y for p in ends), x + JOG_WIDTH // 2, max(p.y for p in ends)))
+    for point in ends:
+        region += db.Region(db.Box(point.x - pad // 2, point.y - pad // 2, point.x - pad // 2 + pad, point.y - pad // 2 + pad))
+    return region
+
+
+def via_pad(cut, metal):
+    """Side of the landing pad on metal that draw.via gives cut."""
     layout = db.Layout()
     cell = layout.create_cell("pad")
     pads = draw.via(cell, cut, 0, 0)
-    return pads[draw.CUTS[cut][2]].width()
+    return pads[metal].width()
 
 
 def via(cell, cut, point):

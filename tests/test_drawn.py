@@ -1,0 +1,142 @@
+"""Every test cell and block drawn on the kit's 5 nm grid and without a crowded contact or via array, and the
+same at the ring widths and sizes that once drew off grid or crowded (generator faults of issue 16)."""
+
+import klayout.db as db
+import pytest
+
+import drawn
+from sukprim import bandgap, draw, guard_ring, mirror, pair, pdk, testcells
+
+CELLS = sorted(testcells.BUILDERS) + ["bandgap"]
+CUTS = ["Cont", "Via1", "Via2", "Via3", "Via4"]
+
+
+def build(name):
+    if name == "bandgap":
+        layout = pdk.new_layout()
+        cell = layout.create_cell(name)
+        bandgap.bandgap(cell)
+        return layout, cell
+    return testcells.build(name)
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_test_cells_on_grid_and_uncrowded(name):
+    layout, cell = build(name)
+    assert drawn.off_grid(layout, cell) == []
+    for cut in CUTS:
+        assert drawn.crowded_arrays(layout, cell, cut) == [], cut
+
+
+def ring(kind, width_um):
+    layout = pdk.new_layout()
+    cell = layout.create_cell("ring")
+    guard_ring.guard_ring(cell, db.Box(0, 0, 8005, 5005), kind, width_um)
+    return layout, cell
+
+
+# the narrowest ring, odd counts of 5 nm steps, four and five contact rows either side of 1.66 um, and wider
+@pytest.mark.parametrize("width_um", [0.52, 0.525, 0.53, 1.235, 1.65, 1.66, 2.0, 3.005])
+@pytest.mark.parametrize("kind", ["p", "n"])
+def test_ring_widths_on_grid_and_uncrowded(kind, width_um):
+    layout, cell = ring(kind, width_um)
+    assert drawn.off_grid(layout, cell) == []
+    assert drawn.crowded_arrays(layout, cell, "Cont") == []
+    pins = list(cell.shapes(pdk.layer(layout, "Metal1.pin")).each())
+    assert len(pins) == 1 and pins[0].box.width() == draw.nm(width_um)
+
+
+def test_five_contact_rows_keep_them_at_the_large_array_space_one_way():
+    layout, cell = ring("p", 1.66)
+    bottom = [box for box in (polygon.bbox() for polygon in db.Region(cell.begin_shapes_rec(pdk.layer(layout, "Cont"))).each())
+              if box.top < 0]
+    assert len({box.bottom for box in bottom}) == 5
+    xs = sorted({box.left for box in bottom})
+    assert min(b - a for a, b in zip(xs, xs[1:])) - draw.rule("Cnt_a") >= draw.rule("Cnt_b1")
+
+
+@pytest.mark.parametrize("call", [
+    lambda cell: mirror.mirror_cc(cell, "nmos", w_um=2.0, l_um=1.0, fingers=2, ratio=1, units=4, rows=1,
+                                  ring_width_um=1.235),
+    lambda cell: pair.pair_cc(cell, "nmos", w_um=10.0, l_um=1.0, fingers=20, halves=2, ring_width_um=2.0),
+], ids=["mirror_ring_1235", "pair_20_fingers_ring_2000"])
+def test_primitives_with_wide_or_odd_rings(call):
+    layout = pdk.new_layout()
+    cell = layout.create_cell("dut")
+    call(cell)
+    assert drawn.off_grid(layout, cell) == []
+    assert drawn.crowded_arrays(layout, cell, "Cont") == []
+
+
+def cuts(rows, columns, pitch_x, pitch_y, cut="Cont"):
+    layout = pdk.new_layout()
+    cell = layout.create_cell("cuts")
+    size = drawn.rule(drawn.LARGE_ARRAYS[cut][1])
+    for i in range(columns):
+        for j in range(rows):
+            draw.rect(cell, drawn.LARGE_ARRAYS[cut][0], i * pitch_x, j * pitch_y, i * pitch_x + size, j * pitch_y + size)
+    return layout, cell
+
+
+@pytest.mark.parametrize("rows, columns, pitch_x, pitch_y, crowded", [
+    (5, 5, 340, 340, True),        # five by five at Cnt.b
+    (5, 5, 360, 340, False),       # Cnt.b1 across the columns
+    (5, 5, 340, 360, False),       # Cnt.b1 across the rows
+    (5, 5, 355, 355, True),        # 5 nm short of Cnt.b1 both ways
+    (4, 5, 340, 340, False),       # four rows
+    (5, 4, 340, 340, False),       # four columns
+    (6, 9, 340, 340, True),
+])
+def test_crowded_contact_arrays_found(rows, columns, pitch_x, pitch_y, crowded):
+    layout, cell = cuts(rows, columns, pitch_x, pitch_y)
+    assert bool(drawn.crowded_arrays(layout, cell, "Cont")) is crowded
+
+
+@pytest.mark.parametrize("rows, columns, pitch, crowded", [(4, 4, 410, True), (4, 4, 480, False), (3, 4, 410, False),
+                                                           (4, 3, 410, False)])
+def test_crowded_via_arrays_found(rows, columns, pitch, crowded):
+    layout, cell = cuts(rows, columns, pitch, pitch if crowded else 410, "Via1")
+    assert bool(drawn.crowded_arrays(layout, cell, "Via1")) is crowded
+
+
+def test_off_grid_found():
+    layout = pdk.new_layout()
+    cell = layout.create_cell("grid")
+    draw.rect(cell, "Metal1", 0, 0, 500, 500)
+    assert drawn.off_grid(layout, cell) == []
+    draw.rect(cell, "Metal2.pin", 1, 0, 501, 500)
+    assert [name for name, _ in drawn.off_grid(layout, cell)] == ["Metal2.pin"] * 4
+
+
+@pytest.mark.parametrize("cut, rows, columns", [("Cont", 5, 5), ("Cont", 4, 9), ("Cont", 9, 4), ("Via1", 4, 4),
+                                                ("Via2", 3, 3)])
+def test_cut_array_fills_without_crowding(cut, rows, columns):
+    """A box that takes rows by columns cuts at the small space gets cuts that the large-array rule passes."""
+    size = drawn.rule(drawn.LARGE_ARRAYS[cut][1])
+    space = drawn.rule({"Cont": "Cnt_b", "Via1": "V1_b"}.get(cut, "Vn_b"))
+    layout = pdk.new_layout()
+    cell = layout.create_cell("fill")
+    box = db.Box(0, 0, columns * size + (columns - 1) * space, rows * size + (rows - 1) * space)
+    count = draw.cut_array(cell, cut, box)
+    assert drawn.crowded_arrays(layout, cell, cut) == []
+    nr = int(float(pdk.rules()[drawn.LARGE_ARRAYS[cut][3]]))
+    if rows > nr and columns > nr:
+        assert count < rows * columns
+    else:
+        assert count == rows * columns
+
+
+def test_cut_array_widens_the_direction_that_keeps_more_cuts():
+    """A long strip five rows high keeps its five rows and widens the columns, in both orientations."""
+    size, space, large = draw.rule("Cnt_a"), draw.rule("Cnt_b"), draw.rule("Cnt_b1")
+    high = 5 * size + 4 * space
+    long = 40 * (size + space)
+    for box, along in ((db.Box(0, 0, long, high), "x"), (db.Box(0, 0, high, long), "y")):
+        layout = pdk.new_layout()
+        cell = layout.create_cell("strip")
+        draw.cut_array(cell, "Cont", box)
+        placed = [polygon.bbox() for polygon in db.Region(cell.begin_shapes_rec(pdk.layer(layout, "Cont"))).each()]
+        across = {b.bottom for b in placed} if along == "x" else {b.left for b in placed}
+        steps = sorted({b.left for b in placed} if along == "x" else {b.bottom for b in placed})
+        assert len(across) == 5
+        assert steps[1] - steps[0] == size + large
