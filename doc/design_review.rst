@@ -101,7 +101,8 @@ stand open in ``signoff/pending``.
      - medium
      - Per-corner spread table. The unit capacitor is sized after extraction so that the typical
        lands within 0.3% of 12.0 uA.
-     - scref row iref_spread and the datasheet's margin at each corner. Step 5. The unit's
+     - scref row iref_spread. Step 5. The margin at each corner is to go in scref's datasheet,
+       which does not exist yet (step 6 of the architecture's order of work). The unit's
        width and length are parameters of the capacitor array generator on the 5 nm grid. The
        extracted wiring of cap_array_2x8 (81 fF a group, 50.6 fF of it between the groups,
        which the SC resistor sees twice) is what the trim must absorb.

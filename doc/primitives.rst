@@ -8,14 +8,114 @@ device limits from the PCell library's ``sg13g2_tech.json`` and layer numbers fr
 ``sg13g2.lyp``. Ports are labelled on metal, pin and text layer, in the cell that the function
 draws into.
 
+Every primitive at a glance
+---------------------------
+
+What ``signoff run signoff/prims.toml`` judged on each primitive's test cells at commit 39dd024
+(SIGNOFF PASS, 25 cells, the five corners of the specification, faults 4 of 4). Every test cell
+passes drc, lvs and pex there; the spec rows run on the cells that a bench measures, and the worst
+figure is over those cells and the five corners. The own layout checks of ``make check`` (guard
+ring, LU.b, wide-metal spacing, common centroid) run in CI beside signoff and are described in the
+own layout checks notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 22 32
+
+   * - Primitive, call
+     - Test cells
+     - Signed off
+     - Worst figure (limit)
+   * - Guard ring, ``guard_ring.guard_ring``
+     - guard_ring_p, guard_ring_n, guard_ring_p_w166, guard_ring_n_w0525, and the ring of every
+       other test cell
+     - drc, lvs, pex; no bench
+     - no figure row; the planted fault missing_guard_ring is caught
+   * - Common-centroid mirror, ``mirror.mirror_cc``
+     - mirror_cc_n4, mirror_cc_n2x8, mirror_cc_p8, mirror_cc_n2x6, mirror_cc_p1x2,
+       mirror_cc_p2x2x2 (bench mirror); mirror_cc_n4_ring1235 (no bench)
+     - drc, lvs, pex; row mirror_ratio
+     - 0.270% (0.5%), mirror_cc_p2x2x2 OUT2 at ff_hot_slowpassives; stretch mirror_sigma 0.553%
+       at tt (no limit)
+   * - Cross-coupled pair, ``pair.pair_cc``
+     - pair_cc_n4, pair_cc_p8, pair_cc_n2x60 (bench pair); pair_cc_n2x20_ring2000 (no bench)
+     - drc, lvs, pex; row pair_offset
+     - 7.5e-5 mV (0.5 mV), pair_cc_n4 at 0.70 V at ff_hot_slowpassives; stretch pair_sigma
+       1.87 mV at tt (no limit)
+   * - Unit capacitor array, ``caparray.cap_array``
+     - cap_array_2x8, cap_array_2x32, cap_array_2x4 (bench caparray)
+     - drc, lvs, pex; row cap_ratio
+     - 0% (1%) at every corner; the planted fault dropped_unit_cap is caught
+   * - npn array, ``npnarray.npn_array``
+     - npn_array_1x8, npn_array_4x32, npn_array_25x200 (bench npnarray)
+     - drc, lvs, pex; row npn_dvbe
+     - 3.7e-6% (1%), npn_array_25x200 at ff_cold; the planted faults broken_npn_ratio and
+       lost_npn_unit_large_side are caught
+   * - Matched resistor array, ``resarray.res_array``
+     - res_array_2x4, res_array_bandgap (bench resarray); res_array_2row_w050,
+       res_array_2row_w075 (no bench)
+     - drc, lvs, pex; the project's own row res_ratio
+     - 0.090% (0.2%), R3 against R2A of res_array_bandgap at ff_cold
+   * - Device row, ``row.device_row``; block wiring, ``route.Router``
+     - no test cell of their own; drawn in the bandgap
+     - drc, lvs, pex of ``signoff/bandgap.toml``
+     - see the bandgap notes
+
+The cells marked "no bench" are sizes that once drew wrong (the section on each primitive says
+how) and are kept so that signoff runs drc, lvs and pex on them; no spec row measures them.
+
+The calls
+---------
+
+Each call below is given with its defaults. Lengths are in um on the kit's 5 nm grid, ``cell`` is
+the ``klayout.db.Cell`` drawn into, and a size the generator can't draw is refused with a
+``ValueError`` that names the parameter before anything is drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Call
+     - Returns
+   * - ``guard_ring.guard_ring(cell, inner, kind="p", width_um=None, net=None)``
+     - the ring's outer box (``db.Box``, nm)
+   * - ``mirror.mirror_cc(cell, device="nmos", w_um=2.0, l_um=1.0, fingers=2, ratio=1, units=4,
+       rows=1, ring_width_um=None, outputs=1, diode=True, stack=1)``
+     - the placement, rows of group tags, bottom row first
+   * - ``pair.pair_cc(cell, device="nmos", w_um=2.5, l_um=1.0, fingers=1, halves=2,
+       ring_width_um=None, stack=1)``
+     - the placement, rows of ``A`` and ``B``, bottom row first
+   * - ``caparray.cap_array(cell, w_um=9.1, l_um=9.1, units=8, groups=2)``
+     - ``caparray.Array`` (pattern, MIM box of each unit, ports)
+   * - ``npnarray.npn_array(cell, units=1, ratio=8, diode=True, ring_width_um=None)``
+     - ``npnarray.Array`` (pattern, box of each unit, ports)
+   * - ``resarray.res_array(cell, w_um=1.0, l_um=4.0, groups=(("A", 4, "series"), ("B", 4,
+       "series")), rows=1, ring_width_um=None)``
+     - ``resarray.Array`` (pattern, PolyRes body of each unit, ports)
+   * - ``row.device_row(cell, kind, devices, ring_width_um=None)``
+     - the Metal2 rails by net and the ring's outer box
+   * - ``route.Router(cell)``
+     - a router; see Device rows and block wiring
+
+A ``width_um`` or ``ring_width_um`` of None gives the kit's smallest tap width, 0.78 um.
+
 Guard ring
 ----------
 
-``guard_ring.guard_ring(cell, inner, kind, width_um)`` draws a closed ring of tap around the box
+``guard_ring.guard_ring(cell, inner, kind="p", width_um=None, net=None)`` draws a closed ring of tap around the box
 ``inner`` (database units of 1 nm). A ``p`` ring is P+ Activ in pSD on the substrate, labelled
 VSS. An ``n`` ring is N+ Activ, and NWell covers the ring and everything inside it, so PMOS
-devices inside share the well, labelled VDD. Contacts run all round in one row, and Metal1
-covers the whole ring.
+devices inside share the well, labelled VDD. Contacts fill each side in as many rows as its width
+takes, and Metal1 covers the whole ring. The port is a square pin of the ring's width mid-way along
+its lower side, its edges on the kit's 5 nm grid whatever the width.
+
+Every contact and via array of the library is filled by ``draw.cut_array``. An array with more
+rows and more columns than the kit's large-array count (more than 4 by 4 for contacts, rule
+Cnt.b1; more than 3 by 3 for Via1 to Via4, rules V1.b1 and Vn.b1) takes the large-array space
+(0.20 um for contacts, 0.29 um for vias) in one direction, the one that keeps more cuts, as the
+rules allow. A ring 1.66 um wide is the narrowest with five contact rows: its long sides keep five
+rows at 0.18 um and space the columns 0.20 um apart. Before this, rings of 1.66 um and wider
+failed Cnt.b1, and a ring width of an odd number of 5 nm steps (0.525 um) put the pin off grid.
 
 The ring is drawn from plain shapes with the kit's rules and not from ptap1 and ntap1, because
 the kit's ntap1 puts nBuLay under itself.
@@ -27,11 +127,14 @@ kind       ``p`` (substrate, VSS) or ``n`` (NWell, VDD)
 width_um   ring width                                       0.52 um and up, on the 5 nm grid; default 0.78 um
 =========  ===============================================  ==========
 
+It returns the ring's outer box (``db.Box``). ``net`` (default VSS for ``p``, VDD for ``n``) names
+the port.
+
 Common-centroid mirror
 ----------------------
 
-``mirror.mirror_cc(cell, device, w_um, l_um, fingers, ratio, units, rows, ring_width_um, outputs,
-diode, stack)`` places ``units`` reference devices (A) and ``outputs`` groups of ``ratio * units``
+``mirror.mirror_cc(cell, device="nmos", w_um=2.0, l_um=1.0, fingers=2, ratio=1, units=4, rows=1,
+ring_width_um=None, outputs=1, diode=True, stack=1)`` places ``units`` reference devices (A) and ``outputs`` groups of ``ratio * units``
 output devices each (B, then C, E, F and on, since D marks a dummy), each one sg13_lv PCell of
 ``w_um`` over all its ``fingers`` by ``l_um``. ``outputs`` defaults to 1 and ``diode`` to True. In
 one row the order is mirrored about the centre, so any group with an odd count must sit in the
@@ -83,6 +186,10 @@ stack          fingers in series in each chain             1 and up, dividing fi
 ring_width_um  guard ring width                            as for the guard ring
 =============  ==========================================  ================================
 
+It returns the placement: rows of group tags (``A`` the reference, ``B``, ``C`` and on the outputs),
+bottom row first, dummies left out, for example ``[["B", "A", "B", "A", "A", "B", "A", "B"]]`` for
+the defaults.
+
 =============  ==================================================================
 Port           Function
 =============  ==================================================================
@@ -107,7 +214,8 @@ Three groups of two units in two rows use all four gaps of a row.
 Cross-coupled pair
 ------------------
 
-``pair.pair_cc(cell, device, w_um, l_um, fingers, halves, ring_width_um, stack)`` draws two matched
+``pair.pair_cc(cell, device="nmos", w_um=2.5, l_um=1.0, fingers=1, halves=2, ring_width_um=None,
+stack=1)`` draws two matched
 sg13_lv devices A and B, each split into ``halves`` units of one PCell of ``w_um`` over all its
 ``fingers`` by ``l_um``. The units are placed in two rows. Row 0 is ``A B B A`` repeated and cut
 to ``halves`` units, and row 1 is row 0 with A and B exchanged. For example ``halves = 2`` gives
@@ -139,6 +247,9 @@ stack          fingers in series in each chain             1 and up, dividing fi
 ring_width_um  guard ring width                            as for the guard ring
 =============  ==========================================  ================================
 
+It returns the placement: rows of ``A`` and ``B``, bottom row first, dummies left out, for example
+``[["A", "B", "B", "A"], ["B", "A", "A", "B"]]`` for ``halves = 4``.
+
 =====  ===============================================
 Port   Function
 =====  ===============================================
@@ -158,7 +269,7 @@ Each ``ValueError`` names the parameter and its range.
 Unit capacitor array
 --------------------
 
-``caparray.cap_array(cell, w_um, l_um, units, groups)`` places ``groups`` groups of ``units``
+``caparray.cap_array(cell, w_um=9.1, l_um=9.1, units=8, groups=2)`` places ``groups`` groups of ``units``
 equal cap_cmim units, each one SG13_dev cmim PCell of ``w_um`` by ``l_um``, in a grid with a
 ring of dummy units around it. The grid is as near square as the unit count allows. Every unit is
 paired with its image through the centre of the grid and each pair goes to one group, so every
@@ -186,6 +297,10 @@ A, B   top plates of the first and second group (C, D and on for more groups), T
 VSS    every bottom plate and every dummy, Metal5
 =====  ===============================================
 
+It returns a ``caparray.Array``: ``pattern``, rows of group indices (0 for A), bottom row first,
+dummies left out; ``units``, the MIM box of every active unit by (row, column); ``ports``, the
+labelled box of every port by name.
+
 A unit must hold at least 10 fF (1.5 fF/um2 and 0.04 fF/um from the kit's PCell tech file), and
 a group at most 50 units, so that one unit lost from a group moves it by more than the 1% that
 LVS allows. The generator refuses a side under the kit's cmim minimum of 1.14 um, a unit above
@@ -212,7 +327,7 @@ about 1% of each group. No test cell has more than two groups.
 npn array
 ---------
 
-``npnarray.npn_array(cell, units, ratio, diode, ring_width_um)`` places npn13G2 units of one
+``npnarray.npn_array(cell, units=1, ratio=8, diode=True, ring_width_um=None)`` places npn13G2 units of one
 emitter each (the SG13_dev PCell at ``Nx = 1``) on a square grid: ``units`` units of side 1 in a
 centred square block and ``ratio * units`` units of side 2 around them. The grid is the smallest
 square that holds both sides with the block centred, so 1:8 takes 3 by 3, 4:32 takes 6 by 6 and
@@ -248,6 +363,10 @@ B2     base of side 2, only with ``diode = False``
 VSS    guard ring, substrate mesh, every substrate terminal and every dummy
 =====  =====================================================================
 
+It returns an ``npnarray.Array``: ``pattern``, rows of ``1``, ``2`` and ``D`` (dummy), bottom row
+first; ``units``, the PCell's pSD outline of every unit by (row, column); ``ports``, the labelled box
+of every port by net.
+
 The generator refuses ``units`` or ``ratio`` under one or not an integer, a ``units`` that is not
 a square number (side 1 could not fill a centred block), an odd ``ratio * units`` (side 2 could
 not be point-symmetric) and sizes that need a grid of more than 16 by 16. Each ``ValueError``
@@ -260,7 +379,8 @@ npn_array_4x32 is about 25 um of 0.5 um Metal3 at 88 mohm/sq to each spine, unde
 Matched resistor array
 ----------------------
 
-``resarray.res_array(cell, w_um, l_um, groups, rows, ring_width_um)`` draws rppd units of one
+``resarray.res_array(cell, w_um=1.0, l_um=4.0, groups=(("A", 4, "series"), ("B", 4, "series")),
+rows=1, ring_width_um=None)`` draws rppd units of one
 size side by side, each one kit PCell of ``w_um`` by ``l_um``. ``groups`` lists the groups as
 ``(name, units, join)``, where ``join`` is ``series`` or ``parallel``. The units are placed in
 point-symmetric pairs. In one row a unit pairs with its mirror about the row's middle, and an odd
@@ -279,7 +399,12 @@ rises on a Metal1 stub from each head to its group's track on that side, with a 
 chain links its units in order along the tracks, changing from one side to the other at every
 unit. In two rows the upper row faces the lower one with its upper zone, the chain's first side is
 chosen so that its link between the rows falls in that shared zone, and the link crosses on a short
-Metal3 jog. A parallel group has all lower heads on one track and all upper heads on the other, and
+Metal3 jog. The jog stands half a pitch right of the group's last unit in both rows, clear of the
+group's other links. It passes the facing tracks of every other group, so it moves on by whole
+pitches until its Metal3 keeps the kit's Metal3 space (0.21 um) from every port's Metal3 pad, every
+other jog and the parallel groups' columns. Before this, a jog at unit widths of 0.5 to 0.9 um met
+a parallel group's port pad half a pitch away: at 0.5 um it touched it (LVS: A shorted to B_2), at
+0.55 to 0.9 um it stood under the Metal3 space. A parallel group has all lower heads on one track and all upper heads on the other, and
 in two rows Metal3 columns outside the array join the tracks of both rows. The ports sit on Metal4
 straight over the end units' vias, so a block can reach them from above wherever the group lies.
 Dummies have both heads on Metal1 out to a substrate guard ring.
@@ -304,13 +429,18 @@ NAME_2   second end of group NAME, on Metal4
 VSS      guard ring, substrate terminal of every unit and both heads of every dummy
 =======  =====================================================================
 
+It returns a ``resarray.Array``: ``pattern``, rows of group names, bottom row first, dummies left
+out; ``units``, the PolyRes body of every unit by (row, column); ``ports``, the labelled box of every
+port by name, the ring's outer box as VSS.
+
 The generator refuses a width or length under the kit's minimum or off the grid, fewer than two
 groups, a unit count under one, an unknown join, repeated names, two odd groups in one row and
 any odd group in two rows. Each ``ValueError`` names the parameter.
 
-Both test cells are series chains. The parallel join was checked once with ``signoff run --only
-drc,lvs`` on a probe configuration outside CI (commit c550a49): A 3 in series with B 4 in parallel in one
-row, and A 2 in parallel, B 4 in series and C 6 in parallel in two rows, both passed.
+res_array_2row_w050 and res_array_2row_w075 hold a parallel group each, in two rows. Before them
+the parallel join was run once with ``signoff run --only drc,lvs`` on a probe configuration outside
+CI (commit c550a49): A 3 in series with B 4 in parallel in one row, and A 2 in parallel, B 4 in
+series and C 6 in parallel in two rows, both passed.
 
 The own common-centroid check does not judge the resistor arrays, because it has no resistor among
 its device kinds.
@@ -338,26 +468,32 @@ such landing raises ``RouteError``. The bandgap is the only block wired this way
 Test cells
 ----------
 
-================  ======  ==========================================  =====  ====
-Cell              Device  Unit (W/L, fingers)                         Ratio  Rows
-================  ======  ==========================================  =====  ====
-guard_ring_p      nmos    1/0.5 um, 1, inside a p ring
-guard_ring_n      pmos    1/0.5 um, 1, inside an n ring
-mirror_cc_n4      nmos    2/1 um, 2, four units a side                1:1    1
-mirror_cc_n2x8    nmos    1/0.5 um, 1, two against eight              1:4    2
-mirror_cc_p8      pmos    3/2 um, 2, eight units a side               1:1    2
-mirror_cc_n2x6    nmos    0.32/0.13 um, 2, two against six            1:3    2
-mirror_cc_p1x2    pmos    0.15/0.13 um, 1, one against two            1:2    1
-mirror_cc_p2x2x2  pmos    40/10 um, 4, stack 2, three groups of two   1:1:1  2
-================  ======  ==========================================  =====  ====
+=====================  ======  ==========================================  =====  ====
+Cell                   Device  Unit (W/L, fingers)                         Ratio  Rows
+=====================  ======  ==========================================  =====  ====
+guard_ring_p           nmos    1/0.5 um, 1, inside a p ring
+guard_ring_n           pmos    1/0.5 um, 1, inside an n ring
+guard_ring_p_w166      nmos    1/0.5 um, 1, in a p ring 1.66 um wide
+guard_ring_n_w0525     pmos    1/0.5 um, 1, in an n ring 0.525 um wide
+mirror_cc_n4           nmos    2/1 um, 2, four units a side                1:1    1
+mirror_cc_n4_ring1235  nmos    as mirror_cc_n4, inside a ring 1.235 um     1:1    1
+mirror_cc_n2x8         nmos    1/0.5 um, 1, two against eight              1:4    2
+mirror_cc_p8           pmos    3/2 um, 2, eight units a side               1:1    2
+mirror_cc_n2x6         nmos    0.32/0.13 um, 2, two against six            1:3    2
+mirror_cc_p1x2         pmos    0.15/0.13 um, 1, one against two            1:2    1
+mirror_cc_p2x2x2       pmos    40/10 um, 4, stack 2, three groups of two   1:1:1  2
+=====================  ======  ==========================================  =====  ====
 
-=============  ======  =====================  ==============  ==========  ==========
-Cell           Device  Unit (W/L, fingers)    Units a device  Device W/L  Area (um2)
-=============  ======  =====================  ==============  ==========  ==========
-pair_cc_n4     nmos    2.5/1 um, 1            4               10/1 um     298
-pair_cc_p8     pmos    2/0.5 um, 2            8               16/0.5 um   454
-pair_cc_n2x60  nmos    36/10 um, 6, stack 6   2               12/60 um    6111
-=============  ======  =====================  ==============  ==========  ==========
+======================  ======  =====================  ==============  ==========  ==========
+Cell                    Device  Unit (W/L, fingers)    Units a device  Device W/L  Area (um2)
+======================  ======  =====================  ==============  ==========  ==========
+pair_cc_n4              nmos    2.5/1 um, 1            4               10/1 um     298
+pair_cc_p8              pmos    2/0.5 um, 2            8               16/0.5 um   454
+pair_cc_n2x60           nmos    36/10 um, 6, stack 6   2               12/60 um    6111
+pair_cc_n2x20_ring2000  nmos    10/1 um, 20            2               20/1 um     1835
+======================  ======  =====================  ==============  ==========  ==========
+
+pair_cc_n2x20_ring2000 sits in a ring 2 um wide, whose sides take five contact rows.
 
 pair_cc_n4 has a W/L of 10 a device. pair_cc_n2x60 is the input pair of the bandgap op-amp A1 at
 its 12/60 um (XMA1 and XMA2 of the bandgap schematic). Each unit is one chain of six 6/10 um
@@ -386,13 +522,18 @@ dummy. A 16:128 array drawn from the generator and checked once with
 all three at 8220 um2, the guard ring included. The schematics of the npn arrays are typed out by
 ``cells/npn_array.py``.
 
-=================  ===============  ==================================  ====  ==========
-Cell               Unit (um)        Groups (units, join)                Rows  Area (um2)
-=================  ===============  ==================================  ====  ==========
-res_array_2x4      1 by 3.865       A 4 and B 4, series                 1     181
-res_array_bandgap  1 by 3.865       R1 48, R2A 402, R2B 402, R3 232,    2     16966
-                                    series
-=================  ===============  ==================================  ====  ==========
+===================  ===============  ==================================  ====  ==========
+Cell                 Unit (um)        Groups (units, join)                Rows  Area (um2)
+===================  ===============  ==================================  ====  ==========
+res_array_2x4        1 by 3.865       A 4 and B 4, series                 1     181
+res_array_bandgap    1 by 3.865       R1 48, R2A 402, R2B 402, R3 232,    2     16966
+                                      series
+res_array_2row_w050  0.5 by 0.5       A 2 series, B 2 parallel            2     180
+res_array_2row_w075  0.75 by 2        A 2 series, B 4 parallel            2     253
+===================  ===============  ==================================  ====  ==========
+
+res_array_2row_w050 is the kit's smallest rppd and res_array_2row_w075 a narrow unit; in both the
+series chain of A crosses between the rows past B's port, where its jog once met the port's pad.
 
 res_array_bandgap holds R1, R2A, R2B and R3 of the bandgap schematic. The bandgap was first sized
 with 1 by 8 um units and R2 of 201 units, which no point-symmetric array can centre beside another
@@ -418,6 +559,8 @@ the gate bar is placed to keep Metal1 space from them.
 
 A ring with nothing inside is refused by signoff's LVS (the schematic holds no device), so each
 guard ring test cell holds one transistor with its ports D, G and S on its Metal1.
+guard_ring_p_w166 is the narrowest ring with five contact rows, and guard_ring_n_w0525 and
+mirror_cc_n4_ring1235 have ring widths of an odd number of 5 nm steps.
 
 Mirror figures
 --------------

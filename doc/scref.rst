@@ -1,9 +1,11 @@
 scref, the switched-capacitor current reference
 ===============================================
 
-scref is not drawn yet. Its rows stand open in ``signoff/pending``, and ``signoff/scref.toml``
-lists the block and its five benches with their paths so that each row fails under its pending
-entry until it is built. The block follows A Low Voltage Switched-Capacitor Current Reference
+Of scref only the bandgap is built, drawn and signed off (``signoff/bandgap.toml``, see the
+bandgap notes). The V-I converter, the SC resistors, their switch drivers, the filter, the output
+mirror, the block's benches and its layout are not built yet. Its rows stand open in
+``signoff/pending``, and ``signoff/scref.toml`` lists the block and its five benches with their
+paths so that each row fails under its pending entry until it is built. The block follows A Low Voltage Switched-Capacitor Current Reference
 Circuit (sections 2 and 4): a Banba bandgap gives Vbg = 0.6 V, an op-amp holds a hold node at
 Vbg, two SC resistors of 1 pF switched at 10 MHz discharge it, and the PMOS that feeds the node
 carries Iref = 2 Vbg Ca Fref (1 + e) = 12 uA. An RC filter and an output mirror follow.
@@ -17,9 +19,11 @@ Mismatch budget at the slow, cold corner
 The binding mismatch rows at ss_cold_fastpassives need Iref of at least 10.56 uA in each of 10
 samples, and the corner table puts the mean there near 10.75 uA, so only 1.8% of room is left.
 The mismatch budget is therefore made at that corner and not only at typical, before the
-bandgap is laid out. The npn array (still 1:8), A1's input pair and the mirrors are sized so
-that Iref's sigma at ss_cold_fastpassives stays near 0.6%, even if that costs the area stretch
-row. The npn share alone is measured in the npn mismatch study.
+bandgap is laid out. The npn array (25:200, test cell npn_array_25x200, Q1 and Q2 of the
+bandgap), A1's input pair and the mirrors are sized so that Iref's sigma at ss_cold_fastpassives
+stays near 0.6%, even if that costs the area stretch row. The npn share alone is measured in the
+study Mismatch of the bandgap npn pair, and the bandgap's whole budget at that corner in the study
+Mismatch budget of the bandgap.
 
 Start-up bench
 --------------
