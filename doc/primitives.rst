@@ -562,6 +562,34 @@ guard ring test cell holds one transistor with its ports D, G and S on its Metal
 guard_ring_p_w166 is the narrowest ring with five contact rows, and guard_ring_n_w0525 and
 mirror_cc_n4_ring1235 have ring widths of an odd number of 5 nm steps.
 
+Sizes probed outside CI
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Before the mends above, 24 sizes inside the documented bounds were run once with ``signoff run
+--only drc,lvs`` on a probe configuration, as recorded in the issue "Generator faults at sizes no
+test cell had", and three failed: rings of 1.66 um and wider (Cnt.b1),
+ring widths of an odd number of 5 nm steps (metal1_pin_Offgrid), and two-row resistor arrays whose
+series jog passes a parallel group's port at unit widths of 0.5 to 0.9 um. Each is now a test cell
+above. After the mends, at commit eb468ae, 29 more sizes were drawn and run the same way, and all
+29 passed drc and lvs:
+
+- a ring round one device: p at 0.525, 1.66, 1.995, 2.5 and 3.005 um, n at 0.535, 1.235, 1.66,
+  2.0 and 2.505 um;
+- pair_cc with 20 fingers of 0.5 um a unit, an NMOS pair in a ring of 3.005 um and a PMOS pair in
+  a ring of 1.665 um;
+- two-row resistor arrays of 1 um long units, A 2 in series with B 2 or B 4 in parallel, at unit
+  widths of 0.55, 0.6, 0.65, 0.7, 0.8, 0.85 and 0.9 um;
+- 0.5 by 0.5 um units: A 2 in parallel with B 4 and C 4 in series, and A 4 in series with B 2 in
+  parallel, in two rows; A 2 in series with B 2 in parallel in one row.
+
+The probe's configuration and drawing script are not part of the project, and neither pex nor a
+bench was run on these sizes. The pytest cases in ``tests/test_drawn.py`` and
+``tests/test_resarray.py`` hold the properties behind the three faults without signoff: every
+edge of every test cell on the 5 nm grid, no contact or via array over the large-array count at
+the small space, the ring's pin on grid at odd widths, and in two-row resistor arrays at unit
+widths from 0.5 to 1 um every group's nodes apart and the Metal3 of jogs and ports at least
+0.21 um apart.
+
 Mirror figures
 --------------
 
