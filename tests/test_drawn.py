@@ -1,5 +1,5 @@
 """Every test cell and block drawn on the kit's 5 nm grid and without a crowded contact or via array, and the
-same at the ring widths and sizes that once drew off grid or crowded (generator faults of issue 16)."""
+same at the ring widths and sizes that once drew off grid or crowded (primitives notes, Sizes probed outside CI)."""
 
 import klayout.db as db
 import pytest
@@ -48,8 +48,8 @@ def test_ring_widths_on_grid_and_uncrowded(kind, width_um):
 
 def test_five_contact_rows_keep_them_at_the_large_array_space_one_way():
     layout, cell = ring("p", 1.66)
-    bottom = [box for box in (polygon.bbox() for polygon in db.Region(cell.begin_shapes_rec(pdk.layer(layout, "Cont"))).each())
-              if box.top < 0]
+    contacts = db.Region(cell.begin_shapes_rec(pdk.layer(layout, "Cont")))
+    bottom = [box for box in (polygon.bbox() for polygon in contacts.each()) if box.top < 0]
     assert len({box.bottom for box in bottom}) == 5
     xs = sorted({box.left for box in bottom})
     assert min(b - a for a, b in zip(xs, xs[1:])) - draw.rule("Cnt_a") >= draw.rule("Cnt_b1")
@@ -74,7 +74,8 @@ def cuts(rows, columns, pitch_x, pitch_y, cut="Cont"):
     size = drawn.rule(drawn.LARGE_ARRAYS[cut][1])
     for i in range(columns):
         for j in range(rows):
-            draw.rect(cell, drawn.LARGE_ARRAYS[cut][0], i * pitch_x, j * pitch_y, i * pitch_x + size, j * pitch_y + size)
+            x, y = i * pitch_x, j * pitch_y
+            draw.rect(cell, drawn.LARGE_ARRAYS[cut][0], x, y, x + size, y + size)
     return layout, cell
 
 

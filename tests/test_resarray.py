@@ -120,7 +120,7 @@ def test_group_resistances_against_the_drawn_squares(tmp_path):
 
 
 STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4"]
-# two rows, where a series chain crosses between the rows past a parallel group's port (issue 16)
+# two rows, where a series chain crosses between the rows past a parallel group's port; its jog once met that port's pad
 CROSSING = [(("A", 2, "series"), ("B", 2, "parallel")), (("A", 2, "series"), ("B", 4, "parallel")),
             (("A", 2, "parallel"), ("B", 4, "series"), ("C", 4, "series"))]
 

@@ -84,8 +84,9 @@ def cut_array(cell, cut, box, margin_x=0, margin_y=0):
     large = LARGE_ARRAY.get(cut)
     if large is not None:
         nr = int(float(pdk.rules()[large[1]]))
-        counts = [fit(box.left, box.right, margin_x, size, space)[0], fit(box.bottom, box.top, margin_y, size, space)[0]]
-        if min(counts) > nr:
+        columns, _ = fit(box.left, box.right, margin_x, size, space)
+        rows, _ = fit(box.bottom, box.top, margin_y, size, space)
+        if min(columns, rows) > nr:
             options = [(rule(large[0]), space), (space, rule(large[0]))]
     best = None
     for space_x, space_y in options:

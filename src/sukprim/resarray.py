@@ -236,8 +236,7 @@ def res_array(cell, w_um=1.0, l_um=4.0, groups=(("A", 4, "series"), ("B", 4, "se
     # so clear of its other links, and moved on by whole pitches until it clears the ports' Metal3 pads and
     # the other jogs by the Metal3 space; between the rows it passes the facing tracks of every group
     pad = max(via_pad("Via2", "Metal3"), via_pad("Via3", "Metal3"))
-    blocked = db.Region([db.Box(point.x - pad // 2, point.y - pad // 2, point.x - pad // 2 + pad,
-                                point.y - pad // 2 + pad) for point in ports.values()])
+    blocked = db.Region([square(point, pad) for point in ports.values()])
     for name, side, x in joins:
         blocked += jog_footprint(frames, track_y, name, side, x, pad)
     for name, side, (row_a, column_a), (row_b, column_b) in crossings:
@@ -293,8 +292,13 @@ def jog_footprint(frames, track_y, name, side, x, pad):
     ends = [frames[row] * db.Point(x, track_y(side, name)) for row in range(2)]
     region = db.Region(db.Box(x - JOG_WIDTH // 2, min(p.y for p in ends), x + JOG_WIDTH // 2, max(p.y for p in ends)))
     for point in ends:
-        region += db.Region(db.Box(point.x - pad // 2, point.y - pad // 2, point.x - pad // 2 + pad, point.y - pad // 2 + pad))
+        region += db.Region(square(point, pad))
     return region
+
+
+def square(point, side):
+    """Box of side centred on point, as draw.via places a pad."""
+    return db.Box(point.x - side // 2, point.y - side // 2, point.x - side // 2 + side, point.y - side // 2 + side)
 
 
 def via_pad(cut, metal):
