@@ -1,20 +1,36 @@
 # sukprim
 
-sukprim draws the analog primitives of IHP SG13G2 (guard rings, common-centroid mirrors with dummies, cross-coupled pairs, unit cap_cmim arrays, npn arrays and matched rppd resistor arrays) as klayout.db generators on the kit's own SG13_dev PCells. Each generator takes sizes with units, refuses what it can't draw with a `ValueError` that names the parameter, and labels its ports on metal. The library is proved on a switched-capacitor current reference (scref) for the 1.2 V domain.
+sukprim draws the analog primitives of IHP SG13G2 (guard rings, common-centroid mirrors with dummies, cross-coupled pairs, unit cap_cmim arrays, npn arrays and matched rppd resistor arrays) as klayout.db generators on the kit's own SG13_dev PCells. Each generator takes sizes with units, refuses what it can't draw with a `ValueError` that names the parameter, and labels its ports on metal. The library is to be proved on a switched-capacitor current reference (scref) for the 1.2 V domain; so far the block's bandgap is built, drawn and signed off, and the rest of the block is not built yet.
 
 ## Set-up
 
-The machine needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, KLayout and the sign-off command `signoff`. The project can't be signed off without `signoff`, and only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the open list in `signoff/pending`.
+The machine needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Python 3.11 or later with its `venv` module, make, and the sign-off command `signoff`. KLayout's Python module comes from PyPI with the project. The project can't be signed off without `signoff`, and only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the open list in `signoff/pending`.
 
-Build every layout and sign off the three configurations (the primitives, the bandgap and scref):
+From a fresh clone, make a virtual environment inside the project as `.ci/run` does, and put it first on the path:
 
-    python3 -m pip install -e ".[test]" && make signoff
+    python3 -m venv build/venv
+    build/venv/bin/python -m pip install -e ".[test]"
+    export PATH="$PWD/build/venv/bin:$PATH"
 
-Run the tests:
+The install brings `klayout`, `pytest` and `psutil`; the kit's PCell library imports `psutil` to name the process it runs in, and prints "psutil not found" at every load without it.
 
-    python3 -m pip install -e ".[test]" && make test
+Run the tests, then build every layout and sign off the three configurations (the primitives, the bandgap and scref):
 
-`.ci/run` does both in a fresh virtual environment, runs `make check`, and prints `signoff/pending` and the listed test misses in `tests/misses.txt` at the end.
+    make test
+    make signoff
+
+`.ci/run` does all of this in a fresh virtual environment, runs `make check` (the project's own layout checks), and prints `signoff/pending` and the listed test misses in `tests/misses.txt` at the end.
+
+What to expect today, from a fresh clone (commit eb468ae; the steps above, run as written with an empty HOME and held to two cores with taskset):
+
+| Step | Time | Last line |
+|---|---|---|
+| `make test` | 3.6 min | pytest: every case passes but the listed misses in `tests/misses.txt`, which show as xfail |
+| `make signoff`, prims | 7 min | `SIGNOFF PASS prims` |
+| `make signoff`, bandgap | 20 min | `SIGNOFF PASS bandgap`; its two stretch rows (sigma_typ and area) are printed as missed and gate nothing |
+| `make signoff`, scref | seconds | `SIGNOFF OPEN scref` |
+
+`make signoff` took 26.7 min in all, and the virtual environment 8 s to install. scref is not built yet beyond its bandgap: its V-I converter, SC resistors, filter, output mirror, benches and layout are still to come, so every scref row errors on its missing bench or layout and stands open in `signoff/pending`. `make signoff` exits 0 when every configuration ends PASS or OPEN.
 
 ## Layout of the project
 
