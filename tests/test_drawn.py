@@ -5,17 +5,18 @@ import klayout.db as db
 import pytest
 
 import drawn
-from sukprim import bandgap, draw, guard_ring, mirror, pair, pdk, testcells
+from sukprim import draw, guard_ring, mirror, pair, pdk, testcells
+from sukprim.__main__ import BLOCKS
 
-CELLS = sorted(testcells.BUILDERS) + ["bandgap"]
+CELLS = sorted(testcells.BUILDERS) + sorted(BLOCKS)
 CUTS = ["Cont", "Via1", "Via2", "Via3", "Via4"]
 
 
 def build(name):
-    if name == "bandgap":
+    if name in BLOCKS:
         layout = pdk.new_layout()
         cell = layout.create_cell(name)
-        bandgap.bandgap(cell)
+        BLOCKS[name](cell)
         return layout, cell
     return testcells.build(name)
 
@@ -71,7 +72,7 @@ def test_primitives_with_wide_or_odd_rings(call):
 def cuts(rows, columns, pitch_x, pitch_y, cut="Cont"):
     layout = pdk.new_layout()
     cell = layout.create_cell("cuts")
-    size = drawn.rule(drawn.LARGE_ARRAYS[cut][1])
+    size = draw.rule(drawn.LARGE_ARRAYS[cut][1])
     for i in range(columns):
         for j in range(rows):
             x, y = i * pitch_x, j * pitch_y
@@ -113,8 +114,8 @@ def test_off_grid_found():
                                                 ("Via2", 3, 3)])
 def test_cut_array_fills_without_crowding(cut, rows, columns):
     """A box that takes rows by columns cuts at the small space gets cuts that the large-array rule passes."""
-    size = drawn.rule(drawn.LARGE_ARRAYS[cut][1])
-    space = drawn.rule({"Cont": "Cnt_b", "Via1": "V1_b"}.get(cut, "Vn_b"))
+    size = draw.rule(drawn.LARGE_ARRAYS[cut][1])
+    space = draw.rule({"Cont": "Cnt_b", "Via1": "V1_b"}.get(cut, "Vn_b"))
     layout = pdk.new_layout()
     cell = layout.create_cell("fill")
     box = db.Box(0, 0, columns * size + (columns - 1) * space, rows * size + (rows - 1) * space)

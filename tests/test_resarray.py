@@ -4,6 +4,7 @@ import pytest
 import layout_nets
 import spice
 from sukprim import pdk, resarray, testcells
+from sukprim.draw import rule
 
 PAIR = (("A", 4, "series"), ("B", 4, "series"))
 
@@ -139,8 +140,4 @@ def test_two_rows_keep_groups_apart(w_um, groups):
     nodes = sum(units + 1 if join == "series" else 2 for _, units, join in groups) + 1
     assert len(list(l2n.netlist().circuit_by_name(cell.name).each_net())) == nodes
     metal3 = db.Region(cell.begin_shapes_rec(pdk.layer(layout, "Metal3"))).merged()
-    assert metal3.space_check(draw_rule("Mn_b")).is_empty()
-
-
-def draw_rule(key):
-    return int(round(float(pdk.rules()[key]) * 1000))
+    assert metal3.space_check(rule("Mn_b")).is_empty()

@@ -114,3 +114,28 @@ def test_table_columns_as_wide_as_their_widest_cell():
         "ss_cold_slowpassives  0.6 V",
         "====================  =========",
     ]
+
+
+@pytest.mark.parametrize("status", [0, 1])
+def test_script_leaves_with_the_status_of_main(status):
+    with pytest.raises(SystemExit) as ended:
+        runner.script("study", lambda: status)
+    assert ended.value.code == status
+
+
+def test_script_ends_a_run_error_with_status_1_and_its_message(capsys):
+    def main():
+        raise runner.RunError("seed 3 failed")
+
+    with pytest.raises(SystemExit) as ended:
+        runner.script("study", main)
+    assert ended.value.code == 1
+    assert capsys.readouterr().err == "study: seed 3 failed\n"
+
+
+def test_script_lets_other_errors_through():
+    def main():
+        raise ValueError("not a run error")
+
+    with pytest.raises(ValueError):
+        runner.script("study", main)

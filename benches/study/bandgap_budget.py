@@ -222,8 +222,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except RunError as error:
-        print(f"bandgap_budget: {error}", file=sys.stderr)
-        sys.exit(1)
+    runner.script("bandgap_budget", main)

@@ -230,7 +230,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except RunError as error:
-        sys.exit(f"bandgap_headroom: {error}")
+    runner.script("bandgap_headroom", main)

@@ -468,7 +468,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except RunError as error:
-        sys.exit(f"bandgap_loop: {error}")
+    runner.script("bandgap_loop", main)

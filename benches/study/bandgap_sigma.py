@@ -145,8 +145,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except RunError as error:
-        print(f"bandgap_sigma: {error}", file=sys.stderr)
-        sys.exit(1)
+    runner.script("bandgap_sigma", main)

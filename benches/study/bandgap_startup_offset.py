@@ -148,8 +148,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except RunError as error:
-        print(f"bandgap_startup_offset: {error}", file=sys.stderr)
-        sys.exit(1)
+    runner.script("bandgap_startup_offset", main)

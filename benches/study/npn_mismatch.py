@@ -98,8 +98,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except RunError as error:
-        print(f"npn_mismatch: {error}", file=sys.stderr)
-        sys.exit(1)
+    runner.script("npn_mismatch", main)

@@ -206,3 +206,14 @@ def table(header, rows):
     lines += ["  ".join(f"{cell:{width}}" for cell, width in zip(row, widths)) for row in rows]
     lines.append(rule)
     return "\n".join(line.rstrip() for line in lines)
+
+
+def script(name, main):
+    """Run a study's main and leave with its status; a RunError ends the study with status 1 and its message
+    on stderr after the study's name."""
+    try:
+        status = main()
+    except RunError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        status = 1
+    sys.exit(status)

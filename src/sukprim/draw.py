@@ -80,27 +80,31 @@ def cut_array(cell, cut, box, margin_x=0, margin_y=0):
     layer_name, _, _, keys = CUTS[cut]
     size = rule(keys[0])
     space = rule(keys[1])
-    options = [(space, space)]
-    large = LARGE_ARRAY.get(cut)
-    if large is not None:
-        nr = int(float(pdk.rules()[large[1]]))
-        columns, _ = fit(box.left, box.right, margin_x, size, space)
-        rows, _ = fit(box.bottom, box.top, margin_y, size, space)
-        if min(columns, rows) > nr:
-            options = [(rule(large[0]), space), (space, rule(large[0]))]
-    best = None
-    for space_x, space_y in options:
+
+    def spaced(space_x, space_y):
         columns, left = fit(box.left, box.right, margin_x, size, space_x)
         rows, bottom = fit(box.bottom, box.top, margin_y, size, space_y)
-        if best is None or columns * rows > best[0] * best[1]:
-            best = (columns, rows, left, bottom, space_x, space_y)
-    columns, rows, left, bottom, space_x, space_y = best
+        return columns, rows, left, bottom, space_x, space_y
+
+    placed = spaced(space, space)
+    if cut in LARGE_ARRAY:
+        large, count = LARGE_ARRAY[cut]
+        if min(placed[:2]) > int(float(pdk.rules()[count])):
+            # the first of the two wins a tie
+            options = (spaced(rule(large), space), spaced(space, rule(large)))
+            placed = max(options, key=lambda option: option[0] * option[1])
+    columns, rows, left, bottom, space_x, space_y = placed
     for i in range(columns):
         for j in range(rows):
             x = left + i * (size + space_x)
             y = bottom + j * (size + space_y)
             rect(cell, layer_name, x, y, x + size, y + size)
     return columns * rows
+
+
+def centred(x, y, side):
+    """Square box of side centred on (x, y), its lower left corner rounded down to the nm."""
+    return db.Box(x - side // 2, y - side // 2, x - side // 2 + side, y - side // 2 + side)
 
 
 def via(cell, cut, x, y):
@@ -117,7 +121,7 @@ def via(cell, cut, x, y):
         area = float(pdk.rules()[MIN_AREA[metal]]) * 1e6
         while side * side < area:
             side += 2 * GRID
-        pads[metal] = rect(cell, metal, x - side // 2, y - side // 2, x - side // 2 + side, y - side // 2 + side)
+        pads[metal] = rect_box(cell, metal, centred(x, y, side))
     return pads
 
 

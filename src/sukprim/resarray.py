@@ -236,7 +236,7 @@ def res_array(cell, w_um=1.0, l_um=4.0, groups=(("A", 4, "series"), ("B", 4, "se
     # so clear of its other links, and moved on by whole pitches until it clears the ports' Metal3 pads and
     # the other jogs by the Metal3 space; between the rows it passes the facing tracks of every group
     pad = max(via_pad("Via2", "Metal3"), via_pad("Via3", "Metal3"))
-    blocked = db.Region([square(point, pad) for point in ports.values()])
+    blocked = db.Region([draw.centred(point.x, point.y, pad) for point in ports.values()])
     for name, side, x in joins:
         blocked += jog_footprint(frames, track_y, name, side, x, pad)
     for name, side, (row_a, column_a), (row_b, column_b) in crossings:
@@ -277,28 +277,31 @@ def res_array(cell, w_um=1.0, l_um=4.0, groups=(("A", 4, "series"), ("B", 4, "se
     return Array(grid, bodies, labelled)
 
 
+def join_ends(frames, track_y, name, side, x):
+    """Points at x on the tracks of group name on side of the two rows."""
+    return [frames[row] * db.Point(x, track_y(side, name)) for row in range(2)]
+
+
+def join_column(ends, x):
+    """Metal3 column at x between the two ends."""
+    return db.Box(x - JOG_WIDTH // 2, min(p.y for p in ends), x + JOG_WIDTH // 2, max(p.y for p in ends))
+
+
 def join_rows(cell, frames, track_y, name, side, x):
     """Metal3 at x between the tracks of group name on side of the two rows."""
-    ends = [frames[row] * db.Point(x, track_y(side, name)) for row in range(2)]
+    ends = join_ends(frames, track_y, name, side, x)
     for point in ends:
         via(cell, "Via2", point)
-    draw.rect_box(cell, "Metal3", db.Box(x - JOG_WIDTH // 2, min(p.y for p in ends), x + JOG_WIDTH // 2,
-                                         max(p.y for p in ends)))
+    draw.rect_box(cell, "Metal3", join_column(ends, x))
 
 
 def jog_footprint(frames, track_y, name, side, x, pad):
-    """Metal3 that join_rows draws at x for group name on side: the column and a square pad of side pad at
-    each end."""
-    ends = [frames[row] * db.Point(x, track_y(side, name)) for row in range(2)]
-    region = db.Region(db.Box(x - JOG_WIDTH // 2, min(p.y for p in ends), x + JOG_WIDTH // 2, max(p.y for p in ends)))
+    """Metal3 that join_rows draws at x for group name on side: the column and a pad of side pad at each end."""
+    ends = join_ends(frames, track_y, name, side, x)
+    region = db.Region(join_column(ends, x))
     for point in ends:
-        region += db.Region(square(point, pad))
+        region += db.Region(draw.centred(point.x, point.y, pad))
     return region
-
-
-def square(point, side):
-    """Box of side centred on point, as draw.via places a pad."""
-    return db.Box(point.x - side // 2, point.y - side // 2, point.x - side // 2 + side, point.y - side // 2 + side)
 
 
 def via_pad(cut, metal):
