@@ -12,6 +12,8 @@ CELLS = {
                               ("R3", 232, "series")], BANDGAP_UNIT),
     "res_array_2row_w050": (2, [("A", 2, "series"), ("B", 2, "parallel")], "w=0.5u l=0.5u"),
     "res_array_2row_w075": (2, [("A", 2, "series"), ("B", 4, "parallel")], "w=0.75u l=2u"),
+    "res_array_2x4_w1005": (1, [("A", 4, "series"), ("B", 4, "series")], "w=1.005u l=4u"),
+    "res_array_2row_w0555": (2, [("A", 2, "series"), ("B", 2, "series")], "w=0.555u l=4u"),
 }
 
 

@@ -120,6 +120,21 @@ failed Cnt.b1, and a ring width of an odd number of 5 nm steps (0.525 um) put th
 The ring is drawn from plain shapes with the kit's rules and not from ptap1 and ntap1, because
 the kit's ntap1 puts nBuLay under itself.
 
+Shapes on the grid
+~~~~~~~~~~~~~~~~~~
+
+A shape that is centred on another, such as a via on a gate bar, a pin on a rail or a stub on a
+resistor head, is placed through ``draw.span(low, high, width)``. It puts the width about the
+middle of low and high and rounds its lower end down onto the 5 nm grid, so both ends are on the
+grid even when the span below or the width is an odd number of grid steps. ``draw.middle``,
+``draw.centre``, ``draw.centred`` and ``draw.centred_in`` are built on it, and no generator takes
+the centre of a box itself. Before this, a gate of 1.005 um put the pair's gate tabs and vias off
+grid, a rail of an odd length did the same to the mirror's pin, and a resistor of 1.005 or
+0.555 um width did it to every stub, via and port pad of the array. Shapes whose span and width are
+even numbers of grid steps are drawn where they were, so every earlier test cell and the bandgap
+keep their shapes (an XOR of every layer against commit c163c81's drawing); only the text of the
+ring's pin moved onto the grid at odd ring widths.
+
 =========  ===============================================  ==========
 Parameter  Meaning                                          Range
 =========  ===============================================  ==========
@@ -139,15 +154,27 @@ output devices each (B, then C, E, F and on, since D marks a dummy), each one sg
 ``w_um`` over all its ``fingers`` by ``l_um``. ``outputs`` defaults to 1 and ``diode`` to True. In
 one row the order is mirrored about the centre, so any group with an odd count must sit in the
 middle, and at most one group may be odd. In two rows the second row is the first one reversed
-(point symmetry), so every group needs an even count. For example 1:1 with four units a side gives
-``B A B A A B A B`` in one row, and two rows of eight give ``A B A B A B A B`` over ``B A B A B A B
-A``.
+(point symmetry), so every group needs an even count.
 
-The reference is first spread against all output units as evenly as the counts allow, and the
-output places are then dealt to the output groups in turn. With one output group this is the
-two-group order above. Three groups of two units in two rows give ``B C A`` over ``A C B``, so
-REF and OUT1 are mirror images of each other about the array's vertical axis and OUT2 takes the
-centre column. Where two of the groups must match best, we give them REF and OUT1.
+With ``ratio = 1`` the groups are equal and share their places unit by unit. The reference is
+spread against all output units as evenly as the counts allow, and the output places are then
+dealt to the output groups in turn. For example 1:1 with four units a side gives
+``B A B A A B A B`` in one row, and two rows of eight give ``A B A B A B A B`` over ``B A B A B A B
+A``. Three groups of two units in two rows give ``B C A`` over ``A C B``, so REF and OUT1 are
+mirror images of each other about the array's vertical axis and OUT2 takes the centre column.
+Where two of the groups must match best, we give them REF and OUT1.
+
+Above 1:1 the reference is the smallest group, and it takes the places nearest the centre, as the
+smallest group of the resistor array does. The output groups take the places after it in turn,
+from the centre outwards. The reference units are then never at a row end beside the dummies,
+where a unit sees other surroundings than its neighbours. mirror_cc_n2x8 (1:4, two rows) is drawn
+as follows, D being the dummies::
+
+    D  B  B  A  B  B  D
+    D  B  B  A  B  B  D
+
+and 1:4 with two units in one row gives ``B B B B A A B B B B``. Before this, both drew the
+reference at the row ends (``B B B B A`` over ``A B B B B``, and ``A B B B B B B B B A``).
 
 Each row ends in a dummy whose gate, source and drain sit on one Metal1 plate tied to the ring.
 Source and drain strips rise on Metal1 to Metal2 rails (S, REF, then OUT or OUT1 to OUTn), and the
@@ -215,9 +242,11 @@ Cross-coupled pair
 ------------------
 
 ``pair.pair_cc(cell, device="nmos", w_um=2.5, l_um=1.0, fingers=1, halves=2, ring_width_um=None,
-stack=1)`` draws two matched
-sg13_lv devices A and B, each split into ``halves`` units of one PCell of ``w_um`` over all its
-``fingers`` by ``l_um``. The units are placed in two rows. Row 0 is ``A B B A`` repeated and cut
+stack=1)`` draws a matched pair, such as the input pair of an op-amp: two sg13_lv devices A and B
+with a common source, laid out as a cross-coupled quad. It is not a latch, since the devices'
+gates and drains are not cross-connected. Each device is split into ``halves`` units of one PCell,
+and ``w_um`` is the width of one unit over all its ``fingers``, so a device is ``halves * w_um``
+wide. The units are placed in two rows. Row 0 is ``A B B A`` repeated and cut
 to ``halves`` units, and row 1 is row 0 with A and B exchanged. For example ``halves = 2`` gives
 ``A B`` over ``B A`` and ``halves = 4`` gives ``A B B A`` over ``B A A B``. Every column then
 holds one unit of each device, so the two share their centroid, both row ends and every moment of
@@ -240,7 +269,8 @@ series chains of fingers, wired as in the mirror.
 Parameter      Meaning                                     Range
 =============  ==========================================  ================================
 device         ``nmos`` or ``pmos`` (sg13_lv)
-w_um, l_um     unit width over all fingers, and length     the kit's W and L limits per finger, 5 nm grid
+w_um, l_um     width of one unit over all its fingers,     the kit's W and L limits per finger, 5 nm grid
+               and length
 fingers        fingers of a unit                           1 to the kit's maximum
 halves         units of each device                        even, 2 and up
 stack          fingers in series in each chain             1 and up, dividing fingers; default 1

@@ -5,7 +5,7 @@ import klayout.db as db
 import pytest
 
 import drawn
-from sukprim import draw, guard_ring, mirror, pair, pdk, testcells
+from sukprim import caparray, draw, guard_ring, mirror, npnarray, pair, pdk, resarray, row, testcells
 from sukprim.__main__ import BLOCKS
 
 CELLS = sorted(testcells.BUILDERS) + sorted(BLOCKS)
@@ -67,6 +67,44 @@ def test_primitives_with_wide_or_odd_rings(call):
     call(cell)
     assert drawn.off_grid(layout, cell) == []
     assert drawn.crowded_arrays(layout, cell, "Cont") == []
+
+
+# sizes an odd number of 5 nm steps in every generator, among them the calls that once drew off grid
+ODD_SIZES = {
+    "mirror_l1005": lambda cell: mirror.mirror_cc(cell, "nmos", w_um=2.0, l_um=1.005, fingers=2, ratio=1, units=4,
+                                                  rows=1),
+    "mirror_w2005_two_rows": lambda cell: mirror.mirror_cc(cell, "nmos", w_um=2.005, l_um=0.505, fingers=1, ratio=4,
+                                                           units=2, rows=2),
+    "mirror_pmos_l0505_outputs": lambda cell: mirror.mirror_cc(cell, "pmos", w_um=3.015, l_um=0.505, fingers=3,
+                                                               ratio=1, units=2, rows=2, outputs=2, diode=False),
+    "pair_l1005": lambda cell: pair.pair_cc(cell, "nmos", w_um=2.5, l_um=1.005, fingers=1, halves=2),
+    "pair_pmos_w2505": lambda cell: pair.pair_cc(cell, "pmos", w_um=2.505, l_um=0.755, fingers=1, halves=4),
+    "pair_stack_l2005": lambda cell: pair.pair_cc(cell, "nmos", w_um=6.03, l_um=2.005, fingers=6, halves=2, stack=3),
+    "res_w1005": lambda cell: resarray.res_array(cell, w_um=1.005, l_um=4.0, groups=testcells.RES_2X4, rows=1),
+    "res_w0555_two_rows": lambda cell: resarray.res_array(cell, w_um=0.555, l_um=4.0,
+                                                          groups=(("A", 2, "series"), ("B", 2, "series")), rows=2),
+    "res_l4005_parallel": lambda cell: resarray.res_array(cell, w_um=0.505, l_um=4.005,
+                                                          groups=(("A", 2, "series"), ("B", 4, "parallel")), rows=2),
+    "res_odd_group": lambda cell: resarray.res_array(cell, w_um=0.755, l_um=1.505,
+                                                     groups=(("A", 3, "series"), ("B", 4, "series")), rows=1),
+    "cap_9105": lambda cell: caparray.cap_array(cell, w_um=9.105, l_um=9.105, units=8, groups=2),
+    "cap_5005_by_6005": lambda cell: caparray.cap_array(cell, w_um=5.005, l_um=6.005, units=4, groups=3),
+    "npn_ring_0525": lambda cell: npnarray.npn_array(cell, units=1, ratio=8, ring_width_um=0.525),
+    "device_row": lambda cell: row.device_row(cell, "nmos", [
+        row.Device("XM1", 2.005, 1.005, 1, drain="D1", gate="G1", source="S"),
+        row.Device("XM2", 4.01, 0.505, 2, drain="D2", gate="G2", source="S"),
+        row.Device("XM3", 3.015, 2.005, 3, drain="D3", gate="G3", source="S", stack=3)]),
+}
+
+
+@pytest.mark.parametrize("name", sorted(ODD_SIZES))
+def test_odd_sizes_on_grid(name):
+    layout = pdk.new_layout()
+    cell = layout.create_cell(name)
+    ODD_SIZES[name](cell)
+    assert drawn.off_grid(layout, cell) == []
+    for cut in CUTS:
+        assert drawn.crowded_arrays(layout, cell, cut) == [], cut
 
 
 def cuts(rows, columns, pitch_x, pitch_y, cut="Cont"):

@@ -130,17 +130,39 @@ def test_gate_metal_keeps_its_space(sizes):
     assert metal.space_check(round(pdk.rules()["M1_b"] * 1000)).count() == 0
 
 
-# pattern of every two-group test cell as main drew it before outputs came in; the layouts of these
-# cells follow from the pattern and the column places below
+# pattern of every two-group test cell; the layouts of these cells follow from the pattern and the column
+# places below. Equal groups keep the interleave they had before outputs came in, and a smaller reference
+# sits at the centre (mirror_cc_n2x8 and mirror_cc_n2x6 had it at the row ends before).
 @pytest.mark.parametrize("ratio, units, rows, expected", [
     (1, 4, 1, ["BABAABAB"]),
     (1, 8, 2, ["ABABABAB", "BABABABA"]),
-    (4, 2, 2, ["BBBBA", "ABBBB"]),
-    (3, 2, 2, ["BBBA", "ABBB"]),
+    (4, 2, 2, ["BBABB", "BBABB"]),
+    (3, 2, 2, ["BABB", "BBAB"]),
     (2, 1, 1, ["BAB"]),
+    (4, 2, 1, ["BBBBAABBBB"]),
 ])
-def test_two_group_patterns_stay(ratio, units, rows, expected):
+def test_two_group_patterns(ratio, units, rows, expected):
     assert ["".join(row) for row in mirror.pattern(ratio, units, rows)] == expected
+
+
+def distance(rows_of, row, column):
+    """Distance of a slot from the array's centre, in slots (squared, doubled to stay whole)."""
+    return (2 * row - len(rows_of) + 1) ** 2 + (2 * column - len(rows_of[0]) + 1) ** 2
+
+
+@pytest.mark.parametrize("ratio, units, rows, outputs", [
+    (4, 2, 2, 1), (4, 2, 1, 1), (3, 2, 2, 1), (2, 4, 2, 1), (4, 4, 1, 1), (8, 2, 2, 1), (2, 2, 2, 2), (2, 1, 1, 3),
+    (3, 2, 2, 8), (2, 3, 1, 1), (5, 2, 1, 1),
+])
+def test_smaller_reference_sits_nearest_the_centre(ratio, units, rows, outputs):
+    rows_of = mirror.pattern(ratio, units, rows, outputs)
+    places = [(tag, distance(rows_of, r, c)) for r, row in enumerate(rows_of) for c, tag in enumerate(row)]
+    farthest_reference = max(d for tag, d in places if tag == "A")
+    nearest_output = min(d for tag, d in places if tag != "A")
+    assert farthest_reference <= nearest_output
+    for tag in "A" + mirror.OUTPUT_TAGS[:outputs]:
+        assert centroid(rows_of, tag) == pytest.approx(centroid(rows_of, "A"))
+    assert rows_of[0][0] != "A" and rows_of[0][-1] != "A"
 
 
 def test_one_output_spreads_as_interleave():

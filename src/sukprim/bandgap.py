@@ -156,9 +156,9 @@ def bandgap(top):
         draw.rect_box(top, "Metal5", extension)
         trunks[net] += extension
 
-    half = route.WIDTH // 2
     for net in PORTS:
         trunk = trunks[net]
-        label = db.Box(trunk.right - 2 * route.WIDTH, trunk.center().y - half, trunk.right, trunk.center().y + half)
+        low, high = draw.span(trunk.bottom, trunk.top, route.WIDTH)
+        label = db.Box(trunk.right - 2 * route.WIDTH, low, trunk.right, high)
         draw.port(top, "Metal5", net, label)
     return trunks

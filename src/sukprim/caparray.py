@@ -141,12 +141,8 @@ def cap_array(cell, w_um=9.1, l_um=9.1, units=8, groups=2):
             x, y = c * pitch_x, r * pitch_y
             cell.insert(db.CellInstArray(variant.cell_index(), db.Trans(x - mim.left, y - mim.bottom)))
             box = db.Box(x, y, x + w, y + l)
-            plate_left = draw.snap_down(x + (w - plate_width) // 2)
-            plate_bottom = draw.snap_down(y + (l - plate_height) // 2)
-            top = db.Box(plate_left, plate_bottom, plate_left + plate_width, plate_bottom + plate_height)
-            draw.rect(cell, "TopMetal1", top.left, top.bottom, top.right, top.top)
+            plates[(r, c)] = draw.rect_box(cell, "TopMetal1", draw.centred_in(box, plate_width, plate_height))
             units_at[(r, c)] = box
-            plates[(r, c)] = top
 
     # dummy top plates tied down to the bottom plate beside the array
     tie_length = rule("Mim_e") + rule("TM1_a")
@@ -183,10 +179,11 @@ def cap_array(cell, w_um=9.1, l_um=9.1, units=8, groups=2):
     # lanes over every active row, one slot a group
     lanes = {}
     for r in range(1, rows + 1):
-        centre = plates[(r, 1)].center().y
+        centre = draw.centre(plates[(r, 1)]).y
         for g in range(groups):
             y = centre + (2 * g - (groups - 1)) * lane_step // 2
-            lanes[(r, g)] = draw.rect(cell, "TopMetal2", lane_left, y - lane_width // 2, lane_right, y + lane_width // 2)
+            bottom, top = draw.span(y, y, lane_width)
+            lanes[(r, g)] = draw.rect(cell, "TopMetal2", lane_left, bottom, lane_right, top)
 
     # unit vias onto the lane of the unit's group, two where the plate is wide enough
     via_span = VIAS_PER_UNIT * via_size + (VIAS_PER_UNIT - 1) * via_space
@@ -194,18 +191,19 @@ def cap_array(cell, w_um=9.1, l_um=9.1, units=8, groups=2):
     for r in range(1, rows + 1):
         for c in range(1, columns + 1):
             lane = lanes[(r, grid[r - 1][c - 1])]
-            via_row(cell, "TopVia2", plates[(r, c)].center().x, lane.center().y, per_unit, via_size, via_space)
+            via_row(cell, "TopVia2", draw.centre(plates[(r, c)]).x, draw.centre(lane).y, per_unit, via_size, via_space)
 
     # The dummy rows get the same lanes, on VSS, so that the outermost lanes see a neighbour at
     # the lane step as every other lane does. With three or more groups only the first and the
     # last group would have such an edge lane otherwise.
     for r in (0, rows + 1):
-        centre = plates[(r, 0)].center().y
+        centre = draw.centre(plates[(r, 0)]).y
         for slot in range(groups):
             y = centre + (2 * slot - (groups - 1)) * lane_step // 2
-            draw.rect(cell, "TopMetal2", lane_left, y - lane_width // 2, lane_right, y + lane_width // 2)
+            bottom, top = draw.span(y, y, lane_width)
+            draw.rect(cell, "TopMetal2", lane_left, bottom, lane_right, top)
             for c in range(columns + 2):
-                via_row(cell, "TopVia2", plates[(r, c)].center().x, y, per_unit, via_size, via_space)
+                via_row(cell, "TopVia2", draw.centre(plates[(r, c)]).x, y, per_unit, via_size, via_space)
 
     # spines from the lowest active lane to the highest, one via on each lane of their own
     ports = {}
@@ -216,8 +214,8 @@ def cap_array(cell, w_um=9.1, l_um=9.1, units=8, groups=2):
         own = [lanes[(r, g)] for r in range(1, rows + 1)]
         spine = draw.rect(cell, "TopMetal1", x0, low, x1, high)
         for lane in own:
-            via_row(cell, "TopVia2", (x0 + x1) // 2, lane.center().y, 1, via_size, via_space)
-        label = db.Box(x0, spine.center().y - SPINE_WIDTH // 2, x1, spine.center().y + SPINE_WIDTH // 2)
+            via_row(cell, "TopVia2", draw.middle(x0, x1), draw.centre(lane).y, 1, via_size, via_space)
+        label = draw.centred_in(spine, SPINE_WIDTH, SPINE_WIDTH)
         draw.port(cell, "TopMetal1", NAMES[g], label)
         ports[NAMES[g]] = label
 
@@ -230,9 +228,8 @@ def cap_array(cell, w_um=9.1, l_um=9.1, units=8, groups=2):
 
 def via_row(cell, cut, x, y, count, size, space):
     """count cuts of size in a row along x, centred on (x, y)."""
-    span = count * size + (count - 1) * space
-    start = draw.snap_down(x - span // 2)
-    bottom = draw.snap_down(y - size // 2)
+    start = draw.span(x, x, count * size + (count - 1) * space)[0]
+    bottom = draw.span(y, y, size)[0]
     for k in range(count):
         left = start + k * (size + space)
         draw.rect(cell, cut, left, bottom, left + size, bottom + size)
@@ -248,16 +245,16 @@ def tie(cell, plate, axis, side, length):
     span = min(TIE_CUTS * size + (TIE_CUTS - 1) * space + 2 * enclosure, along)
     span -= span % (2 * draw.GRID)
     if axis == "y":
-        x = plate.center().x
+        left, right = draw.span(plate.left, plate.right, span)
         edge = plate.bottom if side < 0 else plate.top
         far = edge + side * (length + pad_depth)
-        tab = db.Box(x - span // 2, min(edge, far), x - span // 2 + span, max(edge, far))
+        tab = db.Box(left, min(edge, far), right, max(edge, far))
         pad = db.Box(tab.left, min(far, far - side * pad_depth), tab.right, max(far, far - side * pad_depth))
     else:
-        y = plate.center().y
+        bottom, top = draw.span(plate.bottom, plate.top, span)
         edge = plate.left if side < 0 else plate.right
         far = edge + side * (length + pad_depth)
-        tab = db.Box(min(edge, far), y - span // 2, max(edge, far), y - span // 2 + span)
+        tab = db.Box(min(edge, far), bottom, max(edge, far), top)
         pad = db.Box(min(far, far - side * pad_depth), tab.bottom, max(far, far - side * pad_depth), tab.top)
     draw.rect(cell, "TopMetal1", tab.left, tab.bottom, tab.right, tab.top)
     draw.cut_array(cell, "TopVia1", pad, margin_x=enclosure, margin_y=enclosure)

@@ -62,12 +62,48 @@ def rect_box(cell, layer_name, box):
     return rect(cell, layer_name, box.left, box.bottom, box.right, box.top)
 
 
+def span(low, high, width):
+    """(start, end) of width placed about the middle of low and high, the start rounded down onto the grid.
+
+    Every shape that is centred on another goes through here, so that its edges stay on the grid when
+    the span it is centred on, or its own width, is an odd number of grid steps.
+    """
+    if width % GRID:
+        raise ValueError(f"a centred width must be a whole number of {GRID} nm steps, got {width} nm")
+    start = snap_down((low + high - width) // 2)
+    return start, start + width
+
+
+def middle(low, high):
+    """Middle of low and high, rounded down onto the grid."""
+    return span(low, high, 0)[0]
+
+
+def centre(box):
+    """Middle of box (db.Box), rounded down onto the grid."""
+    return db.Point(middle(box.left, box.right), middle(box.bottom, box.top))
+
+
+def centred(x, y, width, height=None):
+    """Box of width by height (square by default) about the point (x, y), through span."""
+    left, right = span(x, x, width)
+    bottom, top = span(y, y, width if height is None else height)
+    return db.Box(left, bottom, right, top)
+
+
+def centred_in(box, width, height):
+    """Box of width by height about the middle of box, through span."""
+    left, right = span(box.left, box.right, width)
+    bottom, top = span(box.bottom, box.top, height)
+    return db.Box(left, bottom, right, top)
+
+
 def fit(low, high, margin, size, space):
     """Cuts of size at space that fit between low and high less margin at each end, centred: (count, start)."""
     room = high - low - 2 * margin
     count = max(0, (room + space) // (size + space))
-    used = count * size + (count - 1) * space
-    return count, snap_down(low + margin + (room - used) // 2)
+    used = max(0, count * size + (count - 1) * space)
+    return count, span(low + margin, high - margin, used)[0]
 
 
 def cut_array(cell, cut, box, margin_x=0, margin_y=0):
@@ -102,17 +138,11 @@ def cut_array(cell, cut, box, margin_x=0, margin_y=0):
     return columns * rows
 
 
-def centred(x, y, side):
-    """Square box of side centred on (x, y), its lower left corner rounded down to the nm."""
-    return db.Box(x - side // 2, y - side // 2, x - side // 2 + side, y - side // 2 + side)
-
-
 def via(cell, cut, x, y):
     """One cut centred on (x, y) with square landing pads on both metals, each at least its minimum area."""
     layer_name, lower, upper, keys = CUTS[cut]
     size = rule(keys[0])
-    half = size // 2
-    rect(cell, layer_name, x - half, y - half, x - half + size, y - half + size)
+    rect_box(cell, layer_name, centred(x, y, size))
     pads = {}
     for metal, key in ((lower, keys[2]), (upper, keys[3])):
         if metal is None:
@@ -135,5 +165,6 @@ def port(cell, metal, name, box):
     """Port on metal: pin shape and text at the centre of box, in the top cell."""
     rect(cell, f"{metal}.pin", box.left, box.bottom, box.right, box.top)
     layout = cell.layout()
-    text = db.Text(name, db.Trans(box.center().x, box.center().y))
+    point = centre(box)
+    text = db.Text(name, db.Trans(point.x, point.y))
     cell.shapes(pdk.layer(layout, f"{metal}.text")).insert(text)

@@ -64,8 +64,8 @@ def guard_ring(cell, inner, kind="p", width_um=None, net=None):
         draw.cut_array(cell, "Cont", strip, margin_x=rule("Cnt_c"), margin_y=space)
 
     # a square pin mid-way along the lower side, its edges on the kit's 5 nm grid whatever the width
-    left = draw.snap_down(inner.center().x - width // 2)
-    label = db.Box(left, outer.bottom, left + width, inner.bottom)
+    left, right = draw.span(inner.left, inner.right, width)
+    label = db.Box(left, outer.bottom, right, inner.bottom)
     draw.port(cell, "Metal1", net, label)
     return outer
 

@@ -72,16 +72,38 @@ def spread(reference, output, tags):
 
 def pattern(ratio, units, rows, outputs=1):
     """Rows of 'A' (reference) and 'B', 'C', ... (outputs), dummies excluded, each group centred on the
-    array's centre."""
+    array's centre. With ratio 1 the groups are equal and share their slots unit by unit; above it the
+    reference, the smallest group, sits nearest the centre."""
     check_counts(ratio, units, rows, outputs)
     reference, output = units, ratio * units
     tags = OUTPUT_TAGS[:outputs]
+    if ratio > 1:
+        return centred_pattern(reference, output, rows, tags)
     if rows == 2:
         top = spread(reference // 2, output // 2, tags)
         return [top, top[::-1]]
     half = spread(reference // 2, output // 2, tags)
     middle = ["A"] if reference % 2 else ["B"] if output % 2 else []
     return [half[::-1] + middle + half]
+
+
+def centred_pattern(reference, output, rows, tags):
+    """Slots pair up through the centre, (c, n - 1 - c) in one row of n and (0, c) with (1, n - 1 - c) in
+    two; an odd group takes the middle slot of one row. The reference takes the pairs nearest the centre
+    and the output groups take the rest in turn, so a small reference is never at a row end beside the
+    dummies."""
+    columns = (reference + output * len(tags)) // rows
+    grid = [[None] * columns for _ in range(rows)]
+    order = sorted(range(columns), key=lambda column: (abs(2 * column - columns + 1), column))
+    if rows == 1:
+        if columns % 2:
+            grid[0][columns // 2] = "A" if reference % 2 else "B"
+        order = [column for column in order if column < columns - 1 - column]
+    deal = ["A"] * (reference // 2) + [tag for _ in range(output // 2) for tag in tags]
+    for column, tag in zip(order, deal):
+        grid[0][column] = tag
+        grid[rows - 1][columns - 1 - column] = tag
+    return grid
 
 
 def columns(gaps, outputs):
@@ -140,7 +162,7 @@ def mirror_cc(cell, device="nmos", w_um=2.0, l_um=1.0, fingers=2, ratio=1, units
         grid.append(placed)
 
     # column gaps, the same in both rows
-    gaps = [(grid[0][i][1].active.right + grid[0][i + 1][1].active.left) // 2 for i in range(len(grid[0]) - 1)]
+    gaps = [draw.middle(grid[0][i][1].active.right, grid[0][i + 1][1].active.left) for i in range(len(grid[0]) - 1)]
     column_x = columns(gaps, list(drains.values()))
 
     # pSD of the two rows would leave a notch between them (pSD.b), so each column gets one piece
@@ -172,24 +194,25 @@ def mirror_cc(cell, device="nmos", w_um=2.0, l_um=1.0, fingers=2, ratio=1, units
     for net, x in column_x.items():
         ends = [rails[(row_index, net)] for row_index in range(rows)]
         if net == "REF" and diode:
-            ends.append(band.center().y)
-            draw.via_stack(cell, x, band.center().y, 1, 3)
+            ends.append(draw.centre(band).y)
+            draw.via_stack(cell, x, draw.centre(band).y, 1, 3)
             gate_left = min(gate_left, x)
         if len(ends) < 2:
             continue
         for row_index in range(rows):
             draw.via(cell, "Via2", x, rails[(row_index, net)])
             reach[(row_index, net)].append(x)
-        draw.rect(cell, "Metal3", x - column_width // 2, min(ends), x + column_width // 2, max(ends))
+        column_left, column_right = draw.span(x, x, column_width)
+        draw.rect(cell, "Metal3", column_left, min(ends), column_right, max(ends))
     gate = draw.rect(cell, "Metal1", gate_left, band.bottom, gate_right, band.top)
 
     # rails
-    half = RAIL_WIDTH // 2
     rail_boxes = {}
     for (row_index, net), y in rails.items():
         xs = reach[(row_index, net)]
-        rail_boxes[(row_index, net)] = draw.rect(cell, "Metal2", min(xs) - RAIL_OVERHANG, y - half,
-                                                 max(xs) + RAIL_OVERHANG, y + half)
+        bottom, top = draw.span(y, y, RAIL_WIDTH)
+        rail_boxes[(row_index, net)] = draw.rect(cell, "Metal2", min(xs) - RAIL_OVERHANG, bottom,
+                                                 max(xs) + RAIL_OVERHANG, top)
 
     # dummies tied to the ring
     guard_ring.enclose_rows(cell, grid, rail_boxes.values(), ring_kind, ring_width_um)
@@ -197,9 +220,7 @@ def mirror_cc(cell, device="nmos", w_um=2.0, l_um=1.0, fingers=2, ratio=1, units
     # ports on the rails of row 0, and G on the gate band
     for net in rail_nets:
         box = rail_boxes[(0, net)]
-        label = db.Box(box.center().x - half, box.bottom, box.center().x + half, box.top)
-        draw.port(cell, "Metal2", net, label)
+        draw.port(cell, "Metal2", net, draw.centred_in(box, RAIL_WIDTH, box.height()))
     if not diode:
-        label = db.Box(gate.center().x - half, gate.bottom, gate.center().x + half, gate.top)
-        draw.port(cell, "Metal1", "G", label)
+        draw.port(cell, "Metal1", "G", draw.centred_in(gate, RAIL_WIDTH, gate.height()))
     return rows_of

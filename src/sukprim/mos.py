@@ -75,11 +75,11 @@ def unit(cell, device, w, l, fingers, x, y, flip=False):
     # and not only from Activ.
     size, enclosure, endcap = rule("Cnt_a"), rule("Cnt_d"), rule("M1_c1")
     bar_width = max(gates.width(), size + 2 * enclosure)
-    left = draw.snap_down(gates.center().x - bar_width // 2)
+    left, right = draw.span(gates.left, gates.right, bar_width)
     metal_top = min(gates.bottom - (enclosure - endcap), min(strip.bottom for strip in strips) - rule("M1_b"))
     cut_top = metal_top - endcap
-    bar = trans * db.Box(left, cut_top - size - enclosure, left + bar_width, gates.bottom)
-    cuts = trans * db.Box(left, cut_top - size - enclosure, left + bar_width, cut_top + enclosure)
+    bar = trans * db.Box(left, cut_top - size - enclosure, right, gates.bottom)
+    cuts = trans * db.Box(left, cut_top - size - enclosure, right, cut_top + enclosure)
     draw.rect(cell, "GatPoly", bar.left, bar.bottom, bar.right, bar.top)
     draw.cut_array(cell, "Cont", cuts, margin_x=enclosure, margin_y=enclosure)
     inset = enclosure - endcap
@@ -136,8 +136,8 @@ def strips_to_rails(cell, rows, rails, drains, stack=1):
                 if net is None:
                     pad_inner_strip(cell, strip)
                     continue
-                x, y = strip.center().x, rails[(row_index, net)]
-                draw.rect(cell, "Metal1", strip.left, strip.center().y, strip.right, y)
+                x, y = draw.centre(strip).x, rails[(row_index, net)]
+                draw.rect(cell, "Metal1", strip.left, draw.centre(strip).y, strip.right, y)
                 draw.via(cell, "Via1", x, y)
                 reach[(row_index, net)].append(x)
     return reach

@@ -50,7 +50,7 @@ class Device:
 def device(layout):
     cell = pdk.pcell(layout, "npn13G2", Nx=1)
     metal1 = sorted((polygon.bbox() for polygon in db.Region(cell.begin_shapes_rec(pdk.layer(layout, "Metal1")))
-                     .merged().each()), key=lambda box: box.center().y)
+                     .merged().each()), key=lambda box: box.bottom)
     pads = list(db.Region(cell.begin_shapes_rec(pdk.layer(layout, "Metal2"))).merged().each())
     ring = db.Region(cell.begin_shapes_rec(pdk.layer(layout, "Activ"))).merged()
     holes = [polygon.bbox() for polygon in ring.holes().each()]
@@ -155,15 +155,16 @@ def npn_array(cell, units=1, ratio=8, diode=True, ring_width_um=None):
     lane_y = {net: [row * pitch_y - unit.box.bottom + LANES[net] for row in range(side)] for net in names}
     for net in names:
         for y in lane_y[net]:
-            draw.rect(cell, "Metal3", lane_left, y - LANE_WIDTH // 2, lane_right, y + LANE_WIDTH // 2)
+            bottom, top = draw.span(y, y, LANE_WIDTH)
+            draw.rect(cell, "Metal3", lane_left, bottom, lane_right, top)
     ports = {}
     for net, lefts in spine_x.items():
-        low = min(lane_y[net]) - LANE_WIDTH // 2
-        high = max(lane_y[net]) + LANE_WIDTH // 2
+        low = draw.span(min(lane_y[net]), min(lane_y[net]), LANE_WIDTH)[0]
+        high = draw.span(max(lane_y[net]), max(lane_y[net]), LANE_WIDTH)[1]
         for left in lefts:
             spine = draw.rect(cell, "Metal2", left, low, left + SPINE_WIDTH, high)
             for y in lane_y[net]:
-                cut(cell, "Via2", left + SPINE_WIDTH // 2, y)
+                cut(cell, "Via2", draw.middle(left, left + SPINE_WIDTH), y)
         draw.port(cell, "Metal2", net, spine)
         ports[net] = spine
 
@@ -201,12 +202,13 @@ def substrate_mesh(cell, unit, placed, grid):
 
 def unit_stubs(cell, unit, tag, diode):
     """Via stubs from the unit's collector, base and emitter up to the Metal3 lanes of its side."""
-    x = unit["collector"].center().x
+    x = draw.centre(unit["collector"]).x
+    left, right = draw.span(x, x, STUB_WIDTH)
     centre = unit["shift"].y
-    half = STUB_WIDTH // 2
     collector_lane = centre + LANES[f"C{tag}"]
-    draw.rect(cell, "Metal2", x - half, unit["collector"].bottom, x + half, collector_lane + LANE_WIDTH // 2)
-    cut(cell, "Via1", x, unit["collector"].center().y)
+    draw.rect(cell, "Metal2", left, unit["collector"].bottom, right, draw.span(collector_lane, collector_lane,
+                                                                               LANE_WIDTH)[1])
+    cut(cell, "Via1", x, draw.centre(unit["collector"]).y)
     cut(cell, "Via2", x, collector_lane)
     if diode:
         collector, base = unit["collector"], unit["base"]
@@ -214,10 +216,10 @@ def unit_stubs(cell, unit, tag, diode):
                   max(collector.right, base.right) + STRAP_WIDTH, collector.top)
     else:
         base_lane = centre + LANES[f"B{tag}"]
-        draw.rect(cell, "Metal2", x - half, base_lane - LANE_WIDTH // 2, x + half, unit["base"].top)
-        cut(cell, "Via1", x, unit["base"].center().y)
+        draw.rect(cell, "Metal2", left, draw.span(base_lane, base_lane, LANE_WIDTH)[0], right, unit["base"].top)
+        cut(cell, "Via1", x, draw.centre(unit["base"]).y)
         cut(cell, "Via2", x, base_lane)
-    cut(cell, "Via2", unit["pad"].center().x, centre + LANES[f"E{tag}"])
+    cut(cell, "Via2", draw.centre(unit["pad"]).x, centre + LANES[f"E{tag}"])
 
 
 def tie_dummy(cell, unit):
@@ -226,13 +228,13 @@ def tie_dummy(cell, unit):
     for bar in (unit["collector"], unit["base"]):
         draw.rect(cell, "Metal1", bar.right - STRAP_OVERLAP, bar.bottom, hole.right, bar.top)
     emitter = unit["emitter"]
-    y = draw.snap_down(emitter.center().y)
-    draw.rect(cell, "Metal1", hole.left, y - STRAP_WIDTH // 2, emitter.left + STRAP_OVERLAP, y + STRAP_WIDTH // 2)
+    y = draw.centre(emitter).y
+    bottom, top = draw.span(y, y, STRAP_WIDTH)
+    draw.rect(cell, "Metal1", hole.left, bottom, emitter.left + STRAP_OVERLAP, top)
 
 
 def cut(cell, name, x, y):
-    size = rule(draw.CUTS[name][3][0])
-    draw.rect(cell, name, x - size // 2, y - size // 2, x - size // 2 + size, y - size // 2 + size)
+    draw.rect_box(cell, name, draw.centred(x, y, rule(draw.CUTS[name][3][0])))
 
 
 def bridge_mesh(cell, body, xs, ys, inner):

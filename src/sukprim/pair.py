@@ -46,6 +46,12 @@ def place_row(cell, device, w, l, fingers, tags, y, flip):
     return placed
 
 
+def rail(left, right, y):
+    """Metal2 rail from left to right about the height y."""
+    bottom, top = draw.span(y, y, RAIL_WIDTH)
+    return db.Box(left, bottom, right, top)
+
+
 def pair_cc(cell, device="nmos", w_um=2.5, l_um=1.0, fingers=1, halves=2, ring_width_um=None, stack=1):
     """Draw the pair into cell. Each unit is one device of w_um (all fingers) by l_um, and A and B have
     halves units each. Ports GA, GB, DA, DB, S and the ring (VSS for nmos, VDD for pmos). With stack
@@ -90,19 +96,20 @@ def pair_cc(cell, device="nmos", w_um=2.5, l_um=1.0, fingers=1, halves=2, ring_w
             if tag == "D":
                 continue
             y = gate_rails[GATE_RAIL_OF[row_index][tag]]
-            x = unit.gate.center().x
-            pad = draw.via(cell, "Via1", x, y)["Metal1"]
-            draw.rect(cell, "Metal1", pad.left, y, pad.right, unit.gate.center().y)
+            tab = draw.centre(unit.gate)
+            pad = draw.via(cell, "Via1", tab.x, y)["Metal1"]
+            draw.rect(cell, "Metal1", pad.left, y, pad.right, tab.y)
 
     # columns in the gaps: DA and GA next to the left dummy, DB and GB next to the right one, S at the centre
-    gaps = [(grid[0][i][1].active.right + grid[0][i + 1][1].active.left) // 2 for i in range(len(grid[0]) - 1)]
+    gaps = [draw.middle(grid[0][i][1].active.right, grid[0][i + 1][1].active.left) for i in range(len(grid[0]) - 1)]
     columns = {"DA": gaps[0], "S": gaps[len(gaps) // 2], "DB": gaps[-1]}
     column_width = 2 * rule("Mn_a")
     for net, x in columns.items():
         ends = [rails[(0, net)], rails[(1, net)]]
         for y in ends:
             draw.via(cell, "Via2", x, y)
-        draw.rect(cell, "Metal3", x - column_width // 2, min(ends), x + column_width // 2, max(ends))
+        column_left, column_right = draw.span(x, x, column_width)
+        draw.rect(cell, "Metal3", column_left, min(ends), column_right, max(ends))
 
     # gate rails of the two rows joined on Metal1, under the drain columns
     for net, x in (("GA", gaps[0]), ("GB", gaps[-1])):
@@ -111,10 +118,9 @@ def pair_cc(cell, device="nmos", w_um=2.5, l_um=1.0, fingers=1, halves=2, ring_w
         draw.rect(cell, "Metal1", pads[0].left, min(ends), pads[0].right, max(ends))
 
     # every rail spans the whole array, so that no net has a longer one
-    half = RAIL_WIDTH // 2
     left, right = gaps[0] - RAIL_OVERHANG, gaps[-1] + RAIL_OVERHANG
-    rail_boxes = {key: draw.rect(cell, "Metal2", left, y - half, right, y + half) for key, y in rails.items()}
-    gate_boxes = [draw.rect(cell, "Metal2", left, y - half, right, y + half) for y in gate_rails]
+    rail_boxes = {key: draw.rect_box(cell, "Metal2", rail(left, right, y)) for key, y in rails.items()}
+    gate_boxes = [draw.rect_box(cell, "Metal2", rail(left, right, y)) for y in gate_rails]
 
     # dummies tied to the ring
     guard_ring.enclose_rows(cell, grid, list(rail_boxes.values()) + gate_boxes, ring_kind, ring_width_um)
@@ -122,6 +128,5 @@ def pair_cc(cell, device="nmos", w_um=2.5, l_um=1.0, fingers=1, halves=2, ring_w
     # ports on the rails of row 0 and on the gate rails next to it
     labelled = [(net, rail_boxes[(0, net)]) for net in RAILS[0]] + list(zip(GATE_RAILS[:2], gate_boxes[:2]))
     for net, box in labelled:
-        label = db.Box(box.center().x - half, box.bottom, box.center().x + half, box.top)
-        draw.port(cell, "Metal2", net, label)
+        draw.port(cell, "Metal2", net, draw.centred_in(box, RAIL_WIDTH, box.height()))
     return rows_of

@@ -126,7 +126,7 @@ def unit_geometry(variant):
     layout = variant.layout()
     body = variant.bbox_per_layer(pdk.layer(layout, "PolyRes"))
     heads = sorted((polygon.bbox() for polygon in db.Region(variant.begin_shapes_rec(pdk.layer(layout, "Metal1")))
-                    .merged().each()), key=lambda box: box.center().y)
+                    .merged().each()), key=lambda box: box.bottom)
     poly = db.Region(variant.begin_shapes_rec(pdk.layer(layout, "GatPoly"))).merged()
     if body.empty() or len(heads) != 2 or poly.is_empty():
         raise pdk.KitError("the rppd PCell no longer draws one PolyRes body between two Metal1 heads")
@@ -166,7 +166,7 @@ def res_array(cell, w_um=1.0, l_um=4.0, groups=(("A", 4, "series"), ("B", 4, "se
         return heads[0].bottom - offset if side == 0 else heads[1].top + offset
 
     def x_of(column):
-        return (column + 1) * pitch + body.center().x - body.left
+        return (column + 1) * pitch + draw.middle(body.left, body.right) - body.left
 
     # units and dummies, the PCell's body at x = (column + 1) * pitch
     placed = {}
@@ -176,17 +176,19 @@ def res_array(cell, w_um=1.0, l_um=4.0, groups=(("A", 4, "series"), ("B", 4, "se
             trans = frames[row] * shift
             cell.insert(db.CellInstArray(variant.cell_index(), trans))
             placed[(row, column)] = trans
-    left_edge = x_of(-1) - pitch // 2 - EDGE
-    right_edge = x_of(columns) + pitch // 2 + EDGE
+    left_edge = draw.middle(x_of(-2), x_of(-1)) - EDGE
+    right_edge = draw.middle(x_of(columns), x_of(columns + 1)) + EDGE
 
     # stubs from both heads onto the tracks, with the via at the track
     for row in range(rows):
         for column in range(columns):
             group = grid[row][column]
             x = x_of(column)
+            left, right = draw.span(x, x, STUB_WIDTH)
             for side, head in enumerate(heads):
                 y = track_y(side, group)
-                stub = db.Box(x - STUB_WIDTH // 2, min(head.center().y, y), x + STUB_WIDTH // 2, max(head.center().y, y))
+                head_y = draw.centre(head).y
+                stub = db.Box(left, min(head_y, y), right, max(head_y, y))
                 draw.rect_box(cell, "Metal1", frames[row] * stub)
                 via(cell, "Via1", frames[row] * db.Point(x, y))
 
@@ -240,7 +242,7 @@ def res_array(cell, w_um=1.0, l_um=4.0, groups=(("A", 4, "series"), ("B", 4, "se
     for name, side, x in joins:
         blocked += jog_footprint(frames, track_y, name, side, x, pad)
     for name, side, (row_a, column_a), (row_b, column_b) in crossings:
-        x = x_of(max(column_a, column_b)) + pitch // 2
+        x = draw.middle(x_of(max(column_a, column_b)), x_of(max(column_a, column_b) + 1))
         while not (jog_footprint(frames, track_y, name, side, x, pad).sized(rule("Mn_b")) & blocked).is_empty():
             x += pitch
         blocked += jog_footprint(frames, track_y, name, side, x, pad)
@@ -250,12 +252,12 @@ def res_array(cell, w_um=1.0, l_um=4.0, groups=(("A", 4, "series"), ("B", 4, "se
     for name, side, x in joins:
         join_rows(cell, frames, track_y, name, side, x)
 
-    half = TRACK_WIDTH // 2
     pad = via_pad("Via1", "Metal2")
     for (row, side, name), spans in runs.items():
-        y = track_y(side, name)
+        bottom, top = draw.span(track_y(side, name), track_y(side, name), TRACK_WIDTH)
         for start, end in spans:
-            draw.rect_box(cell, "Metal2", frames[row] * db.Box(start - pad // 2, y - half, end + pad // 2, y + half))
+            track = db.Box(draw.span(start, start, pad)[0], bottom, draw.span(end, end, pad)[1], top)
+            draw.rect_box(cell, "Metal2", frames[row] * track)
 
     # dummies' heads out to the ring, which encloses everything drawn so far
     inner = cell.bbox().enlarged(guard_ring.CLEARANCE, guard_ring.CLEARANCE)
@@ -284,7 +286,8 @@ def join_ends(frames, track_y, name, side, x):
 
 def join_column(ends, x):
     """Metal3 column at x between the two ends."""
-    return db.Box(x - JOG_WIDTH // 2, min(p.y for p in ends), x + JOG_WIDTH // 2, max(p.y for p in ends))
+    left, right = draw.span(x, x, JOG_WIDTH)
+    return db.Box(left, min(p.y for p in ends), right, max(p.y for p in ends))
 
 
 def join_rows(cell, frames, track_y, name, side, x):

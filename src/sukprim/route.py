@@ -124,7 +124,7 @@ class Router:
         width = self.widths[net]
         low = level(metal)
         bbox = region.bbox()
-        prefer_x = bbox.center().x
+        prefer_x = draw.centre(bbox).x
         inside = next(region.each()).decompose_trapezoids()[0].bbox().center()
         probe = self.netlist.probe_net(self.layers[metal], inside)
         if probe is None:
@@ -136,15 +136,15 @@ class Router:
             for part in polygon.decompose_trapezoids():
                 box = part.bbox()
                 if box.width() >= box.height():
-                    y = draw.snap_down(box.center().y)
+                    y = draw.centre(box).y
                     candidates += [db.Point(x, y) for x in range(draw.snap_up(box.left), box.right + 1, STEP)]
                 else:
-                    x = draw.snap_down(box.center().x)
+                    x = draw.centre(box).x
                     candidates += [db.Point(x, y) for y in range(draw.snap_up(box.bottom), box.top + 1, STEP)]
         # the pin's own cuts to the next metal, where a stack may sit on the cut that is there
         if low < 4:
             cuts = self.fixed[f"Via{low}"].interacting(region)
-            candidates += [polygon.bbox().center() for polygon in cuts.each()]
+            candidates += [draw.centre(polygon.bbox()) for polygon in cuts.each()]
         candidates.sort(key=lambda point: (abs(point.y - target), abs(point.x - prefer_x)))
 
         # a wide net's run narrows to WIDTH where the wide one does not fit, such as between npn spines
@@ -161,8 +161,8 @@ class Router:
                 if abs(x - point.x) < width + WIDTH + SPACE:
                     continue
                 shapes = stack_shapes(point.x, point.y, low, 5) + stack_shapes(x, point.y, 4, 5)
-                shapes.append(("Metal5", db.Box(min(point.x, x) - width // 2, point.y - width // 2,
-                                                max(point.x, x) + width // 2, point.y + width // 2)))
+                shapes.append(("Metal5", draw.centred(min(point.x, x), point.y, width)
+                               + draw.centred(max(point.x, x), point.y, width)))
                 if self.place(net, point, x, shapes, own, width, target):
                     return point
         raise RouteError(f"no landing for a pin of {net} on {metal} at {bbox}")
@@ -176,8 +176,7 @@ class Router:
                 return False
             shapes = shapes + [(name, box) for name, box in stack_shapes(x, point.y, 4, 5) if name != "Metal5"]
         else:
-            run = db.Box(x - run_width // 2, min(point.y, target) - run_width // 2, x + run_width // 2,
-                         max(point.y, target) + run_width // 2)
+            run = draw.centred(x, min(point.y, target), run_width) + draw.centred(x, max(point.y, target), run_width)
             shapes = shapes + [("Metal4", run)] + [(name, box) for name, box in stack_shapes(x, target, 4, 5)
                                                    if name != "Metal5"]
         if any(self.blocked(name, box, net, own.get(name)) for name, box in shapes):
@@ -195,10 +194,9 @@ class Router:
         boxes = {}
         for net, points in self.landings.items():
             y = self.trunk_y[net]
-            half = self.widths[net] // 2
-            left = min(point.x for point in points) - half
-            right = max(point.x for point in points) + half
-            box = db.Box(left, y - half, right, y + half)
+            width = self.widths[net]
+            box = (draw.centred(min(point.x for point in points), y, width)
+                   + draw.centred(max(point.x for point in points), y, width))
             for name, shapes in self.drawn.items():
                 if name == "Metal5" and any(other != net and shape.touches(box.enlarged(SPACE - 1, SPACE - 1))
                                             for other, shape in shapes):

@@ -82,29 +82,29 @@ def device_row(cell, kind, devices, ring_width_um=None):
                 mos.pad_inner_strip(cell, strip)
                 continue
             y = upper[net]
-            draw.rect(cell, "Metal1", strip.left, strip.center().y, strip.right, y)
-            draw.via(cell, "Via1", strip.center().x, y)
-            reach.setdefault(("upper", net), []).append(strip.center().x)
+            middle = draw.centre(strip)
+            draw.rect(cell, "Metal1", strip.left, middle.y, strip.right, y)
+            draw.via(cell, "Via1", middle.x, y)
+            reach.setdefault(("upper", net), []).append(middle.x)
         y = lower[device.gate]
-        x = unit.gate.center().x
-        pad = draw.via(cell, "Via1", x, y)["Metal1"]
-        draw.rect(cell, "Metal1", pad.left, y, pad.right, unit.gate.center().y)
-        reach.setdefault(("lower", device.gate), []).append(x)
+        tab = draw.centre(unit.gate)
+        pad = draw.via(cell, "Via1", tab.x, y)["Metal1"]
+        draw.rect(cell, "Metal1", pad.left, y, pad.right, tab.y)
+        reach.setdefault(("lower", device.gate), []).append(tab.x)
 
     # rails as short as their taps allow, so that the start-up's nets don't run side by side, yet long
     # enough for the block's wiring to find a place to land
-    half = RAIL_WIDTH // 2
     row_left = min(min(xs) for xs in reach.values()) - RAIL_OVERHANG
     row_right = max(max(xs) for xs in reach.values()) + RAIL_OVERHANG
     rails = {}
     for (side, net), xs in reach.items():
         y = upper[net] if side == "upper" else lower[net]
         left, right = min(xs) - RAIL_OVERHANG, max(xs) + RAIL_OVERHANG
-        short = max(0, RAIL_MIN - (right - left))
-        left = max(row_left, draw.snap_down(left - short // 2))
+        left = max(row_left, draw.span(left, right, max(right - left, RAIL_MIN))[0])
         right = min(row_right, max(right, left + RAIL_MIN))
         left = min(left, max(row_left, right - RAIL_MIN))
-        rails.setdefault(net, []).append(draw.rect(cell, "Metal2", left, y - half, right, y + half))
+        bottom, top = draw.span(y, y, RAIL_WIDTH)
+        rails.setdefault(net, []).append(draw.rect(cell, "Metal2", left, bottom, right, top))
 
     body = db.Box()
     for unit in units:

@@ -19,6 +19,7 @@ RES_2X4 = (("A", 4, "series"), ("B", 4, "series"))
 RES_BANDGAP = (("R1", 48, "series"), ("R2A", 402, "series"), ("R2B", 402, "series"), ("R3", 232, "series"))
 RES_2ROW_W050 = (("A", 2, "series"), ("B", 2, "parallel"))
 RES_2ROW_W075 = (("A", 2, "series"), ("B", 4, "parallel"))
+RES_2ROW_W0555 = (("A", 2, "series"), ("B", 2, "series"))
 
 BUILDERS = {
     "guard_ring_p": lambda cell: ringed_device(cell, "nmos"),
@@ -41,6 +42,9 @@ BUILDERS = {
     # a ring width that is an odd number of 5 nm steps
     "mirror_cc_n4_ring1235": lambda cell: mirror.mirror_cc(cell, "nmos", w_um=2.0, l_um=1.0, fingers=2, ratio=1, units=4,
                                                            rows=1, ring_width_um=1.235),
+    # a gate length that is an odd number of 5 nm steps, which gives rails of such a length
+    "mirror_cc_n4_l1005": lambda cell: mirror.mirror_cc(cell, "nmos", w_um=2.0, l_um=1.005, fingers=2, ratio=1, units=4,
+                                                        rows=1),
     # input pairs of the bandgap op-amp (W/L 10 a device) and a PMOS pair
     "pair_cc_n4": lambda cell: pair.pair_cc(cell, "nmos", w_um=2.5, l_um=1.0, fingers=1, halves=4),
     "pair_cc_p8": lambda cell: pair.pair_cc(cell, "pmos", w_um=2.0, l_um=0.5, fingers=2, halves=8),
@@ -49,6 +53,8 @@ BUILDERS = {
                                                         ring_width_um=2.0),
     # the bandgap's A1 pair at 12/60 um a device, two units of one chain of six 6/10 um fingers
     "pair_cc_n2x60": lambda cell: pair.pair_cc(cell, "nmos", w_um=36.0, l_um=10.0, fingers=6, halves=2, stack=6),
+    # gate tabs centred on a gate of odd length
+    "pair_cc_n2_l1005": lambda cell: pair.pair_cc(cell, "nmos", w_um=2.5, l_um=1.005, fingers=1, halves=2),
     # Ca and Cb of the block, 1 pF each
     "cap_array_2x8": lambda cell: caparray.cap_array(cell, w_um=9.1, l_um=9.1, units=8, groups=2),
     # smaller units, whose top plates are drawn taller than the MIM to land both lanes
@@ -67,6 +73,9 @@ BUILDERS = {
     # where a series chain's jog between the rows passes the other groups' ports
     "res_array_2row_w050": lambda cell: resarray.res_array(cell, w_um=0.5, l_um=0.5, groups=RES_2ROW_W050, rows=2),
     "res_array_2row_w075": lambda cell: resarray.res_array(cell, w_um=0.75, l_um=2.0, groups=RES_2ROW_W075, rows=2),
+    # heads of an odd width in one row and in two
+    "res_array_2x4_w1005": lambda cell: resarray.res_array(cell, w_um=1.005, l_um=4.0, groups=RES_2X4, rows=1),
+    "res_array_2row_w0555": lambda cell: resarray.res_array(cell, w_um=0.555, l_um=4.0, groups=RES_2ROW_W0555, rows=2),
 }
 
 
