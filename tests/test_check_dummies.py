@@ -1,0 +1,141 @@
+import klayout.db as db
+import pytest
+
+import shapes
+from sukprim import checks
+from sukprim.checks import dummies
+
+
+def run(capsys, *arguments):
+    status = checks.main("dummies", dummies.check, [str(argument) for argument in arguments])
+    return status, capsys.readouterr().out
+
+
+def misses(out):
+    return [line.strip() for line in out.splitlines() if "no dummy" in line]
+
+
+# shape lists
+
+def test_complete_row_passes(tmp_path, capsys):
+    status, out = run(capsys, shapes.build("dummies_mos_row", tmp_path))
+    assert status == checks.PASS
+    assert out.splitlines() == ["dummies: PASS mos_row",
+                                "    row 1 (MOS, y 0.000 to 2.000 um, 4 devices): dummies at both ends"]
+
+
+@pytest.mark.parametrize("name, expected", [
+    ("dummies_mos_no_left", "row 1 (MOS, y 0.000 to 2.000 um, 3 devices), left end: no dummy, "
+                            "MOS at (6.500, 1.000) on DA, GA, S"),
+    ("dummies_mos_no_right", "row 1 (MOS, y 0.000 to 2.000 um, 3 devices), right end: no dummy, "
+                             "MOS at (11.500, 1.000) on DB, GB, S"),
+])
+def test_missing_end_dummy_fails(name, expected, tmp_path, capsys):
+    status, out = run(capsys, shapes.build(name, tmp_path))
+    assert status == checks.VIOLATION
+    assert out.startswith("dummies: FAIL ")
+    assert misses(out) == [expected]
+
+
+def test_upper_row_is_named(tmp_path, capsys):
+    status, out = run(capsys, shapes.build("dummies_two_rows", tmp_path))
+    assert status == checks.VIOLATION
+    assert "row 1 (MOS, y 0.000 to 2.000 um, 4 devices): dummies at both ends" in out
+    found = misses(out)
+    assert len(found) == 1
+    assert found[0].startswith("row 2 (MOS, y 6.000 to 8.000 um, 3 devices), right end: no dummy, "
+                               "MOS at (11.500, 7.000) on ")
+
+
+def test_ends_whatever_the_order(tmp_path, capsys):
+    forward = run(capsys, shapes.build("dummies_mos_no_left", tmp_path))
+    backward = run(capsys, shapes.build("dummies_mos_no_left_reversed", tmp_path))
+    assert forward[0] == backward[0] == checks.VIOLATION
+    assert misses(forward[1]) == misses(backward[1])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_row_ends_are_least_and_greatest_x(order):
+    # the ends go by the centre, and the wider markers reach further by their edges
+    boxes = [db.Box(0, 0, 3000, 2000), db.Box(-500, 100, 4000, 1900), db.Box(9000, 0, 10000, 2000),
+             db.Box(8000, 0, 10500, 2000)]
+    found = [dummies.Device("MOS", box, {index: f"N{index}"}) for index, box in enumerate(boxes)][::order]
+    (row,) = dummies.rows_of(found)
+    (left_side, left), (right_side, right) = row.ends()
+    assert (left_side, [device.box for device in left]) == ("left", [boxes[0]])
+    assert (right_side, [device.box for device in right]) == ("right", [boxes[2]])
+
+
+# markers that touch in y stay in two rows, and one grid step of overlap joins them; a resistor beside
+# them is in a row of its own
+@pytest.mark.parametrize("upper_bottom, expected", [
+    (2000, [("MOS", 1), ("rppd", 1), ("MOS", 1)]),
+    (1995, [("MOS", 2), ("rppd", 1)]),
+])
+def test_rows_join_where_markers_overlap(upper_bottom, expected):
+    found = [dummies.Device("MOS", db.Box(0, 0, 1000, 2000), {1: "A"}),
+             dummies.Device("MOS", db.Box(0, upper_bottom, 1000, upper_bottom + 2000), {2: "B"}),
+             dummies.Device("rppd", db.Box(5000, 500, 6000, 2500), {3: "C"})]
+    assert [(row.kind, len(row.members)) for row in dummies.rows_of(found)] == expected
+
+
+def test_resistor_row_passes(tmp_path, capsys):
+    status, out = run(capsys, shapes.build("dummies_res_row", tmp_path))
+    assert status == checks.PASS
+    assert "row 1 (rppd, y 0.000 to 4.000 um, 4 devices): dummies at both ends" in out
+
+
+def test_resistor_without_right_dummy_fails(tmp_path, capsys):
+    status, out = run(capsys, shapes.build("dummies_res_no_right", tmp_path))
+    assert status == checks.VIOLATION
+    assert misses(out) == ["row 1 (rppd, y 0.000 to 4.000 um, 3 devices), right end: no dummy, "
+                           "rppd at (4.500, 2.000) on B_1, B_2"]
+
+
+def test_gate_apart_is_no_dummy(tmp_path, capsys):
+    status, out = run(capsys, shapes.build("dummies_gate_apart", tmp_path))
+    assert status == checks.VIOLATION
+    assert misses(out) == ["row 1 (MOS, y 0.000 to 2.000 um, 4 devices), left end: no dummy, "
+                           "MOS at (1.500, 1.000) on GA, VSS"]
+
+
+# inputs that can't be checked
+
+def test_no_devices(tmp_path, capsys):
+    status, out = run(capsys, shapes.build("dummies_no_devices", tmp_path))
+    assert status == checks.CANNOT_RUN
+    assert "no device markers (GatPoly over Activ, PolyRes)" in out
+
+
+def test_resistor_with_one_head(tmp_path, capsys):
+    status, out = run(capsys, shapes.build("dummies_res_one_head", tmp_path))
+    assert status == checks.CANNOT_RUN
+    assert "rppd at (4.500, 2.000) has 1 GatPoly head beside it, not 2" in out
+
+
+def test_empty_file(tmp_path, capsys):
+    path = tmp_path / "empty.gds"
+    path.write_bytes(b"")
+    status, out = run(capsys, path)
+    assert status == checks.CANNOT_RUN and "not a readable layout" in out
+
+
+def test_layout_without_cells(tmp_path, capsys):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    path = tmp_path / "no_cells.gds"
+    layout.write(str(path))
+    status, out = run(capsys, path)
+    assert status == checks.CANNOT_RUN and "0 top cells" in out
+
+
+def test_garbled_file(tmp_path, capsys):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(bytes(range(256)) * 4)
+    status, out = run(capsys, path)
+    assert status == checks.CANNOT_RUN and "not a readable layout" in out
+
+
+def test_missing_file(tmp_path, capsys):
+    status, out = run(capsys, tmp_path / "nothing.gds")
+    assert status == checks.CANNOT_RUN and "no such file" in out
