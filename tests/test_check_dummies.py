@@ -2,8 +2,11 @@ import klayout.db as db
 import pytest
 
 import shapes
-from sukprim import checks
+from sukprim import bandgap, checks, pdk, testcells
 from sukprim.checks import dummies
+
+ARRAYS = sorted(name for name in testcells.BUILDERS if name.startswith(("mirror_cc_", "pair_cc_", "res_array_")))
+BANDGAP_ARRAYS = ("bandgap_mirror", "bandgap_pair", "bandgap_res")
 
 
 def run(capsys, *arguments):
@@ -139,3 +142,75 @@ def test_garbled_file(tmp_path, capsys):
 def test_missing_file(tmp_path, capsys):
     status, out = run(capsys, tmp_path / "nothing.gds")
     assert status == checks.CANNOT_RUN and "no such file" in out
+
+
+# real test cells
+
+@pytest.mark.parametrize("name", ARRAYS)
+def test_real_arrays_pass(name, tmp_path, capsys):
+    layout, _ = testcells.build(name)
+    path = tmp_path / f"{name}.gds"
+    layout.write(str(path))
+    status, out = run(capsys, path)
+    print(out)
+    assert status == checks.PASS
+    rows = out.splitlines()[1:]
+    assert rows and all(line.endswith("dummies at both ends") for line in rows)
+
+
+def delete_end(cell, row, side):
+    """Delete the PCell instance at one end of a row of instances (row 1 the lowest); the shapes drawn
+    round it stay. Returns its bounding box."""
+    instances = [instance for instance in cell.each_inst() if instance.cell.is_pcell_variant()]
+    bottoms = sorted({instance.bbox().bottom for instance in instances})
+    in_row = [instance for instance in instances if instance.bbox().bottom == bottoms[row - 1]]
+    if side == "left":
+        end = min(in_row, key=lambda instance: instance.bbox().left)
+    else:
+        end = max(in_row, key=lambda instance: instance.bbox().right)
+    box = end.bbox()
+    end.delete()
+    return box
+
+
+@pytest.mark.parametrize("name", ["pair_cc_n2x60", "pair_cc_n2x20_ring2000"])
+@pytest.mark.parametrize("row, side", [(1, "left"), (2, "right")])
+def test_pair_without_an_end_dummy_fails(name, row, side, tmp_path, capsys):
+    layout, cell = testcells.build(name)
+    shapes_before = sum(cell.shapes(index).size() for index in layout.layer_indexes())
+    lost = delete_end(cell, row, side)
+    assert sum(cell.shapes(index).size() for index in layout.layer_indexes()) == shapes_before
+    path = tmp_path / f"{name}.gds"
+    layout.write(str(path))
+
+    status, out = run(capsys, path)
+    print(out)
+    assert status == checks.VIOLATION
+    found = misses(out)
+    assert len(found) == 1
+    assert found[0].startswith(f"row {row} (MOS, ")
+    assert f", {side} end: no dummy, MOS at " in found[0]
+    other = 3 - row
+    assert f"row {other} (MOS, " in out and out.count("dummies at both ends") == 1
+
+    # the device named is the one next to the deleted dummy
+    x = float(found[0].split(" MOS at (")[1].split(",")[0]) * 1000
+    assert (x > lost.right) if side == "left" else (x < lost.left)
+
+
+@pytest.fixture(scope="module")
+def bandgap_gds(tmp_path_factory):
+    layout = pdk.new_layout()
+    bandgap.bandgap(layout.create_cell("bandgap"))
+    path = tmp_path_factory.mktemp("bandgap") / "bandgap.gds"
+    layout.write(str(path))
+    return path
+
+
+@pytest.mark.parametrize("name", BANDGAP_ARRAYS)
+def test_bandgap_arrays_pass(name, bandgap_gds, capsys):
+    status, out = run(capsys, bandgap_gds, "--cell", name)
+    print(out)
+    assert status == checks.PASS
+    assert out.splitlines()[0] == f"dummies: PASS {name}"
+    assert len(out.splitlines()) == 3
