@@ -50,8 +50,8 @@ What to expect today, from a fresh clone (commit eb468ae; the steps above, run a
 | `make layout` | draws every test cell and the bandgap block into `build/gds/` |
 | `make test` | runs pytest |
 | `make signoff` | draws the layouts and runs `signoff run` on the three configurations |
-| `make check` | the own layout checks (guard ring, LU.b, wide-metal spacing, common centroid) on the built layouts |
-| `make check-guard-ring`, `make check-centroid` | one of those checks alone, as the planted faults run them |
+| `make check` | the own layout checks (guard ring, LU.b, wide-metal spacing, common centroid, row-end dummies) on the built layouts |
+| `make check-guard-ring`, `make check-centroid`, `make check-dummies` | one of those checks alone, as the planted faults run them |
 
 ## Python
 
