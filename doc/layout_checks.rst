@@ -1,8 +1,8 @@
 Own layout checks
 =================
 
-The kit's DRC deck and signoff's LVS judge neither guard rings nor whether a matched array is
-really common-centroid, and the specification asks for two of the kit's rules (LU.b and the
+The kit's DRC deck and signoff's LVS judge neither guard rings, nor whether a matched array is
+really common-centroid, nor whether its rows still end in dummies, and the specification asks for two of the kit's rules (LU.b and the
 wide-metal spacings) to be measured by a script of our own as well. The checks in
 ``src/sukprim/checks/`` do this on the built GDS alone, with no knowledge of the generator that
 drew it. Each is a KLayout Python module with a command line::
@@ -15,7 +15,7 @@ violation and 2 when a file can't be checked: a missing file, a file that is no 
 a ``--cell`` that the file lacks, a file with several top cells and no ``--cell``, or a layer that
 the check needs and the cell does not hold. A check that can't run never reads as a pass.
 
-``make check`` runs all four on the built layouts and fails if any of them fails. CI runs it after
+``make check`` runs all five on the built layouts and fails if any of them fails. CI runs it after
 ``make layout``.
 
 ======================  =====================================================  ===========================
@@ -29,6 +29,9 @@ Check                   Rule                                                   C
                         wide metal over a long parallel run
 ``centroid``            the matched groups of an array share one centroid      mirror_cc, pair_cc,
                         within 5 nm                                            cap_array, npn_array
+``dummies``             the device at each end of every row is a dummy, with   mirror_cc, pair_cc,
+                        all its terminals on one net                           res_array, the bandgap's
+                                                                               three arrays
 ======================  =====================================================  ===========================
 
 Distances to a set of shapes (the ring's contacts, the substrate ties) are measured by growing
@@ -123,6 +126,44 @@ each matching the hand figure in its test. LVS accepts one unit in 200 lost (0.5
 so the centroid check is what catches it there, and the fault ``lost_npn_unit_large_side`` plants
 exactly that corner unit of npn_array_25x200.
 
+Row-end dummies
+---------------
+
+Every row of a mirror, pair or resistor array ends in a dummy on both sides, so that the outer units
+see the same neighbours as the inner ones. A dummy deleted from a row end passes the kit's DRC and
+signoff's LVS, which drops shorted dummies, so we check for it ourselves.
+
+The devices are MOS channels (GatPoly over Activ, as for the centroid) and rppd resistors (PolyRes).
+A resistor's terminals are the two GatPoly heads that touch its PolyRes body at the ends, each
+contacted to Metal1. The kit's rppd has no GatPoly under PolyRes, and poly drawn there is cut out all
+the same, so that it can't join the heads. A device is a dummy when all its terminals lie on one net,
+which means gate and both diffusions for a MOS channel and both heads for a resistor. In the drawn
+arrays the dummies are shorted to the guard ring. The nets are traced through the conductor stack as
+for the centroid, and labels only name them, so the check also runs on the bandgap's array sub-cells,
+whose labels are removed when the block is built.
+
+Devices of one kind whose markers overlap in y form a row, and markers that only touch stay in two
+rows. A unit of several fingers gives several channels in one row. The ends of a row are the devices
+with the least and the greatest centre x, and both must be dummies. Rows are counted from the bottom,
+and a failure gives the row with its y range, the end, and the device's centre with the nets found on
+it. With the left dummy of the upper row deleted, pair_cc_n2x60 reads::
+
+    dummies: FAIL pair_cc_n2x60
+        row 2 (MOS, y 0.000 to 6.000 um, 18 devices), left end: no dummy, MOS at (68.720, 3.000) on $I7, GA, S
+
+An unlabelled net is shown by its netlist name (``$I7`` here is an inner node of the unit's series
+chain). A cell with neither MOS channels nor PolyRes can't be checked, and neither can a resistor
+without exactly two heads, because one head alone would read as a shorted dummy.
+
+The check does not compare a dummy's size or spacing with its neighbours', so a dummy of another
+width passes. The npn and capacitor arrays are not checked. From ``make check-dummies`` on the
+layouts of commit c163c81, every mirror, pair and resistor test cell and the bandgap's three arrays
+pass, in 3.4 s on one core.
+
+The planted fault ``deleted_pair_dummy`` deletes the PCell of the left dummy in the upper row of every
+pair and leaves its poly bar, contacts and Metal1 plate in place. Its entry in
+``signoff/prims.toml`` runs ``make check-dummies``, which must print ``dummies: FAIL pair_cc_n2x60``.
+
 Figures
 -------
 
@@ -172,3 +213,11 @@ A B B A and A B A B, the same worst value from unequal cases listed in both orde
 distance against its hand figure, and a missing file, a text file named ``.gds``, a missing layer
 and an unknown cell, each of which must exit non-zero. Every test cell that a check judges passes it
 in pytest as well.
+
+The dummies check has a MOS row and a resistor row that pass, each again with an end dummy left out,
+the MOS row once more with its shapes in reverse order, two rows where only the upper one is short of
+a dummy, and an end dummy whose gate is on a net of its own. Markers that touch in y stay in two rows
+and markers that overlap by one grid step form one. A cell with no devices, a resistor with one head,
+an empty file and a garbled one must exit with 2. On the built layouts, pair_cc_n2x60 and
+pair_cc_n2x20_ring2000 must fail with the PCell of the left dummy deleted from row 1 and with that of
+the right dummy deleted from row 2.
