@@ -14,7 +14,7 @@ def run(capsys, *arguments):
     return status, capsys.readouterr().out
 
 
-def misses(out):
+def failures(out):
     return [line.strip() for line in out.splitlines() if "no dummy" in line]
 
 
@@ -37,14 +37,14 @@ def test_missing_end_dummy_fails(name, expected, tmp_path, capsys):
     status, out = run(capsys, shapes.build(name, tmp_path))
     assert status == checks.VIOLATION
     assert out.startswith("dummies: FAIL ")
-    assert misses(out) == [expected]
+    assert failures(out) == [expected]
 
 
 def test_upper_row_is_named(tmp_path, capsys):
     status, out = run(capsys, shapes.build("dummies_two_rows", tmp_path))
     assert status == checks.VIOLATION
     assert "row 1 (MOS, y 0.000 to 2.000 um, 4 devices): dummies at both ends" in out
-    found = misses(out)
+    found = failures(out)
     assert len(found) == 1
     assert found[0].startswith("row 2 (MOS, y 6.000 to 8.000 um, 3 devices), right end: no dummy, "
                                "MOS at (11.500, 7.000) on ")
@@ -54,7 +54,7 @@ def test_ends_whatever_the_order(tmp_path, capsys):
     forward = run(capsys, shapes.build("dummies_mos_no_left", tmp_path))
     backward = run(capsys, shapes.build("dummies_mos_no_left_reversed", tmp_path))
     assert forward[0] == backward[0] == checks.VIOLATION
-    assert misses(forward[1]) == misses(backward[1])
+    assert failures(forward[1]) == failures(backward[1])
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -91,14 +91,14 @@ def test_resistor_row_passes(tmp_path, capsys):
 def test_resistor_without_right_dummy_fails(tmp_path, capsys):
     status, out = run(capsys, shapes.build("dummies_res_no_right", tmp_path))
     assert status == checks.VIOLATION
-    assert misses(out) == ["row 1 (rppd, y 0.000 to 4.000 um, 3 devices), right end: no dummy, "
+    assert failures(out) == ["row 1 (rppd, y 0.000 to 4.000 um, 3 devices), right end: no dummy, "
                            "rppd at (4.500, 2.000) on B_1, B_2"]
 
 
 def test_gate_apart_is_no_dummy(tmp_path, capsys):
     status, out = run(capsys, shapes.build("dummies_gate_apart", tmp_path))
     assert status == checks.VIOLATION
-    assert misses(out) == ["row 1 (MOS, y 0.000 to 2.000 um, 4 devices), left end: no dummy, "
+    assert failures(out) == ["row 1 (MOS, y 0.000 to 2.000 um, 4 devices), left end: no dummy, "
                            "MOS at (1.500, 1.000) on GA, VSS"]
 
 
@@ -186,7 +186,7 @@ def test_pair_without_an_end_dummy_fails(name, row, side, tmp_path, capsys):
     status, out = run(capsys, path)
     print(out)
     assert status == checks.VIOLATION
-    found = misses(out)
+    found = failures(out)
     assert len(found) == 1
     assert found[0].startswith(f"row {row} (MOS, ")
     assert f", {side} end: no dummy, MOS at " in found[0]

@@ -8,6 +8,8 @@ of one kind whose markers overlap in y form a row.
 
 from dataclasses import dataclass
 
+import klayout.db as db
+
 from . import CheckError, Result, devices, run, where
 
 KINDS = (devices.MOS, devices.RPPD)
@@ -17,7 +19,7 @@ HEADS = 2
 @dataclass
 class Device:
     kind: str
-    box: object           # marker's bounding box (db.Box)
+    box: db.Box           # the marker's bounding box
     nets: dict            # net identity -> name, over all terminals
 
     def dummy(self):
