@@ -2,8 +2,9 @@ Own layout checks
 =================
 
 The kit's DRC deck and signoff's LVS judge neither guard rings, nor whether a matched array is
-really common-centroid, nor whether its rows still end in dummies, and the specification asks for two of the kit's rules (LU.b and the
-wide-metal spacings) to be measured by a script of our own as well. The checks in
+really common-centroid, nor whether its rows still end in dummies, and the specification asks for
+two of the kit's rules (LU.b and the wide-metal spacings) to be measured by a script of our own as
+well. The checks in
 ``src/sukprim/checks/`` do this on the built GDS alone, with no knowledge of the generator that
 drew it. Each is a KLayout Python module with a command line::
 
@@ -157,8 +158,8 @@ without exactly two heads, because one head alone would read as a shorted dummy.
 
 The check does not compare a dummy's size or spacing with its neighbours', so a dummy of another
 width passes. The npn and capacitor arrays are not checked. From ``make check-dummies`` on the
-layouts of commit c163c81, every mirror, pair and resistor test cell and the bandgap's three arrays
-pass, in 3.4 s on one core.
+layouts of commits c163c81 and 1a9fb70, every mirror, pair and resistor test cell and the bandgap's
+three arrays pass, in 3.4 s on one core.
 
 The planted fault ``deleted_pair_dummy`` deletes the PCell of the left dummy in the upper row of every
 pair and leaves its poly bar, contacts and Metal1 plate in place. Its entry in

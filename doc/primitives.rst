@@ -11,12 +11,13 @@ draws into.
 Every primitive at a glance
 ---------------------------
 
-What ``signoff run signoff/prims.toml`` judged on each primitive's test cells at commit 39dd024
-(SIGNOFF PASS, 25 cells, the five corners of the specification, faults 4 of 4). Every test cell
-passes drc, lvs and pex there; the spec rows run on the cells that a bench measures, and the worst
-figure is over those cells and the five corners. The own layout checks of ``make check`` (guard
-ring, LU.b, wide-metal spacing, common centroid) run in CI beside signoff and are described in the
-own layout checks notes.
+What ``signoff run signoff/prims.toml`` judged on each primitive's test cells at commit 1a9fb70
+(SIGNOFF PASS, 29 cells, the five corners of the specification, faults 4 of 4; the fifth fault,
+deleted_pair_dummy, came with the dummies check at commit f4d4719, where the faults check passed
+5 of 5). Every test cell passes drc, lvs and pex there; the spec rows run on the cells that a bench
+measures, and the worst figure is over those cells and the five corners. The own layout checks of
+``make check`` (guard ring, LU.b, wide-metal spacing, common centroid, row-end dummies) run in CI
+beside signoff and are described in the own layout checks notes.
 
 .. list-table::
    :header-rows: 1
@@ -33,15 +34,16 @@ own layout checks notes.
      - no figure row; the planted fault missing_guard_ring is caught
    * - Common-centroid mirror, ``mirror.mirror_cc``
      - mirror_cc_n4, mirror_cc_n2x8, mirror_cc_p8, mirror_cc_n2x6, mirror_cc_p1x2,
-       mirror_cc_p2x2x2 (bench mirror); mirror_cc_n4_ring1235 (no bench)
+       mirror_cc_p2x2x2 (bench mirror); mirror_cc_n4_ring1235, mirror_cc_n4_l1005 (no bench)
      - drc, lvs, pex; row mirror_ratio
      - 0.270% (0.5%), mirror_cc_p2x2x2 OUT2 at ff_hot_slowpassives; stretch mirror_sigma 0.553%
        at tt (no limit)
    * - Cross-coupled pair, ``pair.pair_cc``
-     - pair_cc_n4, pair_cc_p8, pair_cc_n2x60 (bench pair); pair_cc_n2x20_ring2000 (no bench)
+     - pair_cc_n4, pair_cc_p8, pair_cc_n2x60 (bench pair); pair_cc_n2x20_ring2000,
+       pair_cc_n2_l1005 (no bench)
      - drc, lvs, pex; row pair_offset
      - 7.5e-5 mV (0.5 mV), pair_cc_n4 at 0.70 V at ff_hot_slowpassives; stretch pair_sigma
-       1.87 mV at tt (no limit)
+       1.87 mV at tt (no limit); the planted fault deleted_pair_dummy is caught
    * - Unit capacitor array, ``caparray.cap_array``
      - cap_array_2x8, cap_array_2x32, cap_array_2x4 (bench caparray)
      - drc, lvs, pex; row cap_ratio
@@ -53,7 +55,7 @@ own layout checks notes.
        lost_npn_unit_large_side are caught
    * - Matched resistor array, ``resarray.res_array``
      - res_array_2x4, res_array_bandgap (bench resarray); res_array_2row_w050,
-       res_array_2row_w075 (no bench)
+       res_array_2row_w075, res_array_2x4_w1005, res_array_2row_w0555 (no bench)
      - drc, lvs, pex; the project's own row res_ratio
      - 0.090% (0.2%), R3 against R2A of res_array_bandgap at ff_cold
    * - Device row, ``row.device_row``; block wiring, ``route.Router``
@@ -473,7 +475,8 @@ CI (commit c550a49): A 3 in series with B 4 in parallel in one row, and A 2 in p
 series and C 6 in parallel in two rows, both passed.
 
 The own common-centroid check does not judge the resistor arrays, because it has no resistor among
-its device kinds.
+its device kinds. The dummies check reads the rppd units and holds a dummy at both ends of every
+row.
 
 Device rows and block wiring
 ----------------------------
@@ -507,6 +510,7 @@ guard_ring_p_w166      nmos    1/0.5 um, 1, in a p ring 1.66 um wide
 guard_ring_n_w0525     pmos    1/0.5 um, 1, in an n ring 0.525 um wide
 mirror_cc_n4           nmos    2/1 um, 2, four units a side                1:1    1
 mirror_cc_n4_ring1235  nmos    as mirror_cc_n4, inside a ring 1.235 um     1:1    1
+mirror_cc_n4_l1005     nmos    2/1.005 um, 2, four units a side            1:1    1
 mirror_cc_n2x8         nmos    1/0.5 um, 1, two against eight              1:4    2
 mirror_cc_p8           pmos    3/2 um, 2, eight units a side               1:1    2
 mirror_cc_n2x6         nmos    0.32/0.13 um, 2, two against six            1:3    2
@@ -521,6 +525,7 @@ pair_cc_n4              nmos    2.5/1 um, 1            4               10/1 um  
 pair_cc_p8              pmos    2/0.5 um, 2            8               16/0.5 um   454
 pair_cc_n2x60           nmos    36/10 um, 6, stack 6   2               12/60 um    6111
 pair_cc_n2x20_ring2000  nmos    10/1 um, 20            2               20/1 um     1835
+pair_cc_n2_l1005        nmos    2.5/1.005 um, 1        2               5/1.005 um  215
 ======================  ======  =====================  ==============  ==========  ==========
 
 pair_cc_n2x20_ring2000 sits in a ring 2 um wide, whose sides take five contact rows.
@@ -552,15 +557,17 @@ dummy. A 16:128 array drawn from the generator and checked once with
 all three at 8220 um2, the guard ring included. The schematics of the npn arrays are typed out by
 ``cells/npn_array.py``.
 
-===================  ===============  ==================================  ====  ==========
-Cell                 Unit (um)        Groups (units, join)                Rows  Area (um2)
-===================  ===============  ==================================  ====  ==========
-res_array_2x4        1 by 3.865       A 4 and B 4, series                 1     181
-res_array_bandgap    1 by 3.865       R1 48, R2A 402, R2B 402, R3 232,    2     16966
-                                      series
-res_array_2row_w050  0.5 by 0.5       A 2 series, B 2 parallel            2     180
-res_array_2row_w075  0.75 by 2        A 2 series, B 4 parallel            2     253
-===================  ===============  ==================================  ====  ==========
+====================  ===============  ==================================  ====  ==========
+Cell                  Unit (um)        Groups (units, join)                Rows  Area (um2)
+====================  ===============  ==================================  ====  ==========
+res_array_2x4         1 by 3.865       A 4 and B 4, series                 1     181
+res_array_bandgap     1 by 3.865       R1 48, R2A 402, R2B 402, R3 232,    2     16966
+                                       series
+res_array_2row_w050   0.5 by 0.5       A 2 series, B 2 parallel            2     180
+res_array_2row_w075   0.75 by 2        A 2 series, B 4 parallel            2     253
+res_array_2x4_w1005   1.005 by 4       A 4 and B 4, series                 1     183
+res_array_2row_w0555  0.555 by 4       A 2 and B 2, series                 2     138
+====================  ===============  ==================================  ====  ==========
 
 res_array_2row_w050 is the kit's smallest rppd and res_array_2row_w075 a narrow unit; in both the
 series chain of A crosses between the rows past B's port, where its jog once met the port's pad.
@@ -591,6 +598,11 @@ A ring with nothing inside is refused by signoff's LVS (the schematic holds no d
 guard ring test cell holds one transistor with its ports D, G and S on its Metal1.
 guard_ring_p_w166 is the narrowest ring with five contact rows, and guard_ring_n_w0525 and
 mirror_cc_n4_ring1235 have ring widths of an odd number of 5 nm steps.
+
+mirror_cc_n4_l1005, pair_cc_n2_l1005, res_array_2x4_w1005 and res_array_2row_w0555 are the calls
+of a probe of the library at commit c163c81 that drew off the 5 nm grid (drc Offgrid on pins,
+vias and metal, and on Activ and pSD for the two-row array), each one step of 5 nm from a size
+that passed. They pass drc, lvs and pex since every centred shape goes through ``draw.span``.
 
 Sizes probed outside CI
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -631,22 +643,26 @@ are held at REF's voltage. The mirrors are extracted with wire resistance
 (``parasitics = "rc"``), so the source rails show.
 
 Figures from ``signoff run signoff/prims.toml -j 3`` on the extracted layouts, commit 7a61860, with
-mirror_cc_p2x2x2 drawn as chains. The first five rows read the same as at commit e6e5d36, since
-their layouts did not change:
+mirror_cc_p2x2x2 drawn as chains, and for mirror_cc_n2x8 and mirror_cc_n2x6 from ``signoff run
+signoff/prims.toml`` at commit 1a9fb70, where their reference moved to the centre. The other rows
+read the same at both commits, since their layouts did not change:
 
 =======================  ========  =======  ========  =====================  =====================
 Cell                     tt        ss_hot   ff_cold   ss_cold_fastpassives   ff_hot_slowpassives
 =======================  ========  =======  ========  =====================  =====================
 mirror_cc_n4             0.0086    0.0067   0.0106    0.0102                 0.0070
-mirror_cc_n2x8           0.0011    0.0000   0.0020    0.0025                 0.0007
-mirror_cc_n2x6           0.0011    0.0011   0.0011    0.0008                 0.0015
+mirror_cc_n2x8           0.0116    0.0099   0.0131    0.0122                 0.0109
+mirror_cc_n2x6           0.0028    0.0026   0.0030    0.0027                 0.0029
 mirror_cc_p1x2           0.0007    0.0006   0.0008    0.0008                 0.0006
 mirror_cc_p8             0.0007    0.0003   0.0009    0.0003                 0.0019
 mirror_cc_p2x2x2 OUT1    0.0701    0.0273   0.0984    0.0028                 0.2609
 mirror_cc_p2x2x2 OUT2    0.0804    0.0360   0.1102    0.0145                 0.2698
 =======================  ========  =======  ========  =====================  =====================
 
-All are ``ratio_err_pct`` in %, against the specification's 0.5%. The mismatch sigma of
+All are ``ratio_err_pct`` in %, against the specification's 0.5%. With the reference at the ends
+(commit 7a61860) mirror_cc_n2x8 read 0.0000 to 0.0025% and mirror_cc_n2x6 0.0008 to 0.0015%. The
+rise to about 0.012% and 0.003% comes from the extracted wiring, since the two schematics are
+unchanged; which rail carries it has not been traced. The mismatch sigma of
 mirror_cc_p8's ratio over 30 samples at tt is 0.55% (stretch row mirror_sigma, no limit), at
 commit 7a61860 as before. Note that the seeds draw for every device in the deck, so this figure
 can move when a mirror is added to the bench. The pytest ``test_mirror_bench_against_drawn_sizes``

@@ -180,3 +180,29 @@ def test_cut_array_widens_the_direction_that_keeps_more_cuts():
         steps = sorted({b.left for b in placed} if along == "x" else {b.bottom for b in placed})
         assert len(across) == 5
         assert steps[1] - steps[0] == size + large
+
+
+@pytest.mark.parametrize("low, high, width, expected", [
+    (0, 1000, 400, (300, 700)),          # even span and width: exactly centred
+    (0, 1005, 400, (300, 700)),          # odd span: the half step rounds down
+    (0, 1000, 215, (390, 605)),          # odd width
+    (0, 1005, 215, (395, 610)),          # both odd: exactly centred on 502.5
+    (-1005, 0, 400, (-705, -305)),       # below zero the half step rounds down too
+    (15845, 15845, 400, (15645, 16045)),
+])
+def test_span_keeps_both_ends_on_grid(low, high, width, expected):
+    assert draw.span(low, high, width) == expected
+    assert all(end % draw.GRID == 0 for end in expected)
+
+
+def test_span_refuses_a_width_off_the_grid():
+    with pytest.raises(ValueError, match="5 nm"):
+        draw.span(0, 1000, 402)
+
+
+def test_centred_helpers_agree_with_span():
+    box = db.Box(0, -5, 1005, 25550)
+    assert draw.centre(box) == db.Point(500, 12770)
+    assert draw.middle(0, 1005) == 500
+    assert draw.centred_in(box, 400, 200) == db.Box(300, 12670, 700, 12870)
+    assert draw.centred(500, 500, 215) == db.Box(390, 390, 605, 605)
