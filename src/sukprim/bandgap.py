@@ -129,7 +129,7 @@ def bandgap(top):
         tracks[net] = (y + width // 2, width)
         y += width + TRACK_SPACE
     band_top = y
-    corners["res"] = (npn.width() // 2 - sizes["res"].width() // 2,
+    corners["res"] = (draw.span(0, npn.width(), sizes["res"].width())[0],
                       max(band_top + BAND_CLEARANCE, npn.height() + BLOCK_SPACE))
 
     for name, (cell, found, nets) in cells.items():

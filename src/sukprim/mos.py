@@ -136,8 +136,8 @@ def strips_to_rails(cell, rows, rails, drains, stack=1):
                 if net is None:
                     pad_inner_strip(cell, strip)
                     continue
-                x, y = draw.centre(strip).x, rails[(row_index, net)]
-                draw.rect(cell, "Metal1", strip.left, draw.centre(strip).y, strip.right, y)
-                draw.via(cell, "Via1", x, y)
-                reach[(row_index, net)].append(x)
+                middle, y = draw.centre(strip), rails[(row_index, net)]
+                draw.rect(cell, "Metal1", strip.left, middle.y, strip.right, y)
+                draw.via(cell, "Via1", middle.x, y)
+                reach[(row_index, net)].append(middle.x)
     return reach

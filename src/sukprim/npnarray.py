@@ -206,8 +206,8 @@ def unit_stubs(cell, unit, tag, diode):
     left, right = draw.span(x, x, STUB_WIDTH)
     centre = unit["shift"].y
     collector_lane = centre + LANES[f"C{tag}"]
-    draw.rect(cell, "Metal2", left, unit["collector"].bottom, right, draw.span(collector_lane, collector_lane,
-                                                                               LANE_WIDTH)[1])
+    lane_top = draw.span(collector_lane, collector_lane, LANE_WIDTH)[1]
+    draw.rect(cell, "Metal2", left, unit["collector"].bottom, right, lane_top)
     cut(cell, "Via1", x, draw.centre(unit["collector"]).y)
     cut(cell, "Via2", x, collector_lane)
     if diode:
@@ -216,7 +216,8 @@ def unit_stubs(cell, unit, tag, diode):
                   max(collector.right, base.right) + STRAP_WIDTH, collector.top)
     else:
         base_lane = centre + LANES[f"B{tag}"]
-        draw.rect(cell, "Metal2", left, draw.span(base_lane, base_lane, LANE_WIDTH)[0], right, unit["base"].top)
+        lane_bottom = draw.span(base_lane, base_lane, LANE_WIDTH)[0]
+        draw.rect(cell, "Metal2", left, lane_bottom, right, unit["base"].top)
         cut(cell, "Via1", x, draw.centre(unit["base"]).y)
         cut(cell, "Via2", x, base_lane)
     cut(cell, "Via2", draw.centre(unit["pad"]).x, centre + LANES[f"E{tag}"])

@@ -107,8 +107,8 @@ class Router:
         if name == "Metal5":
             # every other net's track, over its whole possible length
             for other, y in self.trunk_y.items():
-                half = self.widths[other] // 2
-                if other != net and probe.bottom < y + half and probe.top > y - half:
+                low, high = draw.span(y, y, self.widths[other])
+                if other != net and probe.bottom < high and probe.top > low:
                     return True
         return False
 
