@@ -178,6 +178,13 @@ as follows, D being the dummies::
 and 1:4 with two units in one row gives ``B B B B A A B B B B``. Before this, both drew the
 reference at the row ends (``B B B B A`` over ``A B B B B``, and ``A B B B B B B B B A``).
 
+.. figure:: figures/mirror_cc_n2x8.png
+   :width: 100%
+
+   mirror_cc_n2x8 as built by ``make layout`` at commit 1a9fb70 (``doc/figures/layout_png.py``).
+   The REF rail reaches the two reference units in the middle column, and the Metal3 columns
+   join the rails of the two rows (REF at the left dummy, S in the middle, OUT at the right dummy).
+
 Each row ends in a dummy whose gate, source and drain sit on one Metal1 plate tied to the ring.
 Source and drain strips rise on Metal1 to Metal2 rails (S, REF, then OUT or OUT1 to OUTn), and the
 gate bars of all active units lie on one Metal1 band, shared by both rows. Metal3 columns join the
