@@ -21,17 +21,17 @@ Run the tests, then build every layout and sign off the three configurations (th
 
 `.ci/run` does all of this in a fresh virtual environment, runs `make check` (the project's own layout checks), and prints `signoff/pending` and the listed test misses in `tests/misses.txt` at the end.
 
-What to expect today, from `.ci/run` on a fresh clone of commit b75d0be, run with an empty HOME and held to two cores with taskset:
+What to expect today, from `.ci/run` on a fresh clone of commit e8e8992, run with an empty HOME and held to two cores with taskset:
 
 | Step | Time | Last line |
 |---|---|---|
-| `make test` | 6.0 min | pytest: 1051 passed and 2 xfailed, the listed misses in `tests/misses.txt` |
-| `make layout` and `make check` | 3.2 min | every own layout check ends in PASS |
-| `signoff run`, prims | 11 min | `SIGNOFF PASS prims`, 29 cells in drc, lvs and pex, 6 of 6 rows, 5 of 5 planted faults caught |
-| `signoff run`, bandgap | 29 min | `SIGNOFF PASS bandgap`; its two stretch rows (sigma_typ and area) are printed as missed and gate nothing |
+| `make test` | 5.3 min | pytest: 1051 passed and 2 xfailed, the listed misses in `tests/misses.txt` |
+| `make layout` and `make check` | 3.0 min | every own layout check ends in PASS |
+| `signoff run`, prims | 10 min | `SIGNOFF PASS prims`, 29 cells in drc, lvs and pex, 6 of 6 rows, 5 of 5 planted faults caught |
+| `signoff run`, bandgap | 25 min | `SIGNOFF PASS bandgap`; its two stretch rows (sigma_typ and area) are printed as missed and gate nothing |
 | `signoff run`, scref | seconds | `SIGNOFF OPEN scref` |
 
-The run took 49.5 min in all, over the 45 min that CI is planned for on two cores. The run before (commit eb468ae) read `make test` 3.6 min, prims 7 min, bandgap 20 min and `make signoff` 26.7 min in an earlier session. Most of the rise is this machine's: on it, pytest took 5.5 min at commit c163c81, before the latest work, and 5.5 min at b75d0be, the two run side by side on two cores each. scref is not built yet beyond its bandgap: its V-I converter, SC resistors, filter, output mirror, benches and layout are still to come, so every scref row errors on its missing bench or layout and stands open in `signoff/pending`. `make signoff` exits 0 when every configuration ends PASS or OPEN.
+The run took 43.4 min in all, against the 45 min that CI is planned for on two cores; the same run at commit b75d0be took 49.5 min on the same machine an hour before (pytest 6.0 min, prims 11 min, bandgap 29 min), so the margin is thin. The run at commit eb468ae read `make test` 3.6 min, prims 7 min, bandgap 20 min and `make signoff` 26.7 min in an earlier session. Most of the rise is the machine's: on this one, pytest took 5.5 min at commit c163c81, before the latest work, and 5.5 min at b75d0be, the two run side by side on two cores each. scref is not built yet beyond its bandgap: its V-I converter, SC resistors, filter, output mirror, benches and layout are still to come, so every scref row errors on its missing bench or layout and stands open in `signoff/pending`. `make signoff` exits 0 when every configuration ends PASS or OPEN.
 
 ## Layout of the project
 
