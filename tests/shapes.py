@@ -7,19 +7,29 @@ A list holds one shape a line, coordinates in um, '#' to the end of a line is a 
     array LAYER X1 Y1 X2 Y2 COLUMNS ROWS PITCH_X PITCH_Y    the box repeated
     polygon LAYER X1 Y1 X2 Y2 X3 Y3 ...
     text LAYER STRING X Y
+
+gds_of_test_cell writes one of the project's test cells to a GDS file, for the checks' real-cell cases.
 """
 
 from pathlib import Path
 
 import klayout.db as db
 
-from sukprim import pdk
+from sukprim import pdk, testcells
 
 CASES = Path(__file__).resolve().parent / "cases" / "checks"
 
 
 def nm(text):
     return int(round(float(text) * 1000))
+
+
+def gds_of_test_cell(name, folder):
+    """GDS file folder/NAME.gds of the test cell NAME as sukprim.testcells draws it; returns its path."""
+    layout, _ = testcells.build(name)
+    path = Path(folder) / f"{name}.gds"
+    layout.write(str(path))
+    return path
 
 
 def build(name, folder):

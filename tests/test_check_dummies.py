@@ -32,6 +32,11 @@ def test_complete_row_passes(tmp_path, capsys):
                             "MOS at (6.500, 1.000) on DA, GA, S"),
     ("dummies_mos_no_right", "row 1 (MOS, y 0.000 to 2.000 um, 3 devices), right end: no dummy, "
                              "MOS at (11.500, 1.000) on DB, GB, S"),
+    ("dummies_res_no_right", "row 1 (rppd, y 0.000 to 4.000 um, 3 devices), right end: no dummy, "
+                             "rppd at (4.500, 2.000) on B_1, B_2"),
+    # a gate tied apart from the rest is no dummy
+    ("dummies_gate_apart", "row 1 (MOS, y 0.000 to 2.000 um, 4 devices), left end: no dummy, "
+                           "MOS at (1.500, 1.000) on GA, VSS"),
 ])
 def test_missing_end_dummy_fails(name, expected, tmp_path, capsys):
     status, out = run(capsys, shapes.build(name, tmp_path))
@@ -88,20 +93,6 @@ def test_resistor_row_passes(tmp_path, capsys):
     assert "row 1 (rppd, y 0.000 to 4.000 um, 4 devices): dummies at both ends" in out
 
 
-def test_resistor_without_right_dummy_fails(tmp_path, capsys):
-    status, out = run(capsys, shapes.build("dummies_res_no_right", tmp_path))
-    assert status == checks.VIOLATION
-    assert failures(out) == ["row 1 (rppd, y 0.000 to 4.000 um, 3 devices), right end: no dummy, "
-                           "rppd at (4.500, 2.000) on B_1, B_2"]
-
-
-def test_gate_apart_is_no_dummy(tmp_path, capsys):
-    status, out = run(capsys, shapes.build("dummies_gate_apart", tmp_path))
-    assert status == checks.VIOLATION
-    assert failures(out) == ["row 1 (MOS, y 0.000 to 2.000 um, 4 devices), left end: no dummy, "
-                           "MOS at (1.500, 1.000) on GA, VSS"]
-
-
 # inputs that can't be checked
 
 def test_no_devices(tmp_path, capsys):
@@ -148,10 +139,7 @@ def test_missing_file(tmp_path, capsys):
 
 @pytest.mark.parametrize("name", ARRAYS)
 def test_real_arrays_pass(name, tmp_path, capsys):
-    layout, _ = testcells.build(name)
-    path = tmp_path / f"{name}.gds"
-    layout.write(str(path))
-    status, out = run(capsys, path)
+    status, out = run(capsys, shapes.gds_of_test_cell(name, tmp_path))
     print(out)
     assert status == checks.PASS
     rows = out.splitlines()[1:]

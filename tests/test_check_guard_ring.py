@@ -1,7 +1,7 @@
 import pytest
 
 import shapes
-from sukprim import checks, npnarray, pdk, resarray, testcells
+from sukprim import checks, npnarray, pdk, resarray
 from sukprim.checks import guard_ring
 
 RINGED = ["guard_ring_p", "guard_ring_n", "mirror_cc_n4", "mirror_cc_p8", "mirror_cc_n2x6", "pair_cc_n4", "pair_cc_p8",
@@ -150,20 +150,13 @@ def test_garbled_shape_list_is_refused(tmp_path):
 
 @pytest.mark.parametrize("name", RINGED)
 def test_test_cells_pass(tmp_path, name):
-    layout, cell = testcells.build(name)
-    path = tmp_path / f"{name}.gds"
-    layout.write(str(path))
-    layout, cell = checks.load(path)
-    result = guard_ring.check(layout, cell)
+    result = guard_ring.check(*checks.load(shapes.gds_of_test_cell(name, tmp_path)))
     assert result.ok, result.lines
 
 
 @pytest.mark.parametrize("module, name, count", [(npnarray, "npn_array_1x8", 9), (resarray, "res_array_2x4", 10)])
 def test_array_without_its_ring_fails(tmp_path, monkeypatch, module, name, count):
     monkeypatch.setattr(module.guard_ring, "guard_ring", lambda cell, inner, *rest: inner)
-    layout, cell = testcells.build(name)
-    path = tmp_path / f"{name}.gds"
-    layout.write(str(path))
-    result = guard_ring.check(*checks.load(path))
+    result = guard_ring.check(*checks.load(shapes.gds_of_test_cell(name, tmp_path)))
     assert not result.ok
     assert f"no closed ptap ring encloses the {count} device areas" in result.lines[0]

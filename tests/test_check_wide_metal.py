@@ -103,7 +103,4 @@ def test_cannot_run(tmp_path, capsys):
 
 @pytest.mark.parametrize("name", sorted(testcells.BUILDERS))
 def test_real_cell_passes(name, tmp_path):
-    layout, _ = testcells.build(name)
-    path = tmp_path / f"{name}.gds"
-    layout.write(str(path))
-    assert status(path) == 0
+    assert status(shapes.gds_of_test_cell(name, tmp_path)) == 0
