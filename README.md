@@ -31,7 +31,7 @@ What to expect today, from `.ci/run` on a fresh clone of commit e8e8992, run wit
 | `signoff run`, bandgap | 25 min | `SIGNOFF PASS bandgap`; its two stretch rows (sigma_typ and area) are printed as missed and gate nothing |
 | `signoff run`, scref | seconds | `SIGNOFF OPEN scref` |
 
-The run took 43.4 min in all, against the 45 min that CI is planned for on two cores; the same run at commit b75d0be took 49.5 min on the same machine an hour before (pytest 6.0 min, prims 11 min, bandgap 29 min), so the margin is thin. The run at commit eb468ae read `make test` 3.6 min, prims 7 min, bandgap 20 min and `make signoff` 26.7 min in an earlier session. Most of the rise is the machine's: on this one, pytest took 5.5 min at commit c163c81, before the latest work, and 5.5 min at b75d0be, the two run side by side on two cores each. scref is not built yet beyond its bandgap: its V-I converter, SC resistors, filter, output mirror, benches and layout are still to come, so every scref row errors on its missing bench or layout and stands open in `signoff/pending`. `make signoff` exits 0 when every configuration ends PASS or OPEN.
+The run took 43.4 min in all, against the 45 min that CI is planned for on two cores, so the margin is thin: on the same machine the same run took 49.5 min at commit b75d0be an hour before (pytest 6.0 min, prims 11 min, bandgap 29 min) and 50.8 min at e269655, which changes only tests and `signoff/pending`, an hour after (pytest 7.1 min, prims 12 min, bandgap 28 min). The run at commit eb468ae read `make test` 3.6 min, prims 7 min, bandgap 20 min and `make signoff` 26.7 min in an earlier session. Most of the rise is the machine's: on this one, pytest took 5.5 min at commit c163c81, before the latest work, and 5.5 min at b75d0be, the two run side by side on two cores each. scref is not built yet beyond its bandgap: its V-I converter, SC resistors, filter, output mirror, benches and layout are still to come, so every scref row errors on its missing bench or layout and stands open in `signoff/pending`. `make signoff` exits 0 when every configuration ends PASS or OPEN.
 
 ## Layout of the project
 
