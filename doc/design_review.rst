@@ -5,8 +5,11 @@ The sukprim design review lists eleven faults of the architecture (DR1 to DR11),
 reading and hand calculation before any design work, and the architecture was changed for all
 of them with no limit eased. A second reading of the architecture and the specification added
 two cases (R2-1 and R2-2), and a reading of the bandgap part after it was changed for R2-1 added
-five more (R3-1 to R3-5). A run of the bandgap at the crossings of the corner ranges added R4-7; the other
-findings of that round (R4-1 to R4-6) belong to the V-I converter and join this table with it. This table keeps each finding with its failing case, the fix, and
+five more (R3-1 to R3-5). A run of the bandgap at the crossings of the corner ranges added R4-7, and the
+other findings of that round (R4-1 to R4-6) join the table with the V-I converter, with R5-2 and R5-6 of the
+round that planned the block's layout. Device runs of the kit while the V-I converter was built added R6-1,
+and a reading of the changed converter by one reviewer with no part in it, from the requirements, the plan
+and the converter's schematic, by hand calculation, added R6-2 to R6-5. This table keeps each finding with its failing case, the fix, and
 the test or run that covers it. Where the covering part is not built yet, the last column names
 the step of the architecture's order of work that brings it, and the rows that it will meet
 stand open in ``signoff/pending``.
@@ -238,3 +241,98 @@ stand open in ``signoff/pending``.
        sigma_cold reads 0.595% in signoff's 30 samples at 463d9bc, and 200 samples on the schematic
        give 0.549% (90% interval 0.507 to 0.598%), over the 0.54% that would leave 10% of room: a
        listed miss.
+   * - R4-1
+     - An NMOS X-side switch sized for settling at ss and -40 C (about 28 um) leaks about 24 nA per um at ff
+       and 125 C, which takes ff_hot_slowpassives to about 13.9 uA.
+     - high
+     - The X-side switch is a PMOS; the ground-side NMOS switches stay near 1 um wide.
+     - ``cells/scref.spice``: ten 1/0.3 um PMOS fingers to X and one 1/0.5 um NMOS to VSS a group. The pytest
+       hand check reads 0.72 nA (PMOS, device figure 0.56 nA) and 31.7 nA (NMOS, 32 nA) at ff and 125 C from
+       an operating point of the schematic's switches. iref_spread on the schematic (section Figures of the
+       scref notes).
+   * - R4-2
+     - A PMOS X-side switch with its well on VDD stalls near threshold while it charges a discharged 1 pF: at
+       ss and -40 C the plate reaches 0.523 V of 0.6 V in 45 ns at 1.08 V.
+     - high
+     - Both X-side switches sit in one n-well tied to X; settling is judged by a large-signal transient.
+     - The settling study (Settling of the scref SC-resistor switches): every X phase settles to 0.1% in
+       22.9 ns at ss, -40 C and 1.08 or 1.32 V, and in 15.5 ns at tt at 20 MHz, of 46.8 and 21.8 ns.
+   * - R4-3
+     - Start-up and line runs take three to four times an iref run, and tempco runs from the 27 C state need
+       11 to 13 us, so the benches would take CI to about 58 of its 60 minutes.
+     - medium
+     - Benches budgeted by simulated length; Cc and C3 tied to VDD; each tempco run from its own initial
+       conditions; bench time measured on the schematic before layout.
+     - Cc and C3 are tied to VDD in ``cells/scref.spice``. The iref bench's CPU time is in the scref notes
+       (section Compute). The tempco, line and startup benches come with the next issue.
+   * - R4-4
+     - About half of each X-side switch's channel charge leaves with the capacitor (+0.5%), and it moves by
+       as much again over temperature.
+     - medium
+     - The term is in the drift budget and the switches are the smallest that settle.
+     - The settling study: the charge left at turn-off is 1.39% of Ca VBG at -40 C, 1.44% at 27 C and 1.55%
+       at 125 C (tt), a move of 0.15 points. drift_temp comes with the tempco bench.
+   * - R4-5
+     - A 20 pF NMOS Cx moves e by 0.21% over the cap corners, because Ca follows the MIM corner and Cx does
+       not.
+     - low
+     - As planned, an NMOS Cx of at least 45 pF. Superseded by R6-1: Cx is 20 pF of MIM, which tracks Ca.
+     - The e study (The term e of the scref reference current): e is 2.031% at tt and moves by at most
+       0.003 points over the five corners and -40 to 125 C.
+   * - R4-6
+     - The coupling C_ab between Ca and Cb counts twice, so a hand check with Ca alone misses 1 to 2.5%.
+     - low
+     - The hand check of Iref uses the capacitance to ground plus twice C_ab.
+     - ``tests/test_scref_hand.py`` compares Iref at tt with 2 VBG (Ca + 2 C_ab) Fref (1 + e) from the
+       typed-out units; C_ab is nil on the schematic and comes in with the extracted array.
+   * - R5-2
+     - A plain integrating A2 needs a crossover under 40 kHz and slews M5's gate at 2.5 to 7 mV/us at
+       start-up, 75 to 220 us against the 100 us row.
+     - high
+     - A zero from Rz in series with Cc lifts the crossover; the pair is degenerated or the gate pulled
+       down at start-up.
+     - The loop study (Loop of the scref V-I converter): crossover 69 to 179 kHz and phase margin 46.9 to
+       74.2 degrees at the five corners with Cx at plus and minus 10%. A2 is not degenerated, because a
+       degeneration of I_tail/Gm near 1 V turns 0.1% of tail mismatch into 1 mV of offset, and it slews
+       G5 with 0.4 uA into Cc and the gates. The start-up rows come with the startup bench.
+   * - R5-6
+     - The MOS switches put M5's mean current 1.4 to 2.7% over 2 VBG Ca Fref (1 + e).
+     - medium
+     - The unit tuning takes the constant part; the moving part is measured at tt over temperature.
+     - The settling study reads 2.43%, 2.49% and 2.69% more charge than Ca VBG per X phase at -40, 27 and
+       125 C (tt). The pytest hand check holds Iref at tt 0.5 to 5% over the formula.
+   * - R6-1
+     - Thin-oxide gates leak. An sg13_lv_nmos with 0.6 V on its gate leaks 5.7 to 19.6 pA/um2 at tt from
+       -40 to 125 C and 82 pA/um2 at ff and 125 C, so the planned 45 pF NMOS Cx draws 22 to 320 nA from X
+       (Iref +2.7% at ff_hot_slowpassives, 1.9% of drift at ff). A MOS Cc on G5 would need its leakage sunk
+       by A2 (an offset of I_leak/Gm), and a MOS C3 would lift M11's gate through R5.
+     - high
+     - Cx (20 pF), Cc and C3 are MIM. e then tracks the MIM corner.
+     - ``cells/scref.spice``; the e study; split_pct on the schematic at every corner (scref notes, section
+       Figures).
+   * - R6-2
+     - A2's offset with a 2/16 um pair and a 3.3/8 um load is 1.2 to 1.3 mV sigma (0.2% of Iref) at
+       ss_cold_fastpassives, against 0.08% in the budget.
+     - medium
+     - A larger pair and load.
+     - The pair is two 2/32 um halves a side (128 um2) and the load 1.9/11.2 um, about 0.6 mV sigma. A 16/16
+       um pair with a 6.6/16 um load was tried first and cost the loop 10 to 20 degrees of margin. mismatch_iref
+       on the schematic.
+   * - R6-3
+     - M11's own gate leakage, 2.5 to 3.4 nA at ff and 125 C, crosses a 68 kohm R5 and parts M11 from M5 by
+       0.17 to 0.27%, against the split row's 0.2%.
+     - medium
+     - A smaller R5 with a larger C3.
+     - R5 is 47 kohm (9 units) and C3 3 pF; split_pct on the schematic at every corner.
+   * - R6-4
+     - A2 sinks the gate leakage of M5 and M11, so its offset moves about 1.7 mV over temperature at ff (0.28%
+       of drift), which the drift budget does not list.
+     - low
+     - The drift budget gains the line.
+     - The loop study reads X - VBG of -0.27 mV at ff_cold and -2.0 mV at ff_hot_slowpassives. drift_temp
+       comes with the tempco bench.
+   * - R6-5
+     - The block's MIM grows by about 21,000 um2 (Cx, Cc and C3), to about 86,000 um2 in all.
+     - low
+     - Place the large MIMs over the resistor arrays and mirrors in the layout.
+     - The block's layout issue; the area stretch row stays unmet.

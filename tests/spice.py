@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 CORNER_LIBRARIES = {
     "tt": ("mos_tt", "res_typ", "cap_typ", "hbt_typ"),
+    "ff_slowpassives": ("mos_ff", "res_wcs", "cap_wcs", "hbt_wcs"),
 }
 
 

@@ -1,6 +1,6 @@
 # sukprim
 
-sukprim draws the analog primitives of IHP SG13G2 (guard rings, common-centroid mirrors with dummies, cross-coupled pairs, unit cap_cmim arrays, npn arrays and matched rppd resistor arrays) as klayout.db generators on the kit's own SG13_dev PCells. Each generator takes sizes with units, refuses what it can't draw with a `ValueError` that names the parameter, and labels its ports on metal. The library is to be proved on a switched-capacitor current reference (scref) for the 1.2 V domain; so far the block's bandgap is built, drawn and signed off, and the rest of the block is not built yet.
+sukprim draws the analog primitives of IHP SG13G2 (guard rings, common-centroid mirrors with dummies, cross-coupled pairs, unit cap_cmim arrays, npn arrays and matched rppd resistor arrays) as klayout.db generators on the kit's own SG13_dev PCells. Each generator takes sizes with units, refuses what it can't draw with a `ValueError` that names the parameter, and labels its ports on metal. The library is to be proved on a switched-capacitor current reference (scref) for the 1.2 V domain. Its bandgap is built, drawn and signed off; the rest of the block (V-I converter, SC resistors, switch drivers, filter and output mirror) is built on its schematic and held there by its iref bench, and its layout is not drawn yet.
 
 ## Set-up
 
@@ -38,8 +38,8 @@ The run took 43.4 min in all, against the 45 min that CI is planned for on two c
 | Folder | Contents |
 |---|---|
 | `src/sukprim/` | kit access (`pdk`), shapes and vias (`draw`), one module per primitive, rows of single devices (`row`), the block wiring (`route`), the bandgap block (`bandgap`), the test cells, the command line (`python -m sukprim build`) and the own layout checks (`checks/`) |
-| `cells/` | schematics of the test cells and of the bandgap, SPICE, written apart from the layout code; `cap_array.py`, `npn_array.py`, `res_array.py` and `bandgap.py` type out the long ones |
-| `benches/` | ngspice testbenches, fed from `{vdd}`, printing `name = value` (`npnarray.py` types out the npn bench); `study/` for the studies reported in `doc/` |
+| `cells/` | schematics of the test cells, the bandgap and scref, SPICE, written apart from the layout code; `cap_array.py`, `npn_array.py`, `res_array.py`, `bandgap.py` and `scref.py` type out the long ones |
+| `benches/` | ngspice testbenches, fed from `{vdd}`, printing `name = value` (`npnarray.py` types out the npn bench); `clock.inc` is the XSPICE two-phase clock of every scref bench; `study/` for the studies reported in `doc/` |
 | `signoff/` | `prims.toml`, `bandgap.toml` and `scref.toml`, the limits they include, and the open list `pending` |
 | `tests/` | pytest; `cases/` for inputs that the project writes, `fixtures/` for files from elsewhere, `faults/` for planted faults |
 | `doc/` | design notes and the design review table, reStructuredText |
