@@ -5,28 +5,25 @@ Vdd vdd 0 {vdd}
 Vout iout 0 0.6
 Xref vdd 0 phi1 phi2 iout vbg scref
 
-* Start near the operating point: X at the foot of its sawtooth, and M5's gate where a replica of M5 with its
-* drain at 0.6 V carries the expected Iref. That is 2 VBG Fref times a group's capacitance, 944 fF of MIM at tt
+* Start near the operating point: X at the foot of its sawtooth, and M5's gate where a diode-connected replica
+* of M5 carries the expected Iref. That is 2 VBG Fref times a group's capacitance, 944 fF of MIM at tt
 * scaled by the passives' corner as an rppd unit reads it (the kit moves the cap and resistor corners together)
 * and 56 fF more that the switches add, as read off a settled run at tt.
 .param x_start=0.6 g5_start={vdd - 0.55} mim_ff=944 switch_ff=56 unit_ohm=5208.36
 .ic v(xref.x)={x_start} v(xref.g5)={g5_start}
 .nodeset v(vbg)=0.6 v(xref.pbias)={vdd - 0.55} v(xref.xbg.s)={vdd} v(xref.xbg.sb)=0
-.nodeset v(replica_gate)={vdd - 0.55} v(replica_drain)=0.6
+.nodeset v(replica_gate)={vdd - 0.55}
 Vreplica replica_supply 0 {vdd}
-XMR1 replica_drain replica_gate replica_supply replica_supply sg13_lv_pmos w=20u l=8u ng=1 mm_ok=0
-XMR2 replica_drain replica_gate replica_supply replica_supply sg13_lv_pmos w=20u l=8u ng=1 mm_ok=0
-XMR3 replica_drain replica_gate replica_supply replica_supply sg13_lv_pmos w=20u l=8u ng=1 mm_ok=0
-XMR4 replica_drain replica_gate replica_supply replica_supply sg13_lv_pmos w=20u l=8u ng=1 mm_ok=0
+XMR1 replica_gate replica_gate replica_supply replica_supply sg13_lv_pmos w=20u l=8u ng=1 mm_ok=0
+XMR2 replica_gate replica_gate replica_supply replica_supply sg13_lv_pmos w=20u l=8u ng=1 mm_ok=0
+XMR3 replica_gate replica_gate replica_supply replica_supply sg13_lv_pmos w=20u l=8u ng=1 mm_ok=0
+XMR4 replica_gate replica_gate replica_supply replica_supply sg13_lv_pmos w=20u l=8u ng=1 mm_ok=0
 Vcorner corner 0 1
 XRcorner corner 0 0 rppd w=1u l=20u mm_ok=0
 * a twin unit with mismatch on; the two differ only in a mismatch sample
 Vtwin twin 0 1
 XRtwin twin 0 0 rppd w=1u l=20u
-Breplica replica_drain 0 I = {2e-15 * fref} * v(vbg) * ({mim_ff / unit_ohm} / abs(i(Vcorner)) + {switch_ff})
-Breplica_gate replica_gate 0 V = min(max(0.5 * {vdd} + 100 * (v(replica_drain) - 0.6), 0), {vdd})
-* slows the replica's loop, which has nothing else to do in the transient
-Creplica replica_drain 0 1n
+Breplica replica_gate 0 I = {2e-15 * fref} * v(vbg) * ({mim_ff / unit_ohm} / abs(i(Vcorner)) + {switch_ff})
 
 * breakpoints every 1 ns over the last clock period, for the ripple
 .param ripple_start=1

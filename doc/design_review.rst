@@ -256,7 +256,7 @@ stand open in ``signoff/pending``.
      - high
      - Both X-side switches sit in one n-well tied to X; settling is judged by a large-signal transient.
      - The settling study (Settling of the scref SC-resistor switches): every X phase settles to 0.1% in
-       22.9 ns at ss, -40 C and 1.08 or 1.32 V, and in 15.5 ns at tt at 20 MHz, of 46.8 and 21.8 ns.
+       23.1 ns at ss, -40 C and 1.08 or 1.32 V, and in 15.7 ns at tt at 20 MHz, of 46.8 and 21.8 ns (3c2d581).
    * - R4-3
      - Start-up and line runs take three to four times an iref run, and tempco runs from the 27 C state need
        11 to 13 us, so the benches would take CI to about 58 of its 60 minutes.
@@ -270,15 +270,15 @@ stand open in ``signoff/pending``.
        as much again over temperature.
      - medium
      - The term is in the drift budget and the switches are the smallest that settle.
-     - The settling study: the charge left at turn-off is 1.39% of Ca VBG at -40 C, 1.44% at 27 C and 1.55%
+     - The settling study: the charge left at turn-off is 1.38% of Ca VBG at -40 C, 1.43% at 27 C and 1.53%
        at 125 C (tt), a move of 0.15 points. drift_temp comes with the tempco bench.
    * - R4-5
      - A 20 pF NMOS Cx moves e by 0.21% over the cap corners, because Ca follows the MIM corner and Cx does
        not.
      - low
      - As planned, an NMOS Cx of at least 45 pF. Superseded by R6-1: Cx is 20 pF of MIM, which tracks Ca.
-     - The e study (The term e of the scref reference current): e is 2.031% at tt and moves by at most
-       0.003 points over the five corners and -40 to 125 C.
+     - The e study (The term e of the scref reference current): e is 2.050% at tt and moves by at most
+       0.003 points over the five corners and -40 to 125 C (3c2d581).
    * - R4-6
      - The coupling C_ab between Ca and Cb counts twice, so a hand check with Ca alone misses 1 to 2.5%.
      - low
@@ -291,16 +291,17 @@ stand open in ``signoff/pending``.
      - high
      - A zero from Rz in series with Cc lifts the crossover; the pair is degenerated or the gate pulled
        down at start-up.
-     - The loop study (Loop of the scref V-I converter): crossover 69 to 179 kHz and phase margin 46.9 to
-       74.2 degrees at the five corners with Cx at plus and minus 10%. A2 is not degenerated, because a
+     - The loop study (Loop of the scref V-I converter): crossover 70 to 172 kHz and phase margin 47.2 to
+       74.5 degrees at the five corners with Cx at plus and minus 10% (3c2d581). A2 is not degenerated, because a
        degeneration of I_tail/Gm near 1 V turns 0.1% of tail mismatch into 1 mV of offset, and it slews
        G5 with 0.4 uA into Cc and the gates. The start-up rows come with the startup bench.
    * - R5-6
      - The MOS switches put M5's mean current 1.4 to 2.7% over 2 VBG Ca Fref (1 + e).
      - medium
      - The unit tuning takes the constant part; the moving part is measured at tt over temperature.
-     - The settling study reads 2.43%, 2.49% and 2.69% more charge than Ca VBG per X phase at -40, 27 and
-       125 C (tt). The pytest hand check holds Iref at tt 0.5 to 5% over the formula.
+     - The settling study reads 2.41%, 2.47% and 2.66% more charge than Ca VBG per X phase at -40, 27 and
+       125 C (tt). On the schematic Iref at tt is 2.1% over the formula, and the pytest hand check holds it
+       0.5 to 5% over.
    * - R6-1
      - Thin-oxide gates leak. An sg13_lv_nmos with 0.6 V on its gate leaks 5.7 to 19.6 pA/um2 at tt from
        -40 to 125 C and 82 pA/um2 at ff and 125 C, so the planned 45 pF NMOS Cx draws 22 to 320 nA from X
@@ -329,7 +330,7 @@ stand open in ``signoff/pending``.
        of drift), which the drift budget does not list.
      - low
      - The drift budget gains the line.
-     - The loop study reads X - VBG of -0.27 mV at ff_cold and -2.0 mV at ff_hot_slowpassives. drift_temp
+     - The loop study reads X - VBG of -0.12 to -2.03 mV, least negative cold and most at ff_hot_slowpassives. drift_temp
        comes with the tempco bench.
    * - R6-5
      - The block's MIM grows by about 21,000 um2 (Cx, Cc and C3), to about 86,000 um2 in all.

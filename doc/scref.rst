@@ -99,7 +99,7 @@ that a thin-oxide gate with 0.6 V across it leaks (sg13_lv_nmos at 0.6 V: 5.7 pA
 nA from X, which M5 supplies and M11 copies, so Iref would rise by 2.7% at ff_hot_slowpassives and drift by
 1.9% over temperature at ff. A MOS capacitor on G5 would have its leakage sunk by A2, an input offset of
 I_leak / Gm, and one on G11 would lift M11's gate through R5. Cx, Cc and C3 are therefore MIM. Cx is 20 pF,
-the least that the design review's case DR3 allows for a MIM Cx, and e is then 2.03% and moves by 0.003
+the least that the design review's case DR3 allows for a MIM Cx, and e is then 2.05% and moves by 0.003
 points over the corners and temperature (study The term e of the scref reference current). The finding
 is case R6-1 of the design review table. The MIM area is about 21,000 um2 more than the plan's NMOS Cx.
 
@@ -113,16 +113,16 @@ Loop
 
 A2 is a plain transconductor into G5, so G5 carries Cc through Rz and, directly, the gates of M5 and (through
 R5) M11. X carries Cx against the SC resistors' 1 / (2 Ca Fref), a pole near 150 kHz at every corner,
-because Ca and Cx are both MIM. With the loop broken at M5's gates, the crossover is 69 to 179 kHz and the
-phase margin 46.9 to 74.2 degrees over the five corners with Cx at plus and minus 10%, least at ff_cold
-(study Loop of the scref V-I converter). A tail of 1 uA gave 38 to 44 degrees at the cold corners, which
-is why A2 runs at 0.4 uA. A2's systematic offset (X against VBG) is -0.1 to -2.0 mV, largest at ff and
-125 C, where the gates of M5 and M11 leak most into G5.
+because Ca and Cx are both MIM. With the loop broken at M5's gates, the crossover is 70 to 172 kHz with Cx
+as drawn and the phase margin 47.2 to 74.5 degrees over the five corners with Cx at plus and minus 10%,
+least at ff_cold with Cx at 110% (study Loop of the scref V-I converter). A tail of 1 uA gave 37.9 to 42.3
+degrees at the cold corners, which is why A2 runs at 0.4 uA. A2's systematic offset (X against VBG) is
+-0.1 to -2.0 mV, largest at ff and 125 C, where the gates of M5 and M11 leak most into G5.
 
-The switches settle to 0.1% well within a phase at ss, -40 C and both supply ends, and at tt at 20 MHz
-(study Settling of the scref SC-resistor switches). Each X phase draws 2.3 to 2.7% more charge from X
-than Ca VBG, from the switches' channel charge and the junctions on the plate, and the charge left at
-turn-off grows by 0.15 points of Ca VBG from -40 to 125 C at tt.
+The switches settle to 0.1% in 23.1 ns at ss, -40 C and either supply end, of a 46.8 ns phase, and in
+15.7 ns of 21.8 ns at tt at 20 MHz (study Settling of the scref SC-resistor switches). Each X phase draws
+2.3 to 2.7% more charge from X than Ca VBG, from the switches' channel charge and the junctions on the
+plate, and the charge left at turn-off grows by 0.15 points of Ca VBG from -40 to 125 C at tt.
 
 Benches
 -------
