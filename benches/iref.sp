@@ -23,7 +23,7 @@ XRcorner corner 0 0 rppd w=1u l=20u mm_ok=0
 * a twin unit with mismatch on; the two differ only in a mismatch sample
 Vtwin twin 0 1
 XRtwin twin 0 0 rppd w=1u l=20u
-Breplica replica_gate 0 I = {2e-15 * fref} * v(vbg) * ({mim_ff / unit_ohm} / abs(i(Vcorner)) + {switch_ff})
+Breplica replica_gate 0 I = {2e-15 * fref * 0.6} * ({mim_ff / unit_ohm} / abs(i(Vcorner)) + {switch_ff})
 
 * breakpoints every 1 ns over the last clock period, for the ripple
 .param ripple_start=1
@@ -36,7 +36,9 @@ Rtick tick 0 1meg
 
 .control
 set num_threads=1
-option klu rshunt=1e14
+* A 10 Tohm shunt on every node lets the operating point converge at every corner and in every sample;
+* with 100 Tohm, as the bandgap bench has, tt found none.
+option klu rshunt=1e13
 
 op
 
@@ -71,7 +73,7 @@ else
   alterparam ripple_start = $ripple_start
 end
 reset
-option klu rshunt=1e14
+option klu rshunt=1e13
 
 tran 10n $stop 0 10n
 meas tran iout_mean avg i(vout) from=$settle to=$stop
