@@ -8,7 +8,7 @@ two cases (R2-1 and R2-2), and a reading of the bandgap part after it was change
 five more (R3-1 to R3-5). A run of the bandgap at the crossings of the corner ranges added R4-7, and the
 other findings of that round (R4-1 to R4-6) join the table with the V-I converter, with R5-2 and R5-6 of the
 round that planned the block's layout. Device runs of the kit while the V-I converter was built added R6-1,
-and a reading of the changed converter by one reviewer with no part in it, from the requirements, the plan
+and a reading of the changed converter by one reviewer with no part in it, from the requirements, the architecture
 and the converter's schematic, by hand calculation, added R6-2 to R6-5. This table keeps each finding with its failing case, the fix, and
 the test or run that covers it. Where the covering part is not built yet, the last column names
 the step of the architecture's order of work that brings it, and the rows that it will meet

@@ -93,7 +93,8 @@ A2. The rest of the block is listed below, with the sizes as ``cells/scref.py`` 
 Capacitors
 ----------
 
-The plan drew Cx as a 45 pF NMOS capacitor and C3 as a MOS capacitor. Device runs of the kit's models show
+The architecture (sukprim architecture, section V-I converter and SC resistors) drew Cx as a 45 pF NMOS
+capacitor and C3 as a MOS capacitor. Device runs of the kit's models show
 that a thin-oxide gate with 0.6 V across it leaks (sg13_lv_nmos at 0.6 V: 5.7 pA/um2 at tt and -40 C,
 9.9 pA/um2 at 27 C, 19.6 pA/um2 at 125 C, 82 pA/um2 at ff and 125 C). A 45 pF NMOS Cx would draw 22 to 320
 nA from X, which M5 supplies and M11 copies, so Iref would rise by 2.7% at ff_hot_slowpassives and drift by
@@ -101,7 +102,7 @@ nA from X, which M5 supplies and M11 copies, so Iref would rise by 2.7% at ff_ho
 I_leak / Gm, and one on G11 would lift M11's gate through R5. Cx, Cc and C3 are therefore MIM. Cx is 20 pF,
 the least that the design review's case DR3 allows for a MIM Cx, and e is then 2.05% and moves by 0.003
 points over the corners and temperature (study The term e of the scref reference current). The finding
-is case R6-1 of the design review table. The MIM area is about 21,000 um2 more than the plan's NMOS Cx.
+is case R6-1 of the design review table. The MIM area is about 21,000 um2 more than the NMOS Cx would have taken.
 
 What leaks that remains is small. The off NMOS ground switch of the group on X leaks 32 nA at ff and
 125 C (0.26% of Iref) and the off PMOS switch 0.7 nA, both checked in pytest against the device figures
@@ -163,7 +164,75 @@ run. It prints:
 Figures
 -------
 
-RESULTS
+The iref bench on the schematic, from ``signoff run signoff/scref.toml`` at commit 113b73f (the bench and
+schematic of 39e02ca), typical models at each corner:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Corner
+     - iref_ua
+     - ripple_pct
+     - isupply_ua
+     - gate_ripple_mv
+     - split_pct
+     - vbg_v
+   * - tt
+     - 11.998
+     - 0.0016
+     - 35.88
+     - 0.021
+     - 0.046
+     - 0.59993
+   * - ss_hot
+     - 13.236
+     - 0.0007
+     - 37.12
+     - 0.019
+     - 0.024
+     - 0.60579
+   * - ff_cold
+     - 10.864
+     - 0.0045
+     - 35.23
+     - 0.027
+     - 0.036
+     - 0.59762
+   * - ss_cold_fastpassives
+     - 10.771
+     - 0.0046
+     - 34.16
+     - 0.020
+     - 0.004
+     - 0.59895
+   * - ff_hot_slowpassives
+     - 13.253
+     - 0.0012
+     - 37.49
+     - 0.024
+     - 0.057
+     - 0.60347
+
+Against the specification, Iref at tt sits 0.02% under 12.0 uA (the unit is tuned within 0.3%, and
+iref_typ allows 11 to 13 uA). The spread row allows 10.56 to 13.44 uA, and the corners leave 2.0% of room
+at ss_cold_fastpassives and 1.4% at ff_hot_slowpassives. The ripple is under 0.005% against 2%, the supply
+current at most 37.5 uA against 50 uA, the gate ripple at most 0.027 mV against 5 mV and the split at most
+0.057% against 0.2%. The corners sit where the corner spread table of the architecture (section Budgets) put them, with the MIM corner
+moving Iref by 10% and VBG by up to 1%.
+
+In the 30 mismatch samples of the same run (typical models with mismatch, tt) Iref reads 11.794 to
+12.135 uA, against 11.0 to 13.0 uA for the row mismatch_iref, with a mean of 12.003 uA and a sigma of
+0.689% of the mean. The stretch row mc_3sigma asks for at most 0.667%, so it is missed and stays on the
+open list with its figure. The bandgap's own sigma at tt (its stretch row sigma_typ, 0.59% on its
+schematic) takes most of it.
+
+The bench takes its means 5 us after the start at the corners, and 3 us after it in the samples. Runs of
+an earlier form of the bench (its replica's drain held at 0.6 V, not committed), with means over every
+quarter microsecond, moved by at most 0.05% between 5 and 6 us at the corners, and samples 1 and 3 by 0.08
+and 0.15% between 3.5 us and the end of their settling (the hot corners settle slowest, with A2's loop
+near 70 kHz). That is well inside every row's room, but it puts up to about 0.1% of settling error on the
+sample spread that the stretch row mc_3sigma reads.
 
 Sign-off
 --------
@@ -186,15 +255,32 @@ Hand checks
 ``tests/test_scref_hand.py`` holds two comparisons. Iref at tt on the schematic, recorded with the digest
 of the schematic and the bench by ``benches/study/scref_record.py``, is compared with
 2 VBG (Ca + 2 C_ab) Fref (1 + e) from Ca and Cx measured on the typed-out units (C_ab is nil on the
-schematic). The switches' share puts the simulation 1.4 to 2.7% over the formula, so the test allows 0.5
-to 5% over, which fails a factor of 2 or e with its sign swapped. The leakage of the off switches at ff
+schematic). The switches' share puts the simulation over the formula (the settling study reads 2.4 to 2.7%
+more charge than Ca VBG per phase), so the test allows 0.5 to 5% over, which fails a factor of 2 or e with
+its sign swapped. The record of 39e02ca reads 11.998 uA against 11.749 uA from the formula (Ca 0.9596 pF,
+Cx 20.05 pF, e 2.050%, VBG 0.59993 V), 2.1% over. The leakage of the off switches at ff
 and 125 C from a schematic operating point is compared with the design review's device figures (0.056 nA
 a PMOS finger, 32 nA a micron of NMOS) within 40%.
 
 Compute
 -------
 
-COMPUTE
+One iref run at a corner simulates 6 us and one sample 3.5 us. Held to two cores in CI (commit 39e02ca, a
+clean clone run with ``.ci/run`` and taskset, two runs at a time), a corner run took 118 to 137 s and a
+sample about 75 s. The transient takes about 1,000 time points a microsecond, most of them at the four clock
+edges of each period, and each point costs 25 to 30 ms. The bandgap is 9,400 of the block's 9,800
+equations and takes nearly all of that: the converter alone, with VBG and PBIAS from sources, ran 2 us in
+3.4 s against 57 s with the bandgap in.
+
+The compute table of the architecture (section Budgets) gives scref's benches 15 minutes on two cores. The iref bench alone now
+took 26.7 minutes of two cores in that CI run (5 corners and 30 samples, about 2,900 s of CPU), and the 83
+transients of the table at this cost per simulated microsecond would take well over an hour, so the table
+does not hold. The whole CI run took 59.6 minutes, against the 45 that the architecture keeps for a quiet two-core
+machine.
+The levers that keep every row are the bandgap's cost per time point, the settling time that good
+starting points save, and the work that no row reads. The bandgap bench already skips its temperature and
+supply sweeps in a mismatch sample, which reads VBG alone. In the same CI run the bandgap's sign-off took
+about 10 minutes, against 25 to 29 minutes in the three runs of the day before on the same machine. The cut for the remaining benches is the next issue's work.
 
 Mismatch budget at the slow, cold corner
 ----------------------------------------

@@ -21,17 +21,17 @@ Run the tests, then build every layout and sign off the three configurations (th
 
 `.ci/run` does all of this in a fresh virtual environment, runs `make check` (the project's own layout checks), and prints `signoff/pending` and the listed test misses in `tests/misses.txt` at the end.
 
-What to expect today, from `.ci/run` on a fresh clone of commit e8e8992, run with an empty HOME and held to two cores with taskset:
+What to expect today, from `.ci/run` on a fresh clone of commit 39e02ca, run with an empty HOME and held to two cores with taskset:
 
 | Step | Time | Last line |
 |---|---|---|
-| `make test` | 5.3 min | pytest: 1051 passed and 2 xfailed, the listed misses in `tests/misses.txt` |
-| `make layout` and `make check` | 3.0 min | every own layout check ends in PASS |
-| `signoff run`, prims | 10 min | `SIGNOFF PASS prims`, 29 cells in drc, lvs and pex, 6 of 6 rows, 5 of 5 planted faults caught |
-| `signoff run`, bandgap | 25 min | `SIGNOFF PASS bandgap`; its two stretch rows (sigma_typ and area) are printed as missed and gate nothing |
-| `signoff run`, scref | seconds | `SIGNOFF OPEN scref` |
+| `make test` | 7.6 min | pytest: 1170 passed and 2 xfailed, the listed misses in `tests/misses.txt` |
+| `make layout` and `make check` | about 3 min | every own layout check ends in PASS |
+| `signoff run`, prims | 15 min | `SIGNOFF PASS prims`, 29 cells in drc, lvs and pex, 6 of 6 rows, 5 of 5 planted faults caught |
+| `signoff run`, bandgap | 10 min | `SIGNOFF PASS bandgap`; its two stretch rows (sigma_typ and area) are printed as missed and gate nothing |
+| `signoff run`, scref | 27 min | `SIGNOFF OPEN scref`: every row held on the schematic by the iref bench passes there, and both goals pass; the rows stand open on their extracted items, and the rows of the benches still to come stand open whole |
 
-The run took 43.4 min in all, against the 45 min that CI is planned for on two cores, so the margin is thin: on the same machine the same run took 49.5 min at commit b75d0be an hour before (pytest 6.0 min, prims 11 min, bandgap 29 min) and 50.8 min at e269655, which changes only tests and `signoff/pending`, an hour after (pytest 7.1 min, prims 12 min, bandgap 28 min). The run at commit eb468ae read `make test` 3.6 min, prims 7 min, bandgap 20 min and `make signoff` 26.7 min in an earlier session. Most of the rise is the machine's: on this one, pytest took 5.5 min at commit c163c81, before the latest work, and 5.5 min at b75d0be, the two run side by side on two cores each. scref is not built yet beyond its bandgap: its V-I converter, SC resistors, filter, output mirror, benches and layout are still to come, so every scref row errors on its missing bench or layout and stands open in `signoff/pending`. `make signoff` exits 0 when every configuration ends PASS or OPEN.
+The run took 59.6 min in all (rc 0), against the 45 min that CI is planned for on two cores and the hour that it must end within. Part of it ran beside other simulations on the same machine, so a quiet machine may be a little faster, but the margin is gone. scref's iref bench takes 27 min of it (5 corners and 30 mismatch samples of a transient of the whole block, whose bandgap is most of the cost), against 15 min that the architecture's compute table gives all of scref's benches, and its tempco, line, startup and fsweep benches are still to come, so the next scref issue has to cut the bench time before it adds them (scref notes, section Compute). The bandgap's sign-off fell from 25 to 29 min to 10 min, because its bench skips the temperature and supply sweeps in a mismatch sample, where its sigma rows read VBG alone. Earlier runs on the same machine took 43.4 to 50.8 min at commits e8e8992 to e269655, before scref's benches. `make signoff` exits 0 when every configuration ends PASS or OPEN.
 
 ## Layout of the project
 
